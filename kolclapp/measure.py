@@ -1,0 +1,219 @@
+"""Clock and oscillator measurements on simulated waveforms."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or file that cannot give the asked figure."""
+
+
+# Waveform files
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file into a dict of named arrays.
+
+    wrdata writes one (scale, value) column pair per vector. The first scale
+    column becomes 'time'.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    rows = []
+    with path.open() as handle:
+        for number, line in enumerate(handle, start=1):
+            text = line.strip()
+            if not text:
+                continue
+            try:
+                rows.append([float(field) for field in text.split()])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a row of numbers: {text[:60]!r}") from None
+    if not rows:
+        raise MeasureError(f"{path}: empty waveform file")
+    width = 2 * len(names)
+    if any(len(row) != width for row in rows):
+        raise MeasureError(f"{path}: expected {width} columns for {', '.join(names)} in every row")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: waveform holds nan or inf")
+    waves = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        waves[name] = data[:, 2 * index + 1]
+    check_time(waves["time"])
+    return waves
+
+
+def check_time(time):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 3:
+        raise MeasureError("a waveform needs at least three time points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise strictly")
+    return time
+
+
+def window(time, values, start=None, stop=None):
+    """Cut a waveform to start <= t <= stop."""
+    time = check_time(time)
+    values = np.asarray(values, dtype=float)
+    if values.shape != time.shape:
+        raise MeasureError("time and values differ in length")
+    keep = np.ones(time.shape, dtype=bool)
+    if start is not None:
+        keep &= time >= start
+    if stop is not None:
+        keep &= time <= stop
+    if np.count_nonzero(keep) < 3:
+        raise MeasureError(f"fewer than three points between {start} and {stop}")
+    return time[keep], values[keep]
+
+
+# Edges
+
+def crossings(time, values, level, edge):
+    """Interpolated times at which values cross level, on 'rise' or 'fall'."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    time = check_time(time)
+    values = np.asarray(values, dtype=float)
+    if values.shape != time.shape:
+        raise MeasureError("time and values differ in length")
+    above = values > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def last_cycles(rises, cycles):
+    if cycles < 1:
+        raise MeasureError("at least one cycle must be measured")
+    if rises.size < cycles + 1:
+        raise MeasureError(f"only {max(rises.size - 1, 0)} whole cycles, {cycles} needed")
+    return rises[-(cycles + 1):]
+
+
+def frequency(time, values, level, cycles=20):
+    """Mean frequency over the last whole cycles, from rising crossings."""
+    rises = last_cycles(crossings(time, values, level, "rise"), cycles)
+    return cycles / (rises[-1] - rises[0])
+
+
+def duty_cycle(time, values, level, cycles=20):
+    """Mean high time over period, in percent, over the last whole cycles."""
+    rises = last_cycles(crossings(time, values, level, "rise"), cycles)
+    falls = crossings(time, values, level, "fall")
+    high = 0.0
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise MeasureError(f"cycle at {start:.4g} s has {inside.size} falling edges")
+        high += inside[0] - start
+    return 100.0 * high / (rises[-1] - rises[0])
+
+
+def cycle_swings(time, values, level, cycles=20):
+    """Peak-to-peak of each of the last whole cycles."""
+    time = check_time(time)
+    values = np.asarray(values, dtype=float)
+    rises = last_cycles(crossings(time, values, level, "rise"), cycles)
+    swings = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"cycle at {start:.4g} s holds fewer than two points")
+        swings.append(values[inside].max() - values[inside].min())
+    return np.array(swings)
+
+
+def smallest_swing(time, values, level, cycles=20):
+    """The worst (smallest) peak-to-peak among the last whole cycles."""
+    return float(cycle_swings(time, values, level, cycles).min())
+
+
+def mean(time, values, start=None, stop=None):
+    """Time average by the trapezoid rule, for uneven time steps."""
+    time, values = window(time, values, start, stop)
+    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
+
+
+# Start-up
+
+def full_swing_start(time, values, vdd, min_cycles=10, period_margin=1.25):
+    """Start of the first cycle from which every cycle crosses 10% and 90% of vdd.
+
+    Cycles are taken between rising crossings of 50%. A cycle counts only if it
+    crosses both levels and lasts at most period_margin times the median period
+    of the last min_cycles cycles, so that a stuck or missing edge never passes
+    for one long cycle. The last cycle must be whole, and at least min_cycles
+    good cycles must follow, or the clock is taken as never started.
+    """
+    time = check_time(time)
+    values = np.asarray(values, dtype=float)
+    rises = crossings(time, values, 0.5 * vdd, "rise")
+    if rises.size < min_cycles + 1:
+        raise MeasureError(f"only {max(rises.size - 1, 0)} clock cycles, {min_cycles} needed")
+    longest = period_margin * float(np.median(np.diff(rises[-(min_cycles + 1):])))
+    good = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = (time >= start) & (time <= stop)
+        segment = values[inside]
+        good.append(segment.size > 0 and stop - start <= longest
+                    and segment.max() >= 0.9 * vdd and segment.min() <= 0.1 * vdd)
+    if not good or not good[-1]:
+        raise MeasureError("the clock does not reach full swing by the end of the run")
+    first = len(good)
+    while first > 0 and good[first - 1]:
+        first -= 1
+    if len(good) - first < min_cycles:
+        raise MeasureError(f"only {len(good) - first} full-swing cycles at the end, {min_cycles} needed")
+    return float(rises[first])
+
+
+def startup_time(time, clock, enable, vdd, min_cycles=10):
+    """Time from enable rising through 50% to full swing of the clock."""
+    enable_rises = crossings(time, enable, 0.5 * vdd, "rise")
+    if enable_rises.size != 1:
+        raise MeasureError(f"enable rises {enable_rises.size} times, once expected")
+    start = full_swing_start(time, clock, vdd, min_cycles)
+    if start < enable_rises[0]:
+        raise MeasureError("the clock ran at full swing before enable rose")
+    return start - float(enable_rises[0])
+
+
+# Tuning
+
+def tuning_range_pct(frequencies):
+    """Span of a band over its centre frequency, in percent."""
+    values = np.asarray(frequencies, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("a tuning range needs two or more positive frequencies")
+    low, high = values.min(), values.max()
+    return 100.0 * (high - low) / (0.5 * (high + low))
+
+
+def overlap_pct(band_a, band_b):
+    """Span shared by two bands over the narrower band's span, in percent."""
+    a = np.asarray(band_a, dtype=float)
+    b = np.asarray(band_b, dtype=float)
+    for values in (a, b):
+        if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise MeasureError("an overlap needs two or more positive frequencies per band")
+    shared = min(a.max(), b.max()) - max(a.min(), b.min())
+    narrower = min(a.max() - a.min(), b.max() - b.min())
+    if narrower <= 0:
+        raise MeasureError("a band with no span has no overlap share")
+    return 100.0 * max(shared, 0.0) / narrower
+
+
+def rises_against_control(frequencies):
+    """Number of control steps in which frequency rises (it must only fall)."""
+    values = np.asarray(frequencies, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("a monotonic check needs two or more frequencies")
+    return int(np.count_nonzero(np.diff(values) > 0))
