@@ -1,0 +1,103 @@
+* Band capacitor bank
+.subckt kolclapp_bank vdd vss b band0 band1 band2 band3
+
+* Each unit is a 6.4 um square MIM (86 fF) over a 42 um switch, for a 71 fF step
+* at tt. The MIM is larger than the step because the off switch still leaves
+* about 15 fF in series with it. The step is kept small so that band 15's
+* fixed capacitance leaves the varactor its 4% of tuning.
+*
+* The pin buffers use L = 0.5 um, because minimum-length pfets leak about 0.4 uA
+* each at ff and 125 C. Only resistors hang on their outputs.
+*
+* The gates are fed through a resistor that is large against the gate
+* capacitance at 2.5 GHz. The drain swing coupled through Cgd then flows into
+* Cgs rather than through a driver's on-resistance, which would halve the
+* off-state Q.
+*
+* The plates return to band_n, which is at vdd when the bit is off and at 0 V
+* when it is on, so neither state draws current. The plate resistor sets the
+* off-state Q (about 90). Both resistors scale as 1/weight, so every bit settles
+* in the same time.
+
+* band0
+* pin buffer, long L against leakage
+XN1_0 band0_n band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP1_0 band0_n band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2_0 drive0 band0_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP2_0 drive0 band0_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate feed, 200 kohm for one unit
+XRG0 drive0 gate0 vss sky130_fd_pr__res_high_po w=0.35 l=200
+* plate return, 400 kohm for one unit
+XRP0 plate0 band0_n vss sky130_fd_pr__res_high_po w=0.35 l=400
+* one unit, 7 um fingers for Q 41 at tt
+XC0_0 b plate0 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XS0_0 plate0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+
+* band1
+* pin buffer, long L against leakage
+XN1_1 band1_n band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP1_1 band1_n band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2_1 drive1 band1_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP2_1 drive1 band1_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate feed, 100 kohm for two units
+XRG1 drive1 gate1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+* plate return, 200 kohm for two units
+XRP1 plate1 band1_n vss sky130_fd_pr__res_high_po w=0.35 l=200
+* two units, 7 um fingers for Q 41 at tt
+XC1_0 b plate1 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XS1_0 plate1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XC1_1 b plate1 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XS1_1 plate1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+
+* band2
+* pin buffer, long L against leakage
+XN1_2 band2_n band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP1_2 band2_n band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2_2 drive2 band2_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP2_2 drive2 band2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate feed, 50 kohm for four units
+XRG2 drive2 gate2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+* plate return, 100 kohm for four units
+XRP2 plate2 band2_n vss sky130_fd_pr__res_high_po w=0.35 l=100
+* four units, 7 um fingers for Q 41 at tt
+XC2_0 b plate2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XS2_0 plate2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XC2_1 b plate2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XS2_1 plate2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XC2_2 b plate2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XS2_2 plate2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XC2_3 b plate2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XS2_3 plate2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+
+* band3
+* pin buffer, long L against leakage
+XN1_3 band3_n band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP1_3 band3_n band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2_3 drive3 band3_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP2_3 drive3 band3_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate feed, 25 kohm for eight units
+XRG3 drive3 gate3 vss sky130_fd_pr__res_high_po w=0.35 l=25
+* plate return, 50 kohm for eight units
+XRP3 plate3 band3_n vss sky130_fd_pr__res_high_po w=0.35 l=50
+* eight units, 7 um fingers for Q 41 at tt
+XC3_0 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XS3_0 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XC3_1 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XS3_1 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XC3_2 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XS3_2 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XC3_3 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XS3_3 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XC3_4 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XS3_4 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XC3_5 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XS3_5 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XC3_6 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XS3_6 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XC3_7 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XS3_7 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+
+* top-plate strap over the 15 units, wire estimate
+Cwire b vss 5f
+
+.ends kolclapp_bank
