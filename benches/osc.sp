@@ -1,0 +1,13 @@
+kolclapp osc: band 5, amplitude code 4, control 0.9 V
+.param band=5 amp=4 vc=0.9 en0=1 ten=1n iref=50u kick=1m
+.include fixture.spice
+
+.save v(clk) v(xdut.s) v(coil_b)
+.tran 5p 30n
+
+.control
+set num_threads=1
+run
+wrdata osc.txt v(clk) v(xdut.s) v(coil_b)
+.endc
+.end
