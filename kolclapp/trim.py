@@ -1,0 +1,331 @@
+"""kolclapp production trim.
+
+The trim runs at 27 C and 1.8 V: it picks the band whose frequency at 0.9 V
+control is nearest 2.50 GHz, then the lowest amplitude code whose node-s swing
+reaches the swing target, then the control voltage that gives 2.50 GHz. With
+those codes and that control frozen, it then measures the drift at the
+temperature and supply of the run's point, and the control voltage that locks
+there.
+
+As signoff's trim bench it simulates the transistors through $SIGNOFF_HEADER
+and $SIGNOFF_NETLIST and prints vctrl_lock_v and drift_pct. Every search is
+bounded by a count of simulations, and the whole run holds at most
+MAX_SIMULATIONS of them.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from kolclapp import measure
+
+TARGET_HZ = 2.50e9
+TRIM_CONTROL_V = 0.9
+TRIM_TEMP_C = 27.0
+TRIM_VDD_V = 1.8
+SEARCH_AMP_CODE = 4
+BAND_CODES = range(16)
+AMP_CODES = range(8)
+CONTROL_RANGE_V = (0.2, 1.6)
+MAX_SIMULATIONS = 12
+LOCK_TOLERANCE = 2e-4
+
+# Swing target of the amplitude trim: node-s peak-to-peak that the first cut
+# reaches at amplitude code 3 at typical (see the design document, sizing).
+SWING_TARGET_V = 0.59
+
+
+class TrimError(RuntimeError):
+    """A simulation failed or a search could not go on."""
+
+
+@dataclass
+class Result:
+    frequency: float
+    swing: float
+
+
+@dataclass
+class Trim:
+    band: int
+    amp: int
+    vctrl: float
+    frequency: float
+
+
+class Budget:
+    """Counts simulations against the run's limit."""
+
+    def __init__(self, limit=MAX_SIMULATIONS):
+        self.limit = limit
+        self.used = 0
+
+    @property
+    def left(self):
+        return self.limit - self.used
+
+    def take(self):
+        if self.used >= self.limit:
+            raise TrimError(f"the run's {self.limit} simulations are used up")
+        self.used += 1
+
+
+class Counted:
+    """A simulation that counts against the budget and is never repeated."""
+
+    def __init__(self, function, budget):
+        self.function = function
+        self.budget = budget
+        self.results = {}
+
+    def __call__(self, *key):
+        key = tuple(round(value, 6) if isinstance(value, float) else value for value in key)
+        if key not in self.results:
+            self.budget.take()
+            self.results[key] = self.function(*key)
+        return self.results[key]
+
+
+# Searches
+
+def inverse_square(frequency):
+    """The series-tank equation makes 1/f^2 proportional to the loop capacitance."""
+    return 1.0 / frequency ** 2
+
+
+def secant_point(x0, f0, x1, f1, target=TARGET_HZ):
+    """Where the secant of 1/f^2 through two points meets the target."""
+    y0, y1, yt = inverse_square(f0), inverse_square(f1), inverse_square(target)
+    if y1 == y0:
+        raise TrimError(f"no frequency change between {x0} and {x1}, so no secant step")
+    return x0 + (yt - y0) * (x1 - x0) / (y1 - y0)
+
+
+def search_band(simulate, start=5, first_step=5, tries=5):
+    """Band code whose frequency is nearest the target.
+
+    simulate(band) returns a Result. Frequency falls as the code rises. The
+    search brackets the target between neighbouring codes by secant steps.
+    Returns the code and the frequencies simulated, by code.
+    """
+    low, high = min(BAND_CODES), max(BAND_CODES)
+    known = {}
+
+    def add(code):
+        known[code] = simulate(code).frequency
+
+    add(start)
+    add(min(max(start + (first_step if known[start] > TARGET_HZ else -first_step), low), high))
+    while True:
+        above = sorted(code for code, value in known.items() if value > TARGET_HZ)
+        below = sorted(code for code, value in known.items() if value <= TARGET_HZ)
+        if above and below and below[0] - above[-1] == 1:
+            break
+        # a target beyond the last band gives the end band
+        if not below and above[-1] == high:
+            return high, known
+        if not above and below[0] == low:
+            return low, known
+        if len(known) >= tries:
+            raise TrimError(f"band search did not bracket the target in {tries} simulations: {known}")
+        if above and below:
+            a, b, first, last = above[-1], below[0], above[-1] + 1, below[0] - 1
+        elif not below:
+            a, b, first, last = above[-2], above[-1], above[-1] + 1, high
+        else:
+            a, b, first, last = below[0], below[1], low, below[0] - 1
+        guess = secant_point(a, known[a], b, known[b])
+        add(min(max(round(guess), first), last))
+    a, b = above[-1], below[0]
+    return min((a, b), key=lambda code: (abs(known[code] - TARGET_HZ), code)), known
+
+
+def search_amplitude(simulate, target=SWING_TARGET_V, known=None, tries=3):
+    """Lowest amplitude code whose swing reaches the target.
+
+    simulate(amp) returns a Result; swing rises with the code. known holds
+    results already simulated at this band and control, by code. Returns the
+    code and the results, by code.
+    """
+    low, high = min(AMP_CODES), max(AMP_CODES)
+    results = dict(known or {})
+    if not results:
+        results[SEARCH_AMP_CODE] = simulate(SEARCH_AMP_CODE)
+    for attempt in range(tries + 1):
+        meeting = [code for code, result in results.items() if result.swing >= target]
+        failing = [code for code, result in results.items() if result.swing < target]
+        best = min(meeting) if meeting else None
+        worst = max(failing) if failing else None
+        if best is not None and (best == low or worst == best - 1):
+            return best, results
+        if best is None and worst == high:
+            return high, results
+        if attempt == tries:
+            break
+        # the core is current-limited, so swing scales with its (10 + code) units
+        anchor = best if best is not None else worst
+        guess = math.ceil((10 + anchor) * target / results[anchor].swing - 10 - 1e-9)
+        lower = worst + 1 if worst is not None else low
+        upper = best - 1 if best is not None else high
+        code = min(max(guess, lower), upper)
+        results[code] = simulate(code)
+    raise TrimError(f"amplitude search did not settle in {tries} simulations: "
+                    f"{ {code: round(result.swing, 4) for code, result in sorted(results.items())} }")
+
+
+def search_control(simulate, start, start_frequency, slope=None, tries=3):
+    """Control voltage that gives the target, by secant steps on 1/f^2.
+
+    simulate(vctrl) returns a Result. slope, an estimate of d(1/f^2)/dV from
+    an earlier search, sets the first step. Returns the voltage, the
+    frequency simulated there (None where the voltage is the last secant
+    estimate, not simulated) and the last slope.
+    """
+    points = [(start, start_frequency)]
+    if abs(start_frequency / TARGET_HZ - 1) <= LOCK_TOLERANCE:
+        return start, start_frequency, slope
+    if slope is None:
+        voltage = start + (0.1 if start_frequency > TARGET_HZ else -0.1)
+    else:
+        voltage = start + (inverse_square(TARGET_HZ) - inverse_square(start_frequency)) / slope
+    for _ in range(tries):
+        voltage = min(max(voltage, CONTROL_RANGE_V[0] - 0.3), CONTROL_RANGE_V[1] + 0.3)
+        frequency = simulate(voltage).frequency
+        points.append((voltage, frequency))
+        (x0, f0), (x1, f1) = points[-2], points[-1]
+        slope = (inverse_square(f1) - inverse_square(f0)) / (x1 - x0)
+        if abs(frequency / TARGET_HZ - 1) <= LOCK_TOLERANCE:
+            return voltage, frequency, slope
+        voltage = secant_point(x0, f0, x1, f1)
+    return voltage, None, slope
+
+
+def production_trim(simulate):
+    """Band, amplitude and lock at the trim condition.
+
+    simulate(band, amp, vctrl) returns a Result and never repeats a run.
+    Returns the trim and the last slope of 1/f^2 against control.
+    """
+    band, _ = search_band(lambda code: simulate(code, SEARCH_AMP_CODE, TRIM_CONTROL_V))
+    known = {SEARCH_AMP_CODE: simulate(band, SEARCH_AMP_CODE, TRIM_CONTROL_V)}
+    amp, results = search_amplitude(lambda code: simulate(band, code, TRIM_CONTROL_V), known=known)
+    vctrl, frequency, slope = search_control(lambda v: simulate(band, amp, v), TRIM_CONTROL_V,
+                                             results[amp].frequency)
+    if frequency is None:
+        raise TrimError(f"the lock at the trim condition did not settle: last estimate {vctrl:.4f} V")
+    return Trim(band, amp, vctrl, frequency), slope
+
+
+# Simulation on transistors
+
+def condition_header(header_text, temp, vdd):
+    """A copy of the signoff header with its temperature and supply replaced."""
+    temp_line = re.compile(r"^\.temp[ \t]+\S+[ \t]*$", re.M | re.I)
+    vdd_line = re.compile(r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", re.M | re.I)
+    if len(temp_line.findall(header_text)) != 1 or len(vdd_line.findall(header_text)) != 1:
+        raise TrimError("the header must hold exactly one .temp line and one '.param vdd=' line")
+    text = temp_line.sub(f".temp {temp:g}", header_text)
+    return vdd_line.sub(f".param vdd={vdd:g}", text)
+
+
+class Transistors:
+    """Runs the whole macro in ngspice, one transient a call.
+
+    Every simulation starts from its own operating point with a kick. A state
+    carried over from the previous run would be wrong after any change of
+    input: the bank's gates settle through their resistors in up to 100 ns,
+    and the tank's bias through Rg, Rb and Cb in about 130 ns.
+    """
+
+    def __init__(self, root, folder, header_text, netlist):
+        self.root = Path(root)
+        self.folder = Path(folder)
+        self.header_text = header_text
+        self.netlist = Path(netlist)
+        self.count = 0
+
+    def run(self, temp, vdd, band, amp, vctrl):
+        self.count += 1
+        name = f"trim_{self.count:02d}"
+        header = self.folder / f"{name}.header.spice"
+        header.write_text(condition_header(self.header_text, temp, vdd))
+        lines = [
+            f"kolclapp trim simulation {self.count}: {temp:g} C, {vdd:g} V, band {band}, amp {amp}, vctrl {vctrl:.4f} V",
+            f".include {header}",
+            f".include {self.netlist}",
+            f".param band={band} amp={amp} vc={vctrl:.6f} en0=1 ten=1n iref=50u kick=1m",
+            f".include {self.root / 'benches' / 'fixture.spice'}",
+            ".save v(clk) v(xdut.s)",
+            ".tran 5p 16n",
+            ".control",
+            "set num_threads=1",
+            "run",
+            f"wrdata {name}.txt v(clk) v(xdut.s)",
+            ".endc",
+            ".end",
+        ]
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        print(f"simulation {self.count}: {temp:g} C {vdd:g} V band {band} amp {amp} vctrl {vctrl:.4f} V", flush=True)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        (self.folder / f"{name}.log").write_text(done.stdout)
+        if done.returncode != 0 or re.search(r"^\s*error", done.stdout, re.M | re.I):
+            raise TrimError(f"ngspice failed in {deck} (exit {done.returncode}); see {name}.log")
+        try:
+            waves = measure.read_wrdata(self.folder / f"{name}.txt", ["clk", "s"])
+            time = waves["time"]
+            frequency = measure.frequency(time, waves["clk"], vdd / 2, 20)
+            level = measure.mean(time, waves["s"], start=time[-1] - 4e-9)
+            swing = measure.smallest_swing(time, waves["s"], level, 20)
+        except measure.MeasureError as error:
+            raise TrimError(f"{name}: {error}") from None
+        print(f"  {frequency / 1e9:.5f} GHz, node s swing {swing:.4f} V", flush=True)
+        return Result(frequency, swing)
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"error: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+    root = Path(__file__).resolve().parent.parent
+    budget = Budget()
+    try:
+        sim = Transistors(root, folder, header.read_text(), netlist)
+        print(f"trim at {TRIM_TEMP_C:g} C and {TRIM_VDD_V:g} V", flush=True)
+        trim_sim = Counted(lambda band, amp, vctrl: sim.run(TRIM_TEMP_C, TRIM_VDD_V, band, amp, vctrl), budget)
+        trim, slope = production_trim(trim_sim)
+        print(f"trimmed: band {trim.band}, amp {trim.amp}, vctrl {trim.vctrl:.4f} V "
+              f"at {trim.frequency / 1e9:.5f} GHz", flush=True)
+
+        print(f"frozen at {temp:g} C and {vdd:g} V", flush=True)
+        point_sim = Counted(lambda vctrl: sim.run(temp, vdd, trim.band, trim.amp, vctrl), budget)
+        frozen = point_sim(trim.vctrl)
+        drift = 100.0 * (frozen.frequency / trim.frequency - 1)
+        lock, locked, _ = search_control(point_sim, trim.vctrl, frozen.frequency, slope=slope,
+                                         tries=min(2, budget.left))
+    except TrimError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"simulations used: {budget.used} of {budget.limit}")
+    if locked is None:
+        print("the lock at this point is the last secant estimate, not simulated")
+    print(f"band_code = {trim.band}")
+    print(f"amp_code = {trim.amp}")
+    print(f"vctrl_lock_v = {lock:.4f}")
+    print(f"drift_pct = {drift:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
