@@ -1,0 +1,83 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix. The
+runs named are ``signoff sim`` runs of the schematic, unless a note says otherwise.
+
+Gate port too lossy with M1's body on vss
+   The first core (600 um of M1 as one instance) gave only about -11 ohm at the gate port at
+   2.5 GHz, against about 9 ohm of coil loss, and did not oscillate. The kit's body resistors
+   (rbodymod 1) are fixed per instance, so one wide instance puts 50 ohm behind the whole source
+   junction, and gmb loads node s as well. Fix: M1 is built from 60 um slices, and a narrower
+   480 um at L = 0.5 um gives the most Rneg per mA. An isolated p-well with the body on the
+   source gave a third more Rneg but was dropped; see the next note.
+
+Deep n-well junction model stalls ngspice
+   With M1 in a deep n-well, the kit's p-well junction model (pw2dn, with its series resistance)
+   made the operating point fail with en low (gmin and source stepping both failed), tripled the
+   transient time, and damped an oscillation that the small-signal port impedance said should grow.
+   A plain capacitor in its place would hide the junction's voltage and temperature dependence from
+   the drift rows. Fix: M1's body stays on vss, and the start-up ratio is what the slices and the
+   sizing give (about 1.5, see the design document).
+
+Cb's substrate plate acts on the tank
+   A single 20 pF MIM puts about 0.18 pF of metal 3 plate on coil_a. Because Cb is large, that
+   plate acts as a shunt next to the gate and raised the tank's series loss by about 40%. Fix: Cb
+   is a cap_mim_m3_1 with a cap_mim_m3_2 stacked on it, which halves the area and the plate load.
+
+Node B left floating in the top cell
+   The first top netlist named node B inside the macro but never tied it to coil_b, so the coil
+   ended on a pin with nothing but a wire estimate. ngspice reported a singular matrix at coil_a
+   and took nine minutes for 30 ns. Fix: node B is coil_b in the top cell.
+
+Band 15 tuned only 3.7%
+   With a 0.12 pF band step, band 15's fixed capacitance left the varactor 3.7% of tuning at tt
+   and 3.2% at ss (bands bench). The reach of the coarse range was far larger than the process
+   needs: band 0 at 0.9 V moved only about 1% between tt, ss and ff at 27 C. Fix: the unit MIM was
+   cut from 8.3 to 6.4 um and its switch from 70 to 42 um, for a 71 fF step, and the coil was
+   retuned so that band 5 sits at 2.50 GHz.
+
+Frozen frequency drifted 1.75% at 125 C and 1.62 V
+   With the varactor's well on vdd and vb from a replica at about 1 uA/um, the trim bench gave
+   -1.75% drift and a 0.66 V lock at tt, 125 C, 1.62 V. The replica held the C-V midpoint within
+   10 mV, but at 0.9 V the varactor works on the foot of its C-V, whose slope in weak inversion
+   grows with temperature, and the well on vdd added supply pushing through the body effect.
+   Three attempts were recorded, each as a trim bench run at tt (and the third at ss and ff):
+
+   1. Replica 10 um at about 1 uA/um, well on vdd: drift +1.64% and -1.75%, lock 0.66 to 0.99 V.
+   2. Replica 40 um, vx cut to 8/6 of the nmos Vgs: drift +0.97% and -1.10% at 1.8 V.
+   3. Replica 100 um, vx at 9/7: drift +1.45% and -1.64% at ss, lock down to 0.56 V.
+
+   Fix: the varactor's and the replica's wells leave vdd. The varactor's well sits on vw, vg
+   through 100 kohm with 4 pF in the core, and the replica's well on its own source. The replica
+   runs at about 0.09 uA/um, in weak inversion like the varactor at 0.9 V, and vx is 7/6 of the
+   nmos Vgs, so vb is 0.17 V at 27 C and 0.04 V at -40 C. The lower body bias also brings the C-V
+   transition down from about 1.17 V to 1.12 V. The trim bench then gave drift from -1.37% to
+   +1.14% and locks from 0.81 to 0.99 V at all twelve points.
+
+Trim resumed from a stale state
+   Resuming each trim simulation from the last one's node voltages gave band 6 a lower frequency
+   than band 10, and two control steps in the wrong order. The bank's gates settle through their
+   resistors in up to 100 ns, and the tank's bias through Rg, Rb and Cb in about 130 ns, so a
+   resumed state is wrong after any change of input. Fix: every trim simulation starts from its
+   own operating point with the same kick, 16 ns long, so that the searches compare like with like.
+
+Self-biased buffer dead at ss, -40 C, 1.62 V
+   There Vtn + |Vtp| exceeds vdd, and the plain self-biased inverter idled at a few uA with a gain
+   of 0.3 to 0.5 at 2.5 GHz. Fix: a pfet bleeder keeps the first stage in strong inversion, and a
+   second self-biased stage, AC-coupled, re-centres the signal for a NAND stage of the same size.
+
+Bias lines disturbed by the sink
+   With one gate line for the sink and vg, en toggling moved vg by 264 mV. A cascode biased from
+   the reference itself locked at zero current when iref stepped on. Fix: the sink has its own gate
+   line fed from the pmos bias line, and the reference is a plain diode. vg now moves 0.3 mV.
+
+Start-up measured on a stuck pulse
+   The start-up measurement counted a 15 ns pulse at enable, with clk stuck high and then low, as
+   one full-swing cycle. Fix: a cycle counts only if it lasts at most 1.25 times the median period
+   of the last ten cycles. A test with that waveform stands in tests/test_measure.py.
+
+Open: band switch overstress
+   An off band switch sees its plate pulled to vdd plus node B's swing, up to 2.2 V at tt and 2.4 V
+   at ff across drain and source, above the 1.8 V rating. Not fixed in this cut. A plate bias near
+   vdd - 0.6 V or stacked switches would remove it. It is listed in signoff/pending.

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work, from the specification and the plan alone, by hand
+calculation against the kit's model cards. A second reading of the plan added case C1. Cases D1 and
+D2 came out of the first simulations of the tank and changed the architecture, so they are listed
+here with the same treatment. The table gives each failing case, its severity, the fix or the
+reason for none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - M1's gate-to-ground capacitance (Cgd, Cgb, Cb's plate) divides Rneg by (1 + Cp/Cser)^2. A
+       wide, short M1 has so much Cp and source junction that the core does not start at ss, 125 C,
+       band 0, code 0.
+     - high
+     - Cp enters Rneg and Ceff in the sizing. M1 uses L = 0.5 um and only 480 um. Cb is a stacked
+       MIM, which halves its substrate load on coil_a (that load acts through Cb as Cp).
+     - startup bench at every corner. The sizing section of the design document gives Cp, Cser and
+       the start-up ratio at typical and at the start-up case.
+   * - R2
+     - At 1.33 mA the weakest amplitude code has a start-up ratio near 1.2 at ss, 125 C.
+     - high
+     - Code 0 sinks 2.0 mA and code 7 3.4 mA. The start-up row runs at band 0, code 0, 0.9 V.
+     - startup and supply benches.
+   * - R3
+     - The varactor threshold drifts about -1.5 mV/K, so the lock voltage falls about 0.145 V at 125 C.
+     - high
+     - vb comes from a pfet_01v8 replica of Cv at the same length and well bias, so that vb rises
+       with temperature.
+     - cv bench (own row varactor_tracking, the lock shift over -40 to 125 C at every corner), and
+       the trim bench (trim_lock and drift rows).
+   * - R4
+     - The C-V transition sits above the 0.9 V trim point, where the slope is low.
+     - high
+     - The C-V was measured first, swing-averaged. The averaged curve spreads the transition over
+       the lock window, and the slope at 0.9 V is stated for the sizing.
+     - cv bench and bands bench. The design document states dCv/dvctrl at 0.9 V.
+   * - R5
+     - Band 15 cannot reach 2.50 GHz at ff with low MIM capacitance.
+     - high
+     - L is set for 2.50 GHz at band 5, with the bank's off-state capacitance counted.
+     - trim bench at ff. The crossings are run outside CI in a later step.
+   * - R6
+     - If en dropped vg, Cb would recharge through Rg and Rb for over 100 ns.
+     - high
+     - en gates only the sink and the buffer. vg, vb and Cb's charge stay while en is low.
+     - startup bench, whose operating point is taken with en low.
+   * - R7
+     - The core is current-limited, so the amplitude code never changes a 400 mVpp target.
+     - medium
+     - The swing target of the trim is the node-s swing that typical reaches at code 3.
+     - trim bench at every corner. The design document gives node s and vg at each corner.
+   * - R8
+     - Without iref the self-biased buffer rests at mid-rail and the divider's state is undefined.
+     - medium
+     - kolclapp_bias detects iref and drives the buffer's enable low, which holds clk low.
+     - noiref bench, own row clk_low_without_iref.
+   * - R9
+     - The trim bench fits the CI aim only on 8 cores.
+     - medium
+     - At most 12 simulations a trim run, secant steps on 1/f^2, each search bounded by count.
+     - trim bench (it prints the count it used). The CI time is in the README.
+   * - C1
+     - With the varactor's n-well on vctrl, Cv is near flat band at 0.2 V and falls until about
+       0.5 V before inversion raises it, so frequency first rises with control and a PLL can latch
+       at the rail.
+     - high
+     - The n-wells of Cv and its replica are tied to vdd, so the device never reaches
+       accumulation and Cv rises over the whole control range. The transition moves about 0.15 V
+       higher, which vb's level and node B's swing absorb.
+     - bands bench steps control by 0.1 V in bands 0, 7, 8 and 15, and the own row tune_monotonic
+       requires that frequency never rises.
+   * - D1
+     - With M1's body on vss, gmb and the source junction, behind the kit's per-instance body
+       resistors, load node s. The gate port's Rneg at 2.5 GHz was a third lower than with the body
+       tied, and the start-up ratio at ss, 125 C, code 0 fell to about 1.3.
+     - high
+     - M1 sits in an isolated p-well over deep n-well with its body tied to the source. The p-well
+       junction (kit model pw2dn) adds to Ce. M1 is built from 60 um slices.
+     - startup bench at every corner.
+   * - D2
+     - Cb's metal 3 plate, about 0.18 pF for a single 20 pF MIM, sits at coil_a. Through Cb it acts
+       on the tank like a shunt at the gate and raised the series loss by about 40%.
+     - medium
+     - Cb is built as cap_mim_m3_1 with cap_mim_m3_2 stacked on it, so its area and plate load
+       halve. Its top plate (metal 4) stays on the gate.
+     - osc and startup benches.
