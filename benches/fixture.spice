@@ -44,7 +44,7 @@ RAMP2 amp2_src amp2 1k
 * kick into the tank, zero where start-up is the figure
 IKICK 0 coil_a pulse(0 {kick} 0.1n 20p 20p 200p 1)
 
-* macro, coil and clock load
+* macro and clock load, the deck adds the coil or its stand-in
 XDUT vdd 0 vctrl iref en band0 band1 band2 band3 amp0 amp1 amp2 coil_a coil_b clk kolclapp
-XCOIL coil_a coil_b coil
 XDIV vdd_div 0 clk q tspc_div2
+

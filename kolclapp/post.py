@@ -35,24 +35,32 @@ def show(name, value, digits=5):
 # Benches
 
 def osc(folder, vdd):
-    waves = measure.read_wrdata(folder / "osc.txt", ["clk", "s", "b"])
+    waves = measure.read_wrdata(folder / "osc.txt", ["clk", "s", "b", "g"])
     time, clk = waves["time"], waves["clk"]
     show("freq_ghz", measure.frequency(time, clk, vdd / 2, CYCLES) / 1e9)
     show("swing_pct", 100 * measure.smallest_swing(time, clk, vdd / 2, CYCLES) / vdd)
     show("duty_pct", measure.duty_cycle(time, clk, vdd / 2, CYCLES))
-    # tank nodes, for the sizing sheet
-    for node in ("s", "b"):
+    tank(time, waves, ("s", "b", "g"))
+
+
+def tank(time, waves, nodes):
+    """Swing, mean, peak and trough of tank nodes over the last cycles, for the sizing sheet."""
+    for node in nodes:
         level = measure.mean(time, waves[node], start=time[-1] - 4e-9)
+        _, last = measure.window(time, waves[node], start=time[-1] - 4e-9)
         show(f"{node}_swing_v", measure.smallest_swing(time, waves[node], level, CYCLES))
         show(f"{node}_mean_v", level)
+        show(f"{node}_peak_v", float(last.max()))
+        show(f"{node}_trough_v", float(last.min()))
 
 
 def supply(folder, vdd):
-    waves = measure.read_wrdata(folder / "supply.txt", ["clk", "idd"])
+    waves = measure.read_wrdata(folder / "supply.txt", ["clk", "idd", "s", "g"])
     time = waves["time"]
     rises = measure.last_cycles(measure.crossings(time, waves["clk"], vdd / 2, "rise"), CYCLES)
     # the source's current is negative while it delivers power
     show("idd_ma", -1e3 * measure.mean(time, waves["idd"], rises[0], rises[-1]))
+    tank(time, waves, ("s", "g"))
 
 
 def startup(folder, vdd):

@@ -259,6 +259,7 @@ class Transistors:
             f".include {self.netlist}",
             f".param band={band} amp={amp} vc={vctrl:.6f} en0=1 ten=1n iref=50u kick=1m",
             f".include {self.root / 'benches' / 'fixture.spice'}",
+            "XCOIL coil_a coil_b coil",
             ".save v(clk) v(xdut.s)",
             ".tran 5p 16n",
             ".control",
