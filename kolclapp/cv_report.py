@@ -7,21 +7,13 @@ run 'make cv' to renew them.
 
 import argparse
 import csv
-import re
 import subprocess
 import sys
 from pathlib import Path
 
+from kolclapp.measure import read_figures
+
 TEMPS = (-40, 27, 125)
-
-
-def figures(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        found = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if found:
-            values[found.group(1)] = float(found.group(2))
-    return values
 
 
 def curves(path):
@@ -63,7 +55,7 @@ def main(argv=None):
             if not (run / name).is_file():
                 print(f"error: {run / name} is missing; run the cv bench first", file=sys.stderr)
                 return 1
-        values = figures(run / "post.log")
+        values = read_figures(run / "post.log")
         data[corner] = curves(run / "cv.csv")
         for temp in TEMPS:
             try:

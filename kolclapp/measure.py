@@ -1,5 +1,6 @@
 """Clock and oscillator measurements on simulated waveforms."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -43,6 +44,19 @@ def read_wrdata(path, names):
         waves[name] = data[:, 2 * index + 1]
     check_time(waves["time"])
     return waves
+
+
+def read_figures(path):
+    """Lines 'name = number' of a bench log, as a dict."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such log; run its bench first")
+    values = {}
+    for line in path.read_text().splitlines():
+        found = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line.strip())
+        if found:
+            values[found.group(1)] = float(found.group(2))
+    return values
 
 
 def check_time(time):

@@ -10,19 +10,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from kolclapp.measure import MeasureError, read_figures as figures
+
 CORNERS = ("tt_027C_1v80", "ss_n40C_1v62", "ss_125C_1v62", "ff_n40C_1v98", "ff_125C_1v98")
-
-
-def figures(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing; run the benches first")
-    values = {}
-    for line in path.read_text().splitlines():
-        found = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line.strip())
-        if found:
-            values[found.group(1)] = float(found.group(2))
-    return values
 
 
 def table(title, header, rows):
@@ -123,7 +113,7 @@ def main(argv=None):
                 for name, band, amp, lock, drift, gain in trim_points(run / "spec" / "trim")]
         lines += table("Trim (trim bench of the sign-off run)",
                        ["Point", "Band", "Amp code", "Lock (V)", "Drift (%)", "Control gain at 27 C (%/V)"], rows)
-    except (FileNotFoundError, KeyError) as error:
+    except (MeasureError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text("\n".join(lines))

@@ -14,11 +14,11 @@ The tuning ratio is the span of f over 0.2 to 1.6 V control over its centre.
 
 import argparse
 import csv
-import re
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from kolclapp.measure import read_figures
 
 CONTROL_LOW_V = 0.2
 CONTROL_HIGH_V = 1.6
@@ -36,17 +36,6 @@ def read_cv(path, temp=27):
     if len(controls) < 10:
         raise ValueError(f"{path}: fewer than ten C-V points at {temp} C")
     return np.array(controls), np.array(small), np.array(averaged)
-
-
-def read_figures(path, names):
-    text = Path(path).read_text()
-    figures = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise ValueError(f"{path}: expected one line '{name} = number'")
-        figures[name] = float(found[0])
-    return figures
 
 
 def series(*capacitances):
@@ -72,9 +61,13 @@ def main(argv=None):
     parser.add_argument("--plot", required=True)
     args = parser.parse_args(argv)
 
-    controls, small, averaged = read_cv(args.cv_csv)
-    m1 = read_figures(args.m1caps_log, ["m1_cgsb_pf", "m1_cgd_pf"])
-    cgs, cp = m1["m1_cgsb_pf"], m1["m1_cgd_pf"] + args.cp_extra_pf
+    try:
+        controls, small, averaged = read_cv(args.cv_csv)
+        m1 = read_figures(args.m1caps_log)
+        cgs, cp = m1["m1_cgsb_pf"], m1["m1_cgd_pf"] + args.cp_extra_pf
+    except (OSError, ValueError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     print(f"M1: Cgs + Cgb {cgs:.3f} pF, Cp {cp:.3f} pF with {args.cp_extra_pf:.2f} pF of wiring and plate", flush=True)
 
     ce_values = np.linspace(0.3, 3.0, 55)

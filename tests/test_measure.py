@@ -155,3 +155,11 @@ def test_read_wrdata_pairs(tmp_path):
     waves = measure.read_wrdata(path, ["a", "b"])
     assert list(waves["time"]) == [0.0, 1e-12, 2e-12]
     assert list(waves["b"]) == [2.0, 2.5, 2.7]
+
+
+def test_read_figures(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("freq_ghz = 2.4988\nsome text = not a number\nduty_pct = 48.8\n")
+    assert measure.read_figures(log) == {"freq_ghz": 2.4988, "duty_pct": 48.8}
+    with pytest.raises(MeasureError, match="no such log"):
+        measure.read_figures(tmp_path / "missing.log")
