@@ -90,7 +90,7 @@ Trim
 
 ``kolclapp/trim.py`` runs on transistors. It picks the band nearest 2.50 GHz at 0.9 V at 27 C and
 1.8 V by secant steps on 1/f^2 (four runs at most in practice), then the lowest amplitude code whose
-node-s swing reaches 0.59 V (the typical swing at code 3), then the lock voltage, again by secant
+node-s swing reaches 0.58 V (the typical swing at band 5 and code 3, less 1%), then the lock voltage, again by secant
 steps. With those frozen, it measures the drift at the point's temperature and supply and locks
 again there. A run holds at most 12 simulations. Every simulation starts from its own operating
 point with a kick and runs 16 ns, so that all searches compare runs of the same length: the bank's

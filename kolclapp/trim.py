@@ -35,8 +35,9 @@ MAX_SIMULATIONS = 12
 LOCK_TOLERANCE = 2e-4
 
 # Swing target of the amplitude trim: node-s peak-to-peak that the first cut
-# reaches at amplitude code 3 at typical (see the design document, sizing).
-SWING_TARGET_V = 0.59
+# reaches at band 5 and amplitude code 3 at typical, 0.587 V in the trim's own
+# 16 ns runs, less 1% so that typical settles on code 3.
+SWING_TARGET_V = 0.58
 
 
 class TrimError(RuntimeError):
