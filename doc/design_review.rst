@@ -33,8 +33,9 @@ reason for none, and the test or run that covers it.
    * - R3
      - The varactor threshold drifts about -1.5 mV/K, so the lock voltage falls about 0.145 V at 125 C.
      - high
-     - vb comes from a pfet_01v8 replica of Cv at the same length and well bias, so that vb rises
-       with temperature.
+     - vb comes from a pfet_01v8 replica of Cv at the same length, in weak inversion like the
+       varactor at 0.9 V, so that vb rises about 2 mV/K. Neither well is on vdd, so the body
+       effect adds no supply pushing.
      - cv bench (own row varactor_tracking, the lock shift over -40 to 125 C at every corner), and
        the trim bench (trim_lock and drift rows).
    * - R4
@@ -73,9 +74,9 @@ reason for none, and the test or run that covers it.
        0.5 V before inversion raises it, so frequency first rises with control and a PLL can latch
        at the rail.
      - high
-     - The n-wells of Cv and its replica are tied to vdd, so the device never reaches
-       accumulation and Cv rises over the whole control range. The transition moves about 0.15 V
-       higher, which vb's level and node B's swing absorb.
+     - Cv's n-well is tied to vw, vg (about 1.33 V) through 100 kohm, well above node B, so the
+       device never reaches accumulation and Cv rises over the whole control range. A well on vdd
+       was tried first and moved the transition about 0.15 V higher and added supply pushing.
      - bands bench steps control by 0.1 V in bands 0, 7, 8 and 15, and the own row tune_monotonic
        requires that frequency never rises.
    * - D1
@@ -83,9 +84,12 @@ reason for none, and the test or run that covers it.
        resistors, load node s. The gate port's Rneg at 2.5 GHz was a third lower than with the body
        tied, and the start-up ratio at ss, 125 C, code 0 fell to about 1.3.
      - high
-     - M1 sits in an isolated p-well over deep n-well with its body tied to the source. The p-well
-       junction (kit model pw2dn) adds to Ce. M1 is built from 60 um slices.
-     - startup bench at every corner.
+     - M1 is built from 60 um slices, and a narrower 480 um at L = 0.5 um gives the most Rneg per
+       mA. An isolated p-well with the body on the source gave a third more Rneg, but the kit's
+       p-well junction model stalled ngspice (design notes), so the body stays on vss. The
+       small-signal start-up ratio is 1.8 at typical and 1.4 in the start-up case, below the plan's
+       budget, and the start-up row is met at every corner.
+     - startup bench at every corner, port bench (make sizing).
    * - D2
      - Cb's metal 3 plate, about 0.18 pF for a single 20 pF MIM, sits at coil_a. Through Cb it acts
        on the tank like a shunt at the gate and raised the series loss by about 40%.
