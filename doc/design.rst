@@ -34,8 +34,8 @@ Voltage, Wide Tuning VCO Design at 2.4 GHz, section Design Procedure and Results
 5. L last: 6.9 nH puts band 5 at 2.50 GHz at 0.9 V at typical.
 
 The tuning ratio of band 0 against Ce follows the reference's section Tuning Range, with the
-kit's varactor C-V and M1's gate capacitance. At the design's Ce it is about 18%, which the
-bands bench confirms for band 0 at typical.
+kit's varactor C-V and M1's gate capacitance. At the design's Ce it is about 18%, against 17.0%
+that the bands bench of the CI run measures for band 0 at typical.
 
 .. image:: img/tuning_ratio.png
 
@@ -69,8 +69,10 @@ Sizing
 The small-signal start-up ratio is below the plan's budget of 3 at typical and 1.6 in the start-up
 case. The binding row is the start-up time, which the startup bench meets at every corner (within
 31 ns of enable), because the coil's Q of 10 gives the tank a time constant of a few ns. M1 stays
-saturated at the gate's peak at ss, -40 C, 1.62 V and code 7 (gate to drain well under M1's
-threshold), and the sink's trough on node s stays near the 0.35 V edge of its compliance.
+saturated at the gate's peak at ss, -40 C, 1.62 V and code 7 (the gate rises 0.5 V above the
+drain, well under M1's threshold there). Node s's trough reaches 0.32 V at typical and 0.37 V at
+ss, -40 C at code 7, at or just below the 0.35 V edge of the sink's compliance, so the sink
+current dips briefly at each trough.
 
 Bias, buffer and enable
 -----------------------

@@ -28,7 +28,31 @@ built yet.
 Figures from the schematic, from the CI run named below the table (`signoff run
 signoff/kolclapp.toml`, five corners, ten mismatch samples for the duty row).
 
-RESULTS_TABLE
+| Row | Specification's limit | Result, worst over its corners | Source |
+|---|---|---|---|
+| osc_typical | 2.45 to 2.55 GHz at typical | 2.4988 GHz | schematic |
+| osc_swing | at least 90% of vdd | 106.4% (ff, 125 C) | schematic |
+| trim_lock | 0.7 to 1.1 V after trim | 0.805 to 0.978 V over 12 points | schematic, trim on transistors |
+| drift | within 1.5% | -1.33% to +1.13% over 12 points | schematic, trim on transistors |
+| tune_band0 | at least 4% | 16.2% (ss, -40 C) | schematic |
+| tune_band7 | at least 4% | 8.8% (ss, -40 C) | schematic |
+| tune_band8 | at least 4% | 8.1% (ss, -40 C) | schematic |
+| tune_band15 | at least 4% | 5.2% (ss, 125 C) | schematic |
+| band_overlap | at least 30% | 97.3% (ss, 125 C) | schematic |
+| startup | at most 100 ns | 30.6 ns (ff, 125 C) | schematic |
+| duty | 45 to 55% | 47.9% to 50.2% | schematic |
+| duty_mismatch | 45 to 55% over 10 samples | 48.7% to 49.0% | schematic, mismatch |
+| supply_current | at most 8 mA at typical, code 7 | 4.52 mA | schematic |
+| phase_noise | at most -100 dBc/Hz | not built yet (model) | model |
+| phase_noise_typical (stretch) | at most -106 dBc/Hz | not built yet (model) | model |
+| model_agreement | within 1% | not built yet (model) | model |
+| clk_low_without_iref (own) | clk within 10% of vss | 0.02% (ff, 125 C) | schematic |
+| tune_monotonic (own) | no rising 0.1 V step | 0 rising steps | schematic |
+| varactor_tracking (own) | lock shift within 50 mV | 8.7 mV (ff, -40 C process) | schematic |
+
+CI run: `.ci/run` on a fresh clone of commit 2c2314a with ../shared beside it, ending SIGNOFF OPEN.
+The drawn core and band bank, the model and the planted faults are not built yet, and they are
+listed in `signoff/pending` with the two model rows.
 
 ## Use
 
@@ -42,7 +66,8 @@ RESULTS_TABLE
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`. CI is `.ci/run`, which installs the pinned
-Python packages and calls `make test`. CI_TIME
+Python packages and calls `make test`. On this machine (8 cores) the CI run of commit 2c2314a took 6 min 42 s of wall time and
+40 min of CPU time.
 
 ## Pins
 
