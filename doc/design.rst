@@ -54,8 +54,10 @@ with its well on its source, hung from vx, a gate-source multiplier near 1.1 V: 
 At 0.9 V the varactor works on the foot of its C-V, in weak inversion, so the replica runs in weak
 inversion too, and vb rises 2 mV/K (0.04 V at -40 C, 0.17 V at 27 C, 0.37 V at 125 C, at
 typical). The cv bench measures the C-V at -40, 27 and 125 C, small-signal and averaged over a
-0.38 V node-B swing (the amplitude that the osc bench shows at typical), and finds where the
-averaged Cv regains its 27 C value at 0.9 V.
+node-B amplitude of 0.38 V, and finds where the averaged Cv regains its 27 C value at 0.9 V. That
+amplitude is from the osc bench of the cut before the well moved to vw. The CI run's osc bench
+shows 0.35 V at typical, so the averaging assumes a swing about 9% too large, and the cv figures
+have not been run again with 0.35 V.
 
 .. include:: cv_table.rst
 

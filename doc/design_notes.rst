@@ -52,8 +52,8 @@ Frozen frequency drifted 1.75% at 125 C and 1.62 V
    through 100 kohm with 4 pF in the core, and the replica's well on its own source. The replica
    runs at about 0.09 uA/um, in weak inversion like the varactor at 0.9 V, and vx is 7/6 of the
    nmos Vgs, so vb is 0.17 V at 27 C and 0.04 V at -40 C. The lower body bias also brings the C-V
-   transition down from about 1.17 V to 1.12 V. The trim bench then gave drift from -1.37% to
-   +1.14% and locks from 0.81 to 0.99 V at all twelve points.
+   transition down from about 1.17 V to 1.12 V. The CI run of commit 2c2314a gave drift from
+   -1.33% to +1.13% and locks from 0.805 to 0.978 V at all twelve points.
 
 Trim resumed from a stale state
    Resuming each trim simulation from the last one's node voltages gave band 6 a lower frequency

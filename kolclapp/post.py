@@ -92,8 +92,9 @@ def bands(folder, vdd):
     show("rising_steps", sum(measure.rises_against_control(sweeps[code]) for code in BAND_CODES))
 
 
-# Node-B amplitude at band 5, amplitude code 4, 0.9 V, typical: half the
-# b_swing_v that the osc bench prints
+# Node-B amplitude for the swing average: half the b_swing_v that the osc bench
+# printed at typical for the cut before the varactor's well moved to vw. The
+# osc bench of the current cut prints 0.70 Vpp, so this is about 9% large.
 B_AMPLITUDE_V = 0.38
 CV_TEMPS = (-40, 27, 125)
 
