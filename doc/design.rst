@@ -33,6 +33,10 @@ Voltage, Wide Tuning VCO Design at 2.4 GHz, section Design Procedure and Results
    0.22 pF at code 0.
 5. L last: 6.9 nH puts band 5 at 2.50 GHz at 0.9 V at typical.
 
+With M1's Cgs + Cgb of 1.26 pF at code 4 (m1caps bench, in the sizing tables) and Ce of about
+1.0 pF, Cser is 0.56 pF. Cp is about 0.24 pF: M1's Cgd of 0.12 pF, 0.03 pF of gate wiring and
+Cb's 0.09 pF plate, both estimated. Cp/Cser is therefore 0.43, and Cp divides Rneg by about 2.0.
+
 The tuning ratio of band 0 against Ce follows the reference's section Tuning Range, with the
 kit's varactor C-V and M1's gate capacitance. At the design's Ce it is about 18%, against 17.0%
 that the bands bench of the CI run measures for band 0 at typical.
