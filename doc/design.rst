@@ -7,7 +7,9 @@ through the DC block Cb and the off-macro coil to node B, which carries the inve
 Cv and the 4-bit band bank. A cascoded mirror sinks the core current from node s, and a
 self-biased buffer, AC-coupled to node s, drives clk into the first divider stage. All figures in
 this document are from the schematic (first cut, not drawn) with junction areas and estimated wire
-loads. Each table names the run that made it.
+loads. Each table names the run that made it. Figures in the text come from the CI run of commit
+2c2314a (its sign-off run folder, and ``make sizing``, ``make cv`` and ``make tuning-ratio`` on
+the same clone), except where the text names another run.
 
 Tank
 ----
@@ -24,13 +26,14 @@ Voltage, Wide Tuning VCO Design at 2.4 GHz, section Design Procedure and Results
 1. Ce first. Simulated port impedance, not the hand formula, set the choice, because the kit's
    body resistors and gmb load node s. M1 is 480 um at L = 0.5 um in eight 60 um slices, and Ce
    is 0.52 pF of MIM. M1's source junction, the sink's output (0.36 pF) and the buffer's coupling
-   (0.02 pF) bring Ce to about 1.0 pF.
+   (0.02 pF) bring Ce to about 1.0 pF. The sink's and the buffer's figures come from their block
+   benches at tt (``signoff sim`` outside CI, block benches not kept in the project).
 2. Cb = 20 pF, twenty times Ce, as ten stacks of cap_mim_m3_1 under cap_mim_m3_2. Metal 4, the
    top plate of the lower MIM, is on the gate.
 3. Cv is 800 um of pfet_01v8 at L = 0.5 um. Its swing-averaged capacitance at 0.9 V is 1.09 pF,
    near Ce.
 4. The bank's step is 71 fF (unit MIM 86 fF over a 42 um switch), 1.07 pF full scale, with
-   0.22 pF at code 0.
+   0.22 pF at code 0, from the bank's AC block bench at tt (``signoff sim`` outside CI).
 5. L last: 6.9 nH puts band 5 at 2.50 GHz at 0.9 V at typical.
 
 With M1's Cgs + Cgb of 1.26 pF at code 4 (m1caps bench, in the sizing tables) and Ce of about
@@ -97,7 +100,7 @@ Trim
 ----
 
 ``kolclapp/trim.py`` runs on transistors. It picks the band nearest 2.50 GHz at 0.9 V at 27 C and
-1.8 V by secant steps on 1/f^2 (four runs at most in practice), then the lowest amplitude code whose
+1.8 V by secant steps on 1/f^2 (three or four runs in the CI run), then the lowest amplitude code whose
 node-s swing reaches 0.58 V (the typical swing at band 5 and code 3, less 1%), then the lock voltage, again by secant
 steps. With those frozen, it measures the drift at the point's temperature and supply and locks
 again there. A run holds at most 12 simulations. Every simulation starts from its own operating

@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix. The
-runs named are ``signoff sim`` runs of the schematic, unless a note says otherwise.
+Each entry is a failure met while the first cut was designed, with its cause and the fix. Unless
+a note names the CI run, its figures come from design-time runs of the schematic (``signoff sim``
+on the project's benches, or plain ngspice on scratch decks of the tank and the gate port) whose
+folders were not kept.
 
 Gate port too lossy with M1's body on vss
    The first core (600 um of M1 as one instance) gave only about -11 ohm at the gate port at

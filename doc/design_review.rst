@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit work, from the specification and the plan alone, by hand
 calculation against the kit's model cards. A second reading of the plan added case C1. Cases D1 and
 D2 came out of the first simulations of the tank and changed the architecture, so they are listed
-here with the same treatment. The table gives each failing case, its severity, the fix or the
+here with the same treatment (their figures come from design-time port-impedance runs of the
+schematic, whose folders were not kept). The table gives each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it.
 
 .. list-table::
