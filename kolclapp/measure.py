@@ -46,6 +46,61 @@ def read_wrdata(path, names):
     return waves
 
 
+def read_named(path):
+    """Read a wrdata file written with wr_vecnames and wr_singlescale into a dict by column name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    with path.open() as handle:
+        names = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            if not line.strip():
+                continue
+            try:
+                rows.append([float(field) for field in line.split()])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
+    if len(names) < 2 or names[0] != "time":
+        raise MeasureError(f"{path}: no header of vector names starting with time")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: a column name repeats")
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path}: expected {len(names)} columns in every row")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: waveform holds nan or inf")
+    waves = {name: data[:, index] for index, name in enumerate(names)}
+    check_time(waves["time"])
+    return waves
+
+
+def terminal_stress(waves, devices, start=None):
+    """Largest voltage between any two terminals of any device, after start.
+
+    waves maps net names to arrays over waves['time']; devices is a list of
+    (name, nets). Returns the voltage and the device and nets where it occurs.
+    """
+    time = check_time(waves["time"])
+    keep = np.ones(time.shape, dtype=bool) if start is None else time >= start
+    if np.count_nonzero(keep) < 3:
+        raise MeasureError(f"fewer than three points after {start}")
+    worst = (-1.0, None)
+    for name, nets in devices:
+        for net in nets:
+            if net not in waves:
+                raise MeasureError(f"device {name}: net {net} was not written")
+        unique = sorted(set(nets))
+        for i, first in enumerate(unique):
+            for second in unique[i + 1:]:
+                value = float(np.max(np.abs(waves[first][keep] - waves[second][keep])))
+                if value > worst[0]:
+                    worst = (value, (name, first, second))
+    if worst[1] is None:
+        raise MeasureError("no device has two distinct terminals")
+    return worst
+
+
 def read_figures(path):
     """Lines 'name = number' of a bench log, as a dict."""
     path = Path(path)
@@ -148,6 +203,41 @@ def cycle_swings(time, values, level, cycles=20):
 def smallest_swing(time, values, level, cycles=20):
     """The worst (smallest) peak-to-peak among the last whole cycles."""
     return float(cycle_swings(time, values, level, cycles).min())
+
+
+def held_levels(time, values, level, cycles=20, share=0.5):
+    """High and low levels that a clock holds in each of the last whole cycles.
+
+    The held high level is the lowest value in the central share of the high
+    phase, and the held low level the highest value in the central share of
+    the low phase, so that overshoot and ringing at the edges never count.
+    Returns two arrays, one entry a cycle.
+    """
+    if not 0 < share <= 1:
+        raise MeasureError(f"the central share must lie in (0, 1], not {share}")
+    time = check_time(time)
+    values = np.asarray(values, dtype=float)
+    rises = last_cycles(crossings(time, values, level, "rise"), cycles)
+    falls = crossings(time, values, level, "fall")
+    highs, lows = [], []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise MeasureError(f"cycle at {start:.4g} s has {inside.size} falling edges")
+        fall = inside[0]
+        for first, last, store, pick in ((start, fall, highs, np.min), (fall, stop, lows, np.max)):
+            margin = 0.5 * (1 - share) * (last - first)
+            centre = (time >= first + margin) & (time <= last - margin)
+            if np.count_nonzero(centre) < 2:
+                raise MeasureError(f"cycle at {start:.4g} s holds fewer than two points in a phase")
+            store.append(float(pick(values[centre])))
+    return np.array(highs), np.array(lows)
+
+
+def held_swing(time, values, level, cycles=20):
+    """The smallest held high less held low among the last whole cycles."""
+    highs, lows = held_levels(time, values, level, cycles)
+    return float((highs - lows).min())
 
 
 def mean(time, values, start=None, stop=None):

@@ -163,3 +163,50 @@ def test_read_figures(tmp_path):
     assert measure.read_figures(log) == {"freq_ghz": 2.4988, "duty_pct": 48.8}
     with pytest.raises(MeasureError, match="no such log"):
         measure.read_figures(tmp_path / "missing.log")
+
+
+def overshooting(time, wave, spike=0.15, width=15e-12):
+    """Add a spike above the rail after every rising edge and below it after every falling edge."""
+    out = wave.copy()
+    for edge, sign in ((measure.crossings(time, wave, VDD / 2, "rise"), 1), (measure.crossings(time, wave, VDD / 2, "fall"), -1)):
+        for instant in edge:
+            near = (time > instant) & (time < instant + width)
+            out[near] += sign * spike
+    return out
+
+
+def test_held_swing_ignores_overshoot():
+    time, wave = square(2.5e9, 0.5, 30, points=400, low=0.05, high=1.70)
+    spiky = overshooting(time, wave)
+    assert measure.smallest_swing(time, spiky, VDD / 2) > 1.9
+    assert measure.held_swing(time, spiky, VDD / 2) == pytest.approx(1.65, abs=1e-9)
+
+
+def test_held_swing_catches_a_half_swing():
+    time, wave = square(2.5e9, 0.5, 30, points=400, low=0.45, high=1.35)
+    assert measure.held_swing(time, overshooting(time, wave), VDD / 2) == pytest.approx(0.90, abs=1e-9)
+
+
+def test_held_swing_picks_the_worst_cycle_in_either_order():
+    time, full = square(2.5e9, 0.5, 30, points=400)
+    time, short = square(2.5e9, 0.5, 30, points=400, high=1.2)
+    for first, second in ((full, short), (short, full)):
+        # splice in the middle of a low phase, where both clocks are at 0 V
+        wave = np.where(time < 15.75 / 2.5e9, first, second)
+        assert measure.held_swing(time, wave, 0.6) == pytest.approx(1.2, abs=1e-9)
+
+
+def test_held_levels_read_a_sagging_plateau():
+    time, wave = square(2.5e9, 0.5, 30, points=400)
+    phase = (time * 2.5e9) % 1.0
+    sag = np.where((phase > 0.2) & (phase < 0.3), 0.4, 0.0)
+    highs, _ = measure.held_levels(time, wave - sag, VDD / 2)
+    assert highs.max() == pytest.approx(VDD - 0.4, abs=1e-9)
+
+
+def test_held_swing_needs_whole_cycles():
+    time, wave = square(2.5e9, 0.5, 5, points=400)
+    with pytest.raises(MeasureError):
+        measure.held_swing(time, wave, VDD / 2, cycles=20)
+    with pytest.raises(MeasureError):
+        measure.held_swing(time, np.full_like(time, 0.9), VDD / 2)
