@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kolclapp import measure
+from kolclapp import measure, netlist
 
 CYCLES = 20
 BAND_CODES = (0, 7, 8, 15)
@@ -38,7 +38,8 @@ def osc(folder, vdd):
     waves = measure.read_wrdata(folder / "osc.txt", ["clk", "s", "b", "g"])
     time, clk = waves["time"], waves["clk"]
     show("freq_ghz", measure.frequency(time, clk, vdd / 2, CYCLES) / 1e9)
-    show("swing_pct", 100 * measure.smallest_swing(time, clk, vdd / 2, CYCLES) / vdd)
+    # held levels, so that the output stage's edge overshoot cannot count as swing
+    show("swing_pct", 100 * measure.held_swing(time, clk, vdd / 2, CYCLES) / vdd)
     show("duty_pct", measure.duty_cycle(time, clk, vdd / 2, CYCLES))
     tank(time, waves, ("s", "b", "g"))
 
@@ -90,6 +91,28 @@ def bands(folder, vdd):
         show(f"tune_b{code}_pct", measure.tuning_range_pct(sweeps[code]))
     show("overlap_b7_b8_pct", measure.overlap_pct(sweeps[7], sweeps[8]))
     show("rising_steps", sum(measure.rises_against_control(sweeps[code]) for code in BAND_CODES))
+
+
+ROOT = Path(__file__).resolve().parent.parent
+STRESS_BANDS = (0, 15)
+STRESS_START = 10e-9
+
+
+def bankstress(folder, vdd):
+    """Largest voltage across any two terminals of any bank device, read from the bank's schematic."""
+    try:
+        devices = netlist.devices(ROOT / "cells" / "kolclapp_bank.spice", "kolclapp_bank")
+    except netlist.NetlistError as error:
+        raise measure.MeasureError(str(error)) from None
+    worst = []
+    for code in STRESS_BANDS:
+        named = measure.read_named(folder / f"bankstress_{code}.txt")
+        waves = {name.removeprefix("net_"): values for name, values in named.items()}
+        value, (device, first, second) = measure.terminal_stress(waves, devices, start=STRESS_START)
+        print(f"band {code}: {value:.4f} V across {device} ({first} to {second})", flush=True)
+        show(f"stress_b{code}_v", value)
+        worst.append(value)
+    show("stress_v", max(worst))
 
 
 # Node-B amplitude for the swing average: half the b_swing_v that the osc bench
@@ -179,7 +202,7 @@ def cv(folder, vdd):
     show("lock_shift_mv", 1e3 * max(shifts, key=abs))
 
 
-BENCHES = {"cv": cv, "osc": osc, "supply": supply, "startup": startup, "noiref": noiref, "bands": bands}
+BENCHES = {"bankstress": bankstress, "cv": cv, "osc": osc, "supply": supply, "startup": startup, "noiref": noiref, "bands": bands}
 
 
 def main(argv):
