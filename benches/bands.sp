@@ -4,7 +4,7 @@ kolclapp bands: bands 0, 7, 8 and 15 over 0.2 to 1.6 V control in 0.1 V steps
 XCOIL coil_a coil_b coil
 
 .save v(clk)
-.tran 5p 16n
+.tran 5p 40n
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ kolclapp osc: band 5, amplitude code 4, control 0.9 V
 XCOIL coil_a coil_b coil
 
 .save v(clk) v(xdut.s) v(coil_b) v(xdut.g)
-.tran 5p 30n
+.tran 5p 40n
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ kolclapp supply: band 5, amplitude code 7, control 0.9 V
 XCOIL coil_a coil_b coil
 
 .save v(clk) i(vdd) v(xdut.s) v(xdut.g)
-.tran 5p 30n
+.tran 5p 40n
 
 .control
 set num_threads=1

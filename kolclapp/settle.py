@@ -1,0 +1,75 @@
+"""Settling of the tank's bias against the trim's run length.
+
+As a command bench it runs the production trim at 27 C and 1.8 V on
+transistors, then long runs of the osc condition, the trim condition and the
+four frozen points of the trim box. Each long run gives the frequency over the
+20 cycles that a trim or bands run judges (ending at trim.RUN_NS) and over the
+last 20 cycles, and the error between them.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from kolclapp import measure, trim
+
+LONG_NS = 200
+OSC = (5, 4, 0.9)
+BOX = ((-40.0, 1.62), (-40.0, 1.98), (125.0, 1.62), (125.0, 1.98))
+
+
+def window_frequency(waves, vdd, stop):
+    time, clk = measure.window(waves["time"], waves["clk"], stop=stop)
+    return measure.frequency(time, clk, vdd / 2, 20)
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"error: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+    root = Path(__file__).resolve().parent.parent
+    sim = trim.Transistors(root, folder, header.read_text(), netlist)
+    try:
+        print(f"trim at {trim.TRIM_TEMP_C:g} C and {trim.TRIM_VDD_V:g} V", flush=True)
+        counted = trim.Counted(lambda band, amp, vctrl: sim.run(trim.TRIM_TEMP_C, trim.TRIM_VDD_V, band, amp, vctrl),
+                               trim.Budget())
+        done, _ = trim.production_trim(counted)
+        print(f"trimmed: band {done.band}, amp {done.amp}, vctrl {done.vctrl:.4f} V", flush=True)
+
+        cases = [("osc", temp, vdd, *OSC), ("trim", trim.TRIM_TEMP_C, trim.TRIM_VDD_V, done.band, done.amp, done.vctrl)]
+        cases += [(f"frozen_{'m40' if t < 0 else f'{t:g}'}c_{v:g}v".replace(".", "p"), t, v, done.band, done.amp, done.vctrl)
+                  for t, v in BOX]
+        settled = {}
+        worst = 0.0
+        for name, case_temp, case_vdd, band, amp, vctrl in cases:
+            waves = sim.simulate(case_temp, case_vdd, band, amp, vctrl, run_ns=LONG_NS)
+            judged = window_frequency(waves, case_vdd, trim.RUN_NS * 1e-9)
+            last = window_frequency(waves, case_vdd, None)
+            error = 100.0 * (judged / last - 1)
+            settled[name] = (judged, last)
+            worst = max(worst, abs(error))
+            print(f"{name}: {judged / 1e9:.5f} GHz at {trim.RUN_NS} ns, {last / 1e9:.5f} GHz at {LONG_NS} ns", flush=True)
+            print(f"{name}_error_pct = {error:.4f}")
+    except (trim.TrimError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # drift as the trim bench judges it and as it settles
+    for name, (judged, last) in settled.items():
+        if name.startswith("frozen"):
+            short = 100.0 * (judged / settled["trim"][0] - 1)
+            long = 100.0 * (last / settled["trim"][1] - 1)
+            print(f"{name}_drift_judged_pct = {short:.4f}")
+            print(f"{name}_drift_settled_pct = {long:.4f}")
+    print(f"worst_error_pct = {worst:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
