@@ -58,24 +58,49 @@ Xa0c0 isink ncass a0m vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=8 ad=4.35 as=4.
 Xa0b0 a0m nsink a0s vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
 Xa0s a0s a0on vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=1.45 pd=12.32 ps=12.32
 
-* gate bias, M1 replica at 50 uA, the density of 2.8 mA in 600 um
+* gate bias, M1 replica at 200 uA, the density of 2.8 mA in 600 um
+* The rectified swing of the tank pushes charge into vg and vb at every start. Four units of
+* replica, about 3 kohm out, hand it back within a few tens of ns, where one unit took about 100 ns.
 Xvgp0 vg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
 Xvgp1 vg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
-Xvgr vg vg vgs vss sky130_fd_pr__nfet_01v8 w=10.7 l=0.5 nf=2 ad=1.5515 as=1.5515 pd=11.86 ps=11.86
-* 10.2 kohm puts 0.49 V under the replica, vg near 1.32 V
-Xvgs vgs vss vss sky130_fd_pr__res_high_po w=0.69 l=20.5
+Xvgp2 vg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
+Xvgp3 vg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
+Xvgp4 vg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
+Xvgp5 vg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
+Xvgp6 vg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
+Xvgp7 vg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
+Xvgr0 vg vg vgs vss sky130_fd_pr__nfet_01v8 w=10.7 l=0.5 nf=2 ad=1.5515 as=1.5515 pd=11.86 ps=11.86
+Xvgr1 vg vg vgs vss sky130_fd_pr__nfet_01v8 w=10.7 l=0.5 nf=2 ad=1.5515 as=1.5515 pd=11.86 ps=11.86
+Xvgr2 vg vg vgs vss sky130_fd_pr__nfet_01v8 w=10.7 l=0.5 nf=2 ad=1.5515 as=1.5515 pd=11.86 ps=11.86
+Xvgr3 vg vg vgs vss sky130_fd_pr__nfet_01v8 w=10.7 l=0.5 nf=2 ad=1.5515 as=1.5515 pd=11.86 ps=11.86
+* four 10.2 kohm in parallel put 0.49 V under the replica, vg near 1.32 V
+Xvgs0 vgs vss vss sky130_fd_pr__res_high_po w=0.69 l=20.5
+Xvgs1 vgs vss vss sky130_fd_pr__res_high_po w=0.69 l=20.5
+Xvgs2 vgs vss vss sky130_fd_pr__res_high_po w=0.69 l=20.5
+Xvgs3 vgs vss vss sky130_fd_pr__res_high_po w=0.69 l=20.5
 * 2 pF keeps the gate swing coupled through 5 kohm to about 10 mVpp
 Xvgc0 vg vss sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 Xvgc1 vg vss sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 
-* reference for vb, gate-source multiplier of 7/6, vx near 1.1 V
-* The nmos runs near its zero temperature coefficient current, about 14 uA/um at L = 1, and its
-* width sets vb at 27 C. The pmos feed gives 80 uA, the divider takes 10 uA and the replica 9 uA.
+* reference for vb, gate-source multiplier of 6.2/6, vx near 1.14 V
+* The nmos runs at about 30 uA/um, twice its zero temperature coefficient density, so that vx rises
+* 0.5 mV/K and vb about 2.5 mV/K. The extra slope cancels the drift of M1 and node s as well as the
+* varactor's, and the short top resistor keeps vb near 60 mV at -40 C. The pmos feed gives 320 uA,
+* the divider takes 12 uA and the replica 36 uA.
 Xvxp0 vx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
 Xvxp1 vx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
-Xvxn vx vxt vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
-* one unit over six units
-Xvxr0 vx vxt vss sky130_fd_pr__res_high_po w=0.35 l=20
+Xvxp2 vx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xvxp3 vx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xvxp4 vx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xvxp5 vx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xvxp6 vx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xvxp7 vx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xvxn0 vx vxt vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xvxn1 vx vxt vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xvxn2 vx vxt vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xvxn3 vx vxt vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* a fifth of a unit over six units
+Xvxr0 vx vxt vss sky130_fd_pr__res_high_po w=0.35 l=4
 Xvxr1 vxt vxb vss sky130_fd_pr__res_high_po w=0.35 l=20
 Xvxr2 vxb vxc vss sky130_fd_pr__res_high_po w=0.35 l=20
 Xvxr3 vxc vxd vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -85,18 +110,45 @@ Xvxr6 vxf vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 * 0.5 pF steadies vx
 Xvxc vx vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* varactor well bias, vg through 100 kohm, filtered by the core's well decoupling
-* vg sits near 1.33 V over temperature and supply, high enough above vctrl's 1.6 V top that the
-* varactor's source junctions stay below 0.35 V of forward bias
-Xvwr vg vw vss sky130_fd_pr__res_high_po w=0.35 l=105
+* varactor well bias, gate-source multiplier of 14.5/9, vw near 1.48 V
+* The well must stay within 0.2 V of vctrl's 1.6 V top, or the varactor's p+ junctions conduct into it,
+* and it must not follow vdd, because the varactor's body effect would turn that into supply pushing.
+* The feed runs at 0.1 uA/um, so that it stays saturated with 0.17 V across it at 1.62 V.
+Xwpn wpb iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+Xwpd wpb wpb vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+Xwpf0 vw wpb vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+Xwpf1 vw wpb vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+* 1.8 um at L = 2, near its zero temperature coefficient density
+Xwn vw wt vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=2 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* 5.5 units over nine units
+Xwr0 vw w1 vss sky130_fd_pr__res_high_po w=0.35 l=30
+Xwr1 w1 w2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+Xwr2 w2 w3 vss sky130_fd_pr__res_high_po w=0.35 l=20
+Xwr3 w3 w4 vss sky130_fd_pr__res_high_po w=0.35 l=20
+Xwr4 w4 wt vss sky130_fd_pr__res_high_po w=0.35 l=20
+Xwr5 wt w6 vss sky130_fd_pr__res_high_po w=0.35 l=20
+Xwr6 w6 w7 vss sky130_fd_pr__res_high_po w=0.35 l=20
+Xwr7 w7 w8 vss sky130_fd_pr__res_high_po w=0.35 l=20
+Xwr8 w8 w9 vss sky130_fd_pr__res_high_po w=0.35 l=20
+Xwr9 w9 w10 vss sky130_fd_pr__res_high_po w=0.35 l=20
+Xwr10 w10 w11 vss sky130_fd_pr__res_high_po w=0.35 l=20
+Xwr11 w11 w12 vss sky130_fd_pr__res_high_po w=0.35 l=20
+Xwr12 w12 w13 vss sky130_fd_pr__res_high_po w=0.35 l=20
+Xwr13 w13 vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-* varactor replica, 9 uA in 100 um at the varactor length, well on its source
+* varactor replica, 36 uA in 400 um at the varactor length, well on its source
 * At about 0.09 uA/um it sits in weak inversion, where the varactor works near 0.9 V, so that vb follows
-* the foot of the C-V as well as its midpoint. Neither it nor the varactor has its well on vdd
-Xvbr vx vb vb vx sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-* pull down vb with 10 uA in weak inversion
+* the foot of the C-V as well as its midpoint. Four units keep vb within a few mV while the tank starts
+Xvbr0 vx vb vb vx sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+Xvbr1 vx vb vb vx sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+Xvbr2 vx vb vb vx sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+Xvbr3 vx vb vb vx sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+* pull down vb with 40 uA in weak inversion
 * vb falls to about 20 mV at -40 C, and a pull-down in weak inversion loses the least current there.
-Xvbn vb vbw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xvbn0 vb vbw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xvbn1 vb vbw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xvbn2 vb vbw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xvbn3 vb vbw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
 Xvbd vbw vbw vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
 Xvbp vbw pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
 * 3.6 pF keeps the node-B swing coupled through 1.5 kohm to about 9 mVpp
