@@ -3,7 +3,7 @@
 
 * blocks
 XCORE vdd vss g s coil_b vctrl vw kolclapp_core
-XBANK vdd vss coil_b band0 band1 band2 band3 kolclapp_bank
+XBANK vw vss coil_b band0 band1 band2 band3 kolclapp_bank
 XBIAS vdd vss iref en amp0 amp1 amp2 s vg vb vw on kolclapp_bias
 XBUF vdd vss s on clk kolclapp_buf
 

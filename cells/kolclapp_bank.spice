@@ -1,5 +1,5 @@
 * Band capacitor bank
-.subckt kolclapp_bank vdd vss b band0 band1 band2 band3
+.subckt kolclapp_bank vlo vss b band0 band1 band2 band3
 
 * Each unit is a 6.4 um square MIM (86 fF) over a 42 um switch, for a 71 fF step
 * at tt. The MIM is larger than the step because the off switch still leaves
@@ -14,35 +14,57 @@
 * Cgs rather than through a driver's on-resistance, which would halve the
 * off-state Q.
 *
-* The plates return to band_n, which is at vdd when the bit is off and at 0 V
-* when it is on, so neither state draws current. The plate resistor sets the
-* off-state Q (about 90). Both resistors scale as 1/weight, so every bit settles
-* in the same time.
+* The bank's logic runs on vlo, the varactor's well bias near 1.48 V, and never on vdd. An off plate
+* returns to ret, which is at vlo, so that it swings about 1.48 V with node B and no device sees more
+* than 1.98 V across any two terminals. On vdd the off plate peaked at vdd plus the coupled swing,
+* 2.4 V at ff. An on plate returns to 0 V through its switch, so neither state draws current. The
+* plate resistor sets the off-state Q (about 90). Both resistors scale as 1/weight, so every bit
+* settles in the same time.
+
+* logic rail, vlo filtered
+* vlo carries the well's RF ripple, about 50 mVpp. The filter keeps it off the pin buffers, whose
+* inputs sit at the full pin level, so that no buffer sees the ripple on top of it.
+XRF vlo vlof vss sky130_fd_pr__res_high_po w=0.35 l=26
+XCF vlof vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * band0
 * pin buffer, long L against leakage
-XN1_0 band0_n band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP1_0 band0_n band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_0 band0_n band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_0 band0_n band0 vlof vlof sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN2_0 drive0 band0_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP2_0 drive0 band0_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2_0 drive0 band0_n vlof vlof sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* plate return level, vlo when off
+* The return has an inverter of its own, because a plate return on band0_n closed a loop through
+* the switch that could latch the bit on with its pin low, and operating points at tt and ss found it.
+XN3_0 ret0 drive0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3_0 ret0 drive0 vlof vlof sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold band0_n, which faces the full pin level, against the ripple coupled from drive0
+XCN0 band0_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * gate feed, 200 kohm for one unit
 XRG0 drive0 gate0 vss sky130_fd_pr__res_high_po w=0.35 l=200
 * plate return, 400 kohm for one unit
-XRP0 plate0 band0_n vss sky130_fd_pr__res_high_po w=0.35 l=400
+XRP0 plate0 ret0 vss sky130_fd_pr__res_high_po w=0.35 l=400
 * one unit, 7 um fingers for Q 41 at tt
 XC0_0 b plate0 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 XS0_0 plate0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
 
 * band1
 * pin buffer, long L against leakage
-XN1_1 band1_n band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP1_1 band1_n band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_1 band1_n band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_1 band1_n band1 vlof vlof sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN2_1 drive1 band1_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP2_1 drive1 band1_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2_1 drive1 band1_n vlof vlof sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* plate return level, vlo when off
+* The return has an inverter of its own, because a plate return on band1_n closed a loop through
+* the switch that could latch the bit on with its pin low, and operating points at tt and ss found it.
+XN3_1 ret1 drive1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3_1 ret1 drive1 vlof vlof sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold band1_n, which faces the full pin level, against the ripple coupled from drive1
+XCN1 band1_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * gate feed, 100 kohm for two units
 XRG1 drive1 gate1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 * plate return, 200 kohm for two units
-XRP1 plate1 band1_n vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRP1 plate1 ret1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 * two units, 7 um fingers for Q 41 at tt
 XC1_0 b plate1 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 XS1_0 plate1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
@@ -51,14 +73,21 @@ XS1_1 plate1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6
 
 * band2
 * pin buffer, long L against leakage
-XN1_2 band2_n band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP1_2 band2_n band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_2 band2_n band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_2 band2_n band2 vlof vlof sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN2_2 drive2 band2_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP2_2 drive2 band2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2_2 drive2 band2_n vlof vlof sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* plate return level, vlo when off
+* The return has an inverter of its own, because a plate return on band2_n closed a loop through
+* the switch that could latch the bit on with its pin low, and operating points at tt and ss found it.
+XN3_2 ret2 drive2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3_2 ret2 drive2 vlof vlof sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold band2_n, which faces the full pin level, against the ripple coupled from drive2
+XCN2 band2_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * gate feed, 50 kohm for four units
 XRG2 drive2 gate2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 * plate return, 100 kohm for four units
-XRP2 plate2 band2_n vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP2 plate2 ret2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 * four units, 7 um fingers for Q 41 at tt
 XC2_0 b plate2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 XS2_0 plate2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
@@ -71,14 +100,21 @@ XS2_3 plate2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6
 
 * band3
 * pin buffer, long L against leakage
-XN1_3 band3_n band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP1_3 band3_n band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_3 band3_n band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_3 band3_n band3 vlof vlof sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN2_3 drive3 band3_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP2_3 drive3 band3_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2_3 drive3 band3_n vlof vlof sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* plate return level, vlo when off
+* The return has an inverter of its own, because a plate return on band3_n closed a loop through
+* the switch that could latch the bit on with its pin low, and operating points at tt and ss found it.
+XN3_3 ret3 drive3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3_3 ret3 drive3 vlof vlof sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold band3_n, which faces the full pin level, against the ripple coupled from drive3
+XCN3 band3_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * gate feed, 25 kohm for eight units
 XRG3 drive3 gate3 vss sky130_fd_pr__res_high_po w=0.35 l=25
 * plate return, 50 kohm for eight units
-XRP3 plate3 band3_n vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRP3 plate3 ret3 vss sky130_fd_pr__res_high_po w=0.35 l=50
 * eight units, 7 um fingers for Q 41 at tt
 XC3_0 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 XS3_0 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
