@@ -4,14 +4,14 @@
 * M1, 480 um at L = 0.5 um as eight 60 um slices of 6 um fingers
 * L = 0.5 um and the narrow width give the most Rneg per mA with Cp and gmb counted.
 * Slices keep the kit's per-instance body resistors realistic
-XM1_0 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
-XM1_1 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
-XM1_2 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
-XM1_3 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
-XM1_4 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
-XM1_5 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
-XM1_6 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
-XM1_7 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
+XM1_0 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XM1_1 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XM1_2 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XM1_3 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XM1_4 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XM1_5 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XM1_6 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XM1_7 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
 
 * Ce, top plate on the source
 * 0.5 pF of MIM. M1's source junction, the sink and the buffer bring Ce to about 1.1 pF
@@ -22,26 +22,26 @@ XCE s vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * accumulation, so frequency falls over the whole control range, and it does not follow vdd, so the body effect
 * adds no supply pushing. Its lower body bias also brings the C-V transition closer to the 0.9 V trim point
 * 800 um at L = 0.5 um puts the swing-averaged Cv near Ce at 0.9 V. Twenty 40 um slices of 5 um fingers
-XCV_0 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_1 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_2 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_3 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_4 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_5 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_6 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_7 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_8 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_9 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_10 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_11 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_12 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_13 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_14 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_15 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_16 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_17 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_18 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
-XCV_19 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
+XCV_0 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_1 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_2 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_3 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_4 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_5 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_6 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_7 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_8 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_9 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_10 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_11 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_12 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_13 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_14 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_15 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_16 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_17 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_18 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCV_19 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * vw decoupling, returns the RF current through the well capacitance
 * 4 pF is eight times the gate-to-well capacitance in depletion
