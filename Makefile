@@ -1,6 +1,15 @@
 # kolclapp
 
-PYTHON ?= python3
+# Pinned Python environment, made on first use
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+ENV_STAMP := $(VENV)/.installed
+# The post scripts and command benches that signoff starts run the first python3 on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+# klayout.db runs in the machine's EDA Python
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+BLOCKS := kolclapp_core kolclapp_bank
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_027C_1v80
@@ -9,16 +18,25 @@ SIMDIR := build/signoff/kolclapp.sim
 # Ce of the design, all parts: MIM 0.52, M1's source junction about 0.1, sink 0.36, buffer 0.02
 DESIGN_CE_PF := 1.0
 
-.PHONY: all sim test pytest signoff lock cv tuning-ratio sizing clean
+.PHONY: all env sim test pytest signoff lock layout pex layout-plots settle crossings mismatch cv tuning-ratio sizing clean
 
 all: test
+
+# Create the pinned Python environment
+env: $(ENV_STAMP)
+
+$(ENV_STAMP): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir -r requirements.txt
+	@mkdir -p build/matplotlib
+	@touch $@
 
 # Copy the locked limits beside the configuration
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # Run the whole circuit at typical: frequency, swing, duty and current
-sim:
+sim: $(ENV_STAMP)
 	$(SIGNOFF) sim signoff/kolclapp.toml osc --corner $(TYPICAL) --samples 0
 	$(SIGNOFF) sim signoff/kolclapp.toml supply --corner $(TYPICAL) --samples 0
 
@@ -27,31 +45,80 @@ test: pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-pytest:
+pytest: $(ENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(ENV_STAMP) pex
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
+# Draw the core and the band bank into build/gds
+layout: $(BLOCKS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/devices.py
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/$*.py $@
+
+# Extract the drawn blocks and fold their fingers onto the schematic's slices, into build/pex
+pex: $(ENV_STAMP) layout
+	@mkdir -p build/pex
+	for block in $(BLOCKS); do \
+	  sed '/^extracted = /d' signoff/$$block.toml > build/pex/$$block.magic.toml || exit 1; \
+	  $(SIGNOFF) extract build/pex/$$block.magic.toml $$block || exit 1; \
+	  $(PYTHON) -m kolclapp.pex build/extracted/$$block.spice cells/$$block.spice $$block build/pex/$$block.spice || exit 1; \
+	done
+
+# Plots of the drawn blocks, into doc/img
+layout-plots: layout
+	for block in $(BLOCKS); do \
+	  $(KLAYOUT_PYTHON) layout/plot.py build/gds/$$block.gds doc/img/$$block.png || exit 1; \
+	done
+
+# Settling of the tank's bias over ten time constants, outside CI
+settle: $(ENV_STAMP)
+	$(SIGNOFF) sim signoff/kolclapp.toml settle --corner $(CV_CORNERS)
+
+# Crossings of the corners, outside CI: the shortest benches at each, then the trim at the passive crossings
+CROSS := build/crossings
+CROSS_CORNERS := ss_n40C_1v62_lowrc,ff_125C_1v62_lowrc,ff_125C_1v62_highrc,ff_n40C_1v98_highrc
+CROSS_TRIM := ss_027C_1v80_lowrc,ff_027C_1v80_highrc
+crossings: $(ENV_STAMP) layout
+	@mkdir -p $(CROSS)
+	cat signoff/kolclapp.limits.toml benches/crossings.corners.toml > $(CROSS)/kolclapp.limits.toml
+	sed 's|^include = .*|include = "$(CROSS)/kolclapp.limits.toml"|' signoff/kolclapp.toml > $(CROSS)/kolclapp_cross.toml
+	for block in $(BLOCKS); do \
+	  cat signoff/$$block.toml benches/crossings.corners.toml > $(CROSS)/$${block}_cross.toml || exit 1; \
+	done
+	$(SIGNOFF) sim $(CROSS)/kolclapp_cross.toml osc --corner $(CROSS_CORNERS) --samples 0
+	$(SIGNOFF) sim $(CROSS)/kolclapp_cross.toml startup --corner $(CROSS_CORNERS) --samples 0
+	$(SIGNOFF) sim $(CROSS)/kolclapp_cross.toml bankstress --corner $(CROSS_CORNERS) --samples 0
+	$(SIGNOFF) sim $(CROSS)/kolclapp_cross.toml wellbias --corner $(CROSS_CORNERS) --samples 0
+	$(SIGNOFF) sim $(CROSS)/kolclapp_core_cross.toml core_cv --corner $(CROSS_CORNERS)
+	$(SIGNOFF) sim $(CROSS)/kolclapp_bank_cross.toml bank_steps --corner $(CROSS_CORNERS)
+	$(SIGNOFF) sim $(CROSS)/kolclapp_cross.toml trim --corner $(CROSS_TRIM) --samples 0 --at temp=-40,125 --at vdd=1.62,1.98
+
+# Mismatch of the trim at its worst point, ten fixed seeds, outside CI
+mismatch: $(ENV_STAMP) layout
+	$(SIGNOFF) sim signoff/kolclapp.toml trim --corner $(TYPICAL) --samples 10 --at temp=125 --at vdd=1.62
+
 # Varactor C-V at -40, 27 and 125 C for tt, ss and ff
-cv:
+cv: $(ENV_STAMP)
 	$(SIGNOFF) sim signoff/kolclapp.toml cv --corner $(CV_CORNERS)
 	$(PYTHON) -m kolclapp.cv_report $(SIMDIR).cv/spec/cv --corners $(CV_CORNERS) \
 	  --table doc/cv_table.rst --plot doc/img/varactor_cv.png
 
 # Tuning ratio against Ce with the kit's varactor and M1's gate capacitance
-tuning-ratio:
+tuning-ratio: $(ENV_STAMP)
 	$(SIGNOFF) sim signoff/kolclapp.toml cv --corner $(TYPICAL)
 	$(SIGNOFF) sim signoff/kolclapp.toml m1caps --corner $(TYPICAL)
 	$(PYTHON) -m kolclapp.tuning_ratio $(SIMDIR).cv/spec/cv/$(TYPICAL)/cv.csv \
 	  $(SIMDIR).m1caps/spec/m1caps/$(TYPICAL)/run.log --design-ce-pf $(DESIGN_CE_PF) --plot doc/img/tuning_ratio.png
 
 # Sizing tables from the last sign-off run and the sizing benches
-sizing:
+sizing: $(ENV_STAMP)
 	@test -f build/signoff/kolclapp/report.json || { echo "run 'make test' first"; exit 1; }
 	$(SIGNOFF) sim signoff/kolclapp.toml m1caps --corner $(TYPICAL)
 	$(SIGNOFF) sim signoff/kolclapp.toml port --corner $(TYPICAL),ss_125C_1v62
@@ -59,4 +126,4 @@ sizing:
 	$(PYTHON) -m kolclapp.sizing_report --run build/signoff/kolclapp --sims $(SIMDIR) --out doc/sizing_tables.rst
 
 clean:
-	rm -rf build
+	rm -rf build $(VENV)

@@ -77,8 +77,5 @@ XCDD_19 vdd vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 CW_COILA coil_a vss 0.09p
 * Node B: routes to the coil pin, the varactor and the bank, about 200 um of wide metal
 CW_COILB coil_b vss 0.06p
-* Short routes inside the core
-CW_G g vss 0.03p
-CW_S s vss 0.03p
 
 .ends kolclapp
