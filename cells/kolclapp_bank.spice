@@ -46,7 +46,7 @@ XRG0 drive0 gate0 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRP0 plate0 ret0 vss sky130_fd_pr__res_high_po w=0.35 l=400
 * one unit, 7 um fingers for Q 41 at tt
 XC0_0 b plate0 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-XS0_0 plate0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XS0_0 plate0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 
 * band1
 * pin buffer, long L against leakage
@@ -67,9 +67,9 @@ XRG1 drive1 gate1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRP1 plate1 ret1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 * two units, 7 um fingers for Q 41 at tt
 XC1_0 b plate1 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-XS1_0 plate1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XS1_0 plate1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 XC1_1 b plate1 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-XS1_1 plate1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XS1_1 plate1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 
 * band2
 * pin buffer, long L against leakage
@@ -90,13 +90,13 @@ XRG2 drive2 gate2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRP2 plate2 ret2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 * four units, 7 um fingers for Q 41 at tt
 XC2_0 b plate2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-XS2_0 plate2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XS2_0 plate2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 XC2_1 b plate2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-XS2_1 plate2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XS2_1 plate2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 XC2_2 b plate2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-XS2_2 plate2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XS2_2 plate2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 XC2_3 b plate2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-XS2_3 plate2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XS2_3 plate2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 
 * band3
 * pin buffer, long L against leakage
@@ -117,23 +117,20 @@ XRG3 drive3 gate3 vss sky130_fd_pr__res_high_po w=0.35 l=25
 XRP3 plate3 ret3 vss sky130_fd_pr__res_high_po w=0.35 l=50
 * eight units, 7 um fingers for Q 41 at tt
 XC3_0 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-XS3_0 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XS3_0 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 XC3_1 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-XS3_1 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XS3_1 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 XC3_2 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-XS3_2 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XS3_2 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 XC3_3 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-XS3_3 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XS3_3 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 XC3_4 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-XS3_4 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XS3_4 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 XC3_5 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-XS3_5 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XS3_5 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 XC3_6 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-XS3_6 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
+XS3_6 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 XC3_7 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-XS3_7 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48
-
-* top-plate strap over the 15 units, wire estimate
-Cwire b vss 5f
+XS3_7 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 
 .ends kolclapp_bank
