@@ -28,7 +28,7 @@ def trim_points(folder):
     for run in sorted(Path(folder).glob("*_temp_*")):
         log = (run / "command.log").read_text()
         values = figures(run / "command.log")
-        sims = re.findall(r"simulation \d+: 27 C 1.8 V band (\d+) amp (\d+) vctrl ([0-9.]+) V\n\s+([0-9.]+) GHz", log)
+        sims = re.findall(r"simulation \d+: 27 C 1.8 V band (\d+) amp (\d+) vctrl ([0-9.]+) V(?:, [0-9.]+ ns)?\n\s+([0-9.]+) GHz", log)
         band, amp = int(values["band_code"]), int(values["amp_code"])
         # control gain at the trim point from the two lock-search runs nearest 0.9 V
         near = sorted((abs(float(v) - 0.9), float(v), float(f)) for b, a, v, f in sims
