@@ -1,10 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix. Unless
-a note names the CI run, its figures come from design-time runs of the schematic (``signoff sim``
-on the project's benches, or plain ngspice on scratch decks of the tank and the gate port) whose
-folders were not kept.
+Each entry is a failure met while the circuit was designed, with its cause and the fix. Unless
+a note names the CI run, its figures come from design-time runs (``signoff sim`` on the project's
+benches, or plain ngspice on scratch decks built from the cells and, from the note on extraction
+on, the extracted netlists) whose folders were not kept.
 
 Gate port too lossy with M1's body on vss
    The first core (600 um of M1 as one instance) gave only about -11 ohm at the gate port at
@@ -79,7 +79,60 @@ Start-up measured on a stuck pulse
    one full-swing cycle. Fix: a cycle counts only if it lasts at most 1.25 times the median period
    of the last ten cycles. A test with that waveform stands in tests/test_measure.py.
 
-Open: band switch overstress
-   An off band switch sees its plate pulled to vdd plus node B's swing, up to 2.2 V at tt and 2.4 V
-   at ff across drain and source, above the 1.8 V rating. Not fixed in this cut. A plate bias near
-   vdd - 0.6 V or stacked switches would remove it. It is listed in signoff/pending.
+Judged frequencies read before the tank's bias settled
+   The trim and bands runs (16 ns) and the osc run (30 ns) judged frequencies 0.5 to 0.7% above
+   the settled ones. A 400 ns run of the osc condition, on a scratch deck built from the cells,
+   showed two causes. The 1 mA, 200 ps kick into coil_a left 0.2 pC on the tank, which flowed into
+   the decoupling of vg and vb, and those nodes relaxed through their generators (about 12 kohm and
+   3.7 kohm) with about 40 ns. The same happens, more weakly, with the charge that the varactor and
+   M1 rectify as the oscillation grows. With vg and vb held by ideal sources the frequency settled
+   within 0.1% in 20 ns. Fix: the benches kick across the coil, so no charge is left on the tank,
+   vg and vb are four units of their replicas, and every judged run lasts 40 ns. make settle
+   records the judged window against a 200 ns run (design document, section Settling).
+
+Band bits latched on by their own plate return
+   With the bank's logic on vw, the trim at tt found band 5 at 2.397 GHz at amplitude codes 3 and
+   2, four bands low, and the wellbias bench at ss, -40 C found vw 80 mV low. Bit 3 was on with its
+   pin low. Its plate returned to band3_n, so a low band3_n turned the switch on, which held the
+   plate at 0 V and pulled band3_n low through the 50 kohm return: a second stable state that the
+   operating point could land in. The weak first inverter on a 1.3 V rail could not pull out of
+   it. Fix: each plate returns to ret, the output of an inverter of its own driven by drive, so
+   that nothing the plate loads feeds back into the bit's logic.
+
+Bank devices over 1.98 V from supply ripple and ground bounce
+   With the plates moved off vdd, the bank stress bench still found 2.02 V across pin buffers at
+   ff, 1.98 V. The chip's vdd rippled by 37 mV at 2.5 GHz, and once vss had its package path, the
+   divider's clock load returned through it and bounced vss by 40 mV against the bench's sources.
+   Fix: the bank's logic runs on vw through an RC filter and never touches vdd, the divider, the
+   loop filter and the register-file sources share the chip's ground, and band_n carries a small
+   MIM against the ripple coupled from drive. The largest voltage is now the pin level itself.
+
+Well bias spread by the multiplier's narrow nmos
+   The first vw generator, a 14/9 gate-source multiplier with a 0.9 um nmos, gave vw 1.41 V at ff
+   and 1.55 V at ss, too close to vdd at 1.62 V at ss and too low at ff. The narrow device's
+   threshold spread dominated. Fix: a 1.8 um nmos at L = 2 um, and a ratio of 14.5/9, so that vw
+   lies near 1.42 V at ff and 1.50 V at ss, inside both limits.
+
+Clock overshoot in the swing figure
+   osc.swing_pct read 106 to 120% of vdd because clk rose 0.15 V above vdd and fell below 0 V. A
+   run with the divider replaced by a 10 fF capacitor kept the overshoot, so it is the output
+   inverter's gate-drain capacitance coupling the fast edge at its input into clk, not the
+   divider's kickback. Fix: the swing figure reads the levels that clk holds in the middle half of
+   each phase, so overshoot cannot count. The circuit is unchanged.
+
+Extraction of one device a finger
+   Magic extracts a transistor for every finger, 245 devices in the core against 28 slices in the
+   schematic. The whole circuit then ran twice as slowly, which put the bands bench past half an
+   hour a corner, and the kit's fixed 50 ohm body resistors, one set an instance, gave M1 ten
+   times the body conductance of its slices. Fix: make pex folds each set of parallel fingers
+   onto the schematic's slices and keeps every extracted capacitor (kolclapp/pex.py), and the
+   configurations simulate that netlist. signoff checks it against the schematic and Magic's
+   capacitance.
+
+Extraction lowered the frequency by 5%
+   Band 5 at 0.9 V at typical fell by 4.1% when the core's extraction replaced its schematic
+   (2.519 to 2.417 GHz on the 6.9 nH coil) and by another 1.0% with the bank's (2.491 to 2.465 GHz
+   on 6.45 nH). The core adds about 0.2 pF at node b (the gate poly's extensions over the
+   well and its coupling to the vctrl straps) and 0.1 pF at the gate, and the bank's plates add
+   about 11 fF each to vss, which raises code 0 by 0.13 pF. Fix: the coil is 6.25 nH, for 2.500
+   GHz at band 5.

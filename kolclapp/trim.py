@@ -37,10 +37,10 @@ LOCK_TOLERANCE = 2e-4
 # after the kick, so the last 20 cycles of a 40 ns run lie within 0.1% of the settled frequency.
 RUN_NS = 40
 
-# Swing target of the amplitude trim: node-s peak-to-peak that the first cut
-# reaches at band 5 and amplitude code 3 at typical, 0.587 V in the trim's own
-# 16 ns runs, less 1% so that typical settles on code 3.
-SWING_TARGET_V = 0.58
+# Swing target of the amplitude trim: node-s peak-to-peak that the extracted
+# core and bank reach at band 5 and amplitude code 3 at typical, 0.548 V in the
+# trim's own 40 ns runs, less 1% so that typical settles on code 3.
+SWING_TARGET_V = 0.54
 
 
 class TrimError(RuntimeError):
