@@ -5,8 +5,9 @@ The plan was reviewed before any circuit work, from the specification and the pl
 calculation against the kit's model cards. A second reading of the plan added case C1. Cases D1 and
 D2 came out of the first simulations of the tank and changed the architecture, so they are listed
 here with the same treatment (their figures come from design-time port-impedance runs of the
-schematic, whose folders were not kept). The table gives each failing case, its severity, the fix or the
-reason for none, and the test or run that covers it.
+schematic, whose folders were not kept). The circuit as built was then reviewed again, by reading its cells,
+benches and documents and the waveforms of a clean CI run, and cases S1 to S8 follow. The table gives each
+failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +76,7 @@ reason for none, and the test or run that covers it.
        0.5 V before inversion raises it, so frequency first rises with control and a PLL can latch
        at the rail.
      - high
-     - Cv's n-well is tied to vw, vg (about 1.33 V) through 100 kohm, well above node B, so the
+     - Cv's n-well is tied to vw (about 1.48 V, from a bias of its own), well above node B, so the
        device never reaches accumulation and Cv rises over the whole control range. A well on vdd
        was tried first and moved the transition about 0.15 V higher and added supply pushing.
      - bands bench steps control by 0.1 V in bands 0, 7, 8 and 15, and the own row tune_monotonic
@@ -98,3 +99,82 @@ reason for none, and the test or run that covers it.
      - Cb is built as cap_mim_m3_1 with cap_mim_m3_2 stacked on it, so its area and plate load
        halve. Its top plate (metal 4) stays on the gate.
      - osc and startup benches.
+   * - S1
+     - Frequencies were read before the tank's bias settled. A 400 ns osc run put the 20 to 30 ns
+       frequency 0.52% above the settled one, and trim runs of 16 ns 0.64 to 0.71% above.
+     - high
+     - The kick now goes across the coil, so it leaves no charge on the tank's bias decoupling, vg
+       and vb are four units of their replicas, so they hand back the charge that the tank
+       rectifies at start-up within a few tens of ns, and every judged run lasts 40 ns. make settle
+       on commit a59c700 put every judged frequency within 0.035% of its value after 200 ns (ten
+       bias time constants) at tt, ss and ff, at the osc condition, the trim condition and the four
+       frozen points.
+     - make settle, recorded in the design document (section Settling of the tank's bias).
+   * - S2
+     - An off band switch saw vdd plus node B's coupled swing, 2.4 V at ff, and the pin buffers saw
+       the supply's 37 mV ripple and the ground bounce on top of vdd.
+     - high
+     - The bank's logic runs on vw through an RC filter and never touches vdd. Each off plate
+       returns through an inverter of its own to vw, about 1.48 V, and swings about it. band_n has
+       a small MIM against ripple, and the register-file sources share the chip's ground. The
+       largest voltage is the pin level itself, 1.98 V at the 1.98 V corners, and an off plate
+       reaches about 1.95 V at ss, 125 C.
+     - bankstress bench, own row bank_stress (at most 1.98 V across any two terminals of any bank
+       device at bands 0 and 15, code 7, every corner). The planted fault bank_rail_on_vdd must
+       fail it.
+   * - S3
+     - The drift came mostly from outside the varactor, and supply pushing of 0.4 to 0.6% was
+       claimed to be absent.
+     - high
+     - A breakdown by cause on the extracted core and bank is in the design document (section
+       Drift by cause). The varactor's own drift, about -3% at 125 C, is cancelled by vb, whose
+       slope is now 2.5 mV/K (vx runs above its zero temperature coefficient density), so that it
+       also takes some of M1's and node s's drift. The rest of the tank gives -0.73% and +0.59%,
+       the sink's junctions and the bank almost nothing. Supply pushing, +0.37% from 1.62 to
+       1.98 V, comes from vw and vg (0.13% and 0.10%) and the tank. The aims of 1.0% and a lock
+       within 0.75 to 1.05 V are met at all twelve points in the CI run. The own row lock_tracking
+       judges the whole tank's lock shift and replaces varactor_tracking.
+     - trim bench (drift, trim_lock, lock_tracking) at three corners and twelve points; the
+       breakdown runs named in the design document.
+   * - S4
+     - The C-V's steep part sits above the trim point, so high bands gain little below the lock,
+       and ss with low passives and ff with high passives were never trimmed.
+     - medium
+     - Not met as an aim after three attempts, recorded in the design document (section C-V and
+       the trim point): the transition sits at vb plus the varactor's threshold, about 1.1 to
+       1.2 V, and vb cannot go below 0 V at -40 C. A shorter varactor would cost tuning range that
+       band 15 does not have. The trim at ss with low passives and at ff with high passives, at the
+       four temperature and supply points, is run by make crossings and recorded.
+     - make crossings (trim at ss_027C_1v80_lowrc and ff_027C_1v80_highrc), recorded in the design
+       document.
+   * - S5
+     - vw, vg through 100 kohm, sat near 1.23 V at ff, 125 C, 1.62 V, so at vctrl = 1.6 V the
+       varactor's p+ junctions were forward-biased by 0.35 V and drew microamps.
+     - medium
+     - vw comes from a 14.5/9 gate-source multiplier fed at low density, near 1.42 V at ff and
+       1.50 V at ss, independent of vdd, so the forward bias at ff, 125 C, 1.62 V is about 0.15 V
+       and the current into vctrl about 70 nA.
+     - wellbias bench (operating point at vctrl = 1.6 V, printing vw, the forward bias and the
+       current into vctrl), own row well_forward_bias, at most 0.2 V at every corner at 1.62 V.
+   * - S6
+     - The clock's swing figure counted overshoot, and vss had no package path.
+     - medium
+     - osc.swing_pct reads the levels that clk holds in the middle half of each phase. The
+       overshoot is the output inverter's gate-drain capacitance coupling its input edge into clk
+       (a run with a 10 fF load in place of the divider kept it). vss has 0.5 ohm and 0.5 nH, and
+       the divider and the register-file sources share the chip's ground.
+     - osc bench (osc_swing), tests of the held levels on an overshooting clock in
+       tests/test_measure.py.
+   * - S7
+     - The amplitude trim reads node s, which no tester can see, against typical's own code-3
+       swing.
+     - medium
+     - Not fixed in this step. It comes with the model, whose trim must use the same criterion. It
+       is listed in signoff/pending.
+     - signoff/pending, row amplitude_trim_criterion.
+   * - S8
+     - A fresh machine had no Python environment for make sim.
+     - low
+     - make sim and make test create the pinned environment in .venv themselves, and .ci/run
+       calls make test.
+     - a fresh clone with an empty HOME, in the CI run named in the README.

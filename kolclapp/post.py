@@ -109,16 +109,17 @@ def bankstress(folder, vdd):
         named = measure.read_named(folder / f"bankstress_{code}.txt")
         waves = {name.removeprefix("net_"): values for name, values in named.items()}
         value, (device, first, second) = measure.terminal_stress(waves, devices, start=STRESS_START)
-        print(f"band {code}: {value:.4f} V across {device} ({first} to {second})", flush=True)
-        show(f"stress_b{code}_v", value)
+        print(f"band {code}: {value:.5f} V across {device} ({first} to {second})", flush=True)
+        # to the nearest mV: the pin buffers' inputs sit exactly at the pin level, and tens of uV
+        # coupled into band_n are no stress
+        show(f"stress_b{code}_v", round(value, 3), digits=4)
         worst.append(value)
-    show("stress_v", max(worst))
+    show("stress_v", round(max(worst), 3), digits=4)
 
 
-# Node-B amplitude for the swing average: half the b_swing_v that the osc bench
-# printed at typical for the cut before the varactor's well moved to vw. The
-# osc bench of the current cut prints 0.70 Vpp, so this is about 9% large.
-B_AMPLITUDE_V = 0.38
+# Node-B amplitude for the swing average: half the 0.65 Vpp b_swing_v that the
+# osc bench prints at typical on the extracted core and bank
+B_AMPLITUDE_V = 0.33
 CV_TEMPS = (-40, 27, 125)
 
 

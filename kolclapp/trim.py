@@ -1,7 +1,7 @@
 """kolclapp production trim.
 
-The trim runs at 27 C and 1.8 V: it picks the band whose frequency at 0.9 V
-control is nearest 2.50 GHz, then the lowest amplitude code whose node-s swing
+The trim runs at 27 C and 1.8 V: it picks the highest band whose frequency at
+0.9 V control is above 2.50 GHz, then the lowest amplitude code whose node-s swing
 reaches the swing target, then the control voltage that gives 2.50 GHz. With
 those codes and that control frozen, it then measures the drift at the
 temperature and supply of the run's point, and the control voltage that locks
@@ -110,10 +110,12 @@ def secant_point(x0, f0, x1, f1, target=TARGET_HZ):
 
 
 def search_band(simulate, start=5, first_step=5, tries=5):
-    """Band code whose frequency is nearest the target.
+    """Highest band code whose frequency is above the target.
 
-    simulate(band) returns a Result. Frequency falls as the code rises. The
-    search brackets the target between neighbouring codes by secant steps.
+    simulate(band) returns a Result. Frequency falls as the code rises, so
+    this band locks at or above the trim control, on the steep side of the
+    varactor's C-V, where the tuning gain is several times what it is below.
+    The search brackets the target between neighbouring codes by secant steps.
     Returns the code and the frequencies simulated, by code.
     """
     low, high = min(BAND_CODES), max(BAND_CODES)
@@ -144,8 +146,7 @@ def search_band(simulate, start=5, first_step=5, tries=5):
             a, b, first, last = below[0], below[1], low, below[0] - 1
         guess = secant_point(a, known[a], b, known[b])
         add(min(max(round(guess), first), last))
-    a, b = above[-1], below[0]
-    return min((a, b), key=lambda code: (abs(known[code] - TARGET_HZ), code)), known
+    return above[-1], known
 
 
 def search_amplitude(simulate, target=SWING_TARGET_V, known=None, tries=3):

@@ -34,7 +34,8 @@ class Law:
 
 
 def brute_band(law):
-    return min(trim.BAND_CODES, key=lambda code: (abs(law.frequency(code, 0.9) - trim.TARGET_HZ), code))
+    above = [code for code in trim.BAND_CODES if law.frequency(code, 0.9) > trim.TARGET_HZ]
+    return max(above) if above else min(trim.BAND_CODES)
 
 
 def brute_lock(law, band):
@@ -49,7 +50,7 @@ def brute_lock(law, band):
 
 
 @pytest.mark.parametrize("inductance", [5.4e-9, 5.7e-9, 6.0e-9, 6.3e-9, 6.55e-9])
-def test_band_search_finds_the_nearest_band(inductance):
+def test_band_search_finds_the_band_just_above_the_target(inductance):
     law = Law(inductance=inductance)
     budget = Budget()
     simulate = Counted(lambda band: law(band, trim.SEARCH_AMP_CODE, 0.9), budget)
@@ -65,15 +66,16 @@ def test_band_search_returns_the_end_band_out_of_reach():
         assert band == expected
 
 
-def test_band_search_prefers_the_nearer_of_two_neighbours():
-    # place the target just above band 6's frequency, then just below band 6's
+def test_band_search_takes_the_band_above_whichever_neighbour_is_nearer():
+    # place the target just below band 6's frequency, then just above band 7's
     law = Law()
     f6, f7 = law.frequency(6, 0.9), law.frequency(7, 0.9)
-    for scale, expected in ((trim.TARGET_HZ / (f6 - 0.1 * (f6 - f7)), 6),
-                            (trim.TARGET_HZ / (f7 + 0.1 * (f6 - f7)), 7)):
+    for target_hz in (f6 - 0.1 * (f6 - f7), f7 + 0.1 * (f6 - f7)):
+        scale = trim.TARGET_HZ / target_hz
         scaled = Law(inductance=law.inductance / scale ** 2)
         band, _ = trim.search_band(Counted(lambda code: scaled(code, 4, 0.9), Budget()))
-        assert band == expected
+        assert band == 6
+        assert scaled.frequency(band, 0.9) > trim.TARGET_HZ > scaled.frequency(band + 1, 0.9)
 
 
 @pytest.mark.parametrize("target,expected", [(0.55, 0), (0.61, 1), (0.80, 4), (0.84, 4), (0.845, 5), (1.02, 7)])
