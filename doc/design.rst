@@ -5,11 +5,13 @@ kolclapp is a series-tuned Clapp oscillator. M1, an nfet_01v8 with its drain on 
 negative resistance from the MIM capacitor Ce in its source. The series tank runs from the gate
 through the DC block Cb and the off-macro coil to node B, which carries the inversion-mode varactor
 Cv and the 4-bit band bank. A cascoded mirror sinks the core current from node s, and a
-self-biased buffer, AC-coupled to node s, drives clk into the first divider stage. All figures in
-this document are from the schematic (first cut, not drawn) with junction areas and estimated wire
-loads. Each table names the run that made it. Figures in the text come from the CI run of commit
-2c2314a (its sign-off run folder, and ``make sizing``, ``make cv`` and ``make tuning-ratio`` on
-the same clone), except where the text names another run.
+self-biased buffer, AC-coupled to node s, drives clk into the first divider stage.
+
+The core (M1, Ce, Cv and the well decoupling) and the band bank are drawn, and every row of the
+specification simulates their extracted netlists. The bias, the buffer and the top cell (Cb, Rg,
+Rb and the decoupling) are schematics with junction areas and estimated wire loads. Each table
+names the run that made it. Figures in the text come from the CI run named in the README, except
+where the text names another run.
 
 Tank
 ----
@@ -25,24 +27,23 @@ Voltage, Wide Tuning VCO Design at 2.4 GHz, section Design Procedure and Results
 
 1. Ce first. Simulated port impedance, not the hand formula, set the choice, because the kit's
    body resistors and gmb load node s. M1 is 480 um at L = 0.5 um in eight 60 um slices, and Ce
-   is 0.52 pF of MIM. M1's source junction, the sink's output (0.36 pF) and the buffer's coupling
-   (0.02 pF) bring Ce to about 1.0 pF. The sink's and the buffer's figures come from their block
-   benches at tt (``signoff sim`` outside CI, block benches not kept in the project).
-2. Cb = 20 pF, twenty times Ce, as ten stacks of cap_mim_m3_1 under cap_mim_m3_2. Metal 4, the
-   top plate of the lower MIM, is on the gate.
-3. Cv is 800 um of pfet_01v8 at L = 0.5 um. Its swing-averaged capacitance at 0.9 V is 1.09 pF,
-   near Ce.
-4. The bank's step is 71 fF (unit MIM 86 fF over a 42 um switch), 1.07 pF full scale, with
-   0.22 pF at code 0, from the bank's AC block bench at tt (``signoff sim`` outside CI).
-5. L last: 6.9 nH puts band 5 at 2.50 GHz at 0.9 V at typical.
+   is 0.52 pF of MIM. M1's source junction, the sink's output (0.37 pF), the buffer's coupling
+   (0.02 pF) and the drawn core's 0.04 pF at node s bring Ce to about 1.05 pF.
+2. Cb = 20 pF, about twenty times Ce, as ten stacks of cap_mim_m3_1 under cap_mim_m3_2. Metal 4,
+   the top plate of the lower MIM, is on the gate.
+3. Cv is 800 um of pfet_01v8 at L = 0.5 um. Its swing-averaged capacitance at 0.9 V is near Ce
+   (table below).
+4. The bank's step is 67 fF on the extraction at tt (unit MIM 86 fF over a 42 um switch), with
+   0.36 pF at code 0 and 1.36 pF at code 15 (bank_steps bench of the CI run).
+5. L last: 6.25 nH puts band 5 at 2.50 GHz at 0.9 V at typical on the extracted core and bank.
 
-With M1's Cgs + Cgb of 1.26 pF at code 4 (m1caps bench, in the sizing tables) and Ce of about
-1.0 pF, Cser is 0.56 pF. Cp is about 0.24 pF: M1's Cgd of 0.12 pF, 0.03 pF of gate wiring and
-Cb's 0.09 pF plate, both estimated. Cp/Cser is therefore 0.43, and Cp divides Rneg by about 2.0.
+The drawn blocks add capacitance that the schematic did not have. The core adds about 0.2 pF at
+node B, from the varactor's gate poly over its well and beside the vctrl straps, and about
+0.1 pF at the gate. Each bank plate gains about 11 fF to vss, which raises code 0 by 0.13 pF.
+Together they lowered band 5 by about 5%, and the coil was retuned from 6.9 to 6.25 nH.
 
 The tuning ratio of band 0 against Ce follows the reference's section Tuning Range, with the
-kit's varactor C-V and M1's gate capacitance. At the design's Ce it is about 18%, against 17.0%
-that the bands bench of the CI run measures for band 0 at typical.
+kit's varactor C-V and M1's gate capacitance (``make tuning-ratio``).
 
 .. image:: img/tuning_ratio.png
 
@@ -50,25 +51,368 @@ Varactor and its bias
 ---------------------
 
 Cv's gate is node B, held at vb through Rb = 1.5 kohm. Its drain and source are vctrl, and its
-n-well is vw, which is vg (about 1.33 V) through 100 kohm with 4 pF in the core. With the well on
-vctrl, the device would pass through flat band at low control, and frequency would rise with
-control there (design review, case C1). With the well on vdd, the body effect would follow the
-supply. On vw the device never reaches accumulation, and the body bias at the lock point is only
-about 0.4 V, so the transition sits near 1.12 V, closer to the 0.9 V trim point.
+n-well is vw. With the well on vctrl, the device would pass through flat band at low control, and
+frequency would rise with control there (design review, case C1). On vw, well above node B, the
+device never reaches accumulation.
 
-vb comes from a pfet_01v8 replica of the varactor at the same length, 100 um at about 0.09 uA/um,
-with its well on its source, hung from vx, a gate-source multiplier near 1.1 V: vb = vx - |Vgs|.
-At 0.9 V the varactor works on the foot of its C-V, in weak inversion, so the replica runs in weak
-inversion too, and vb rises 2 mV/K (0.04 V at -40 C, 0.17 V at 27 C, 0.37 V at 125 C, at
-typical). The cv bench measures the C-V at -40, 27 and 125 C, small-signal and averaged over a
-node-B amplitude of 0.38 V, and finds where the averaged Cv regains its 27 C value at 0.9 V. That
-amplitude is from the osc bench of the cut before the well moved to vw. The CI run's osc bench
-shows 0.35 V at typical, so the averaging assumes a swing about 9% too large, and the cv figures
-have not been run again with 0.35 V.
+vw comes from a gate-source multiplier of its own, an nmos of 1.8 um at L = 2 um near its zero
+temperature coefficient density with a 14.5/9 divider, fed at 0.1 uA/um so that the feed stays in
+saturation with 0.12 V across it. vw lies near 1.42 V at ff and 1.50 V at ss and moves 20 to
+40 mV from 1.62 to 1.98 V. It must stay within 0.2 V of vctrl's 1.6 V top, or the varactor's p+
+junctions conduct into the well (case S5), and it must not follow vdd, because the varactor's body
+effect would turn that into supply pushing (4.5%/V of frequency per volt of vw at band 5).
+
+vb comes from a pfet_01v8 replica of the varactor at the same length, four units of 100 um at about
+0.09 uA/um, with its well on its source, hung from vx: vb = vx - |Vgs|. At 0.9 V the varactor
+works on the foot of its C-V, in weak inversion, so the replica runs in weak inversion too. vx is a
+6.2/6 gate-source multiplier whose nmos runs at about 30 uA/um, twice its zero temperature
+coefficient density, so that vx rises 0.5 mV/K. vb then rises about 2.5 mV/K (0.06 V at -40 C,
+0.23 V at 27 C, 0.47 V at 125 C, at typical), which cancels the varactor's own threshold drift and
+part of the drift of M1 and node s (section Drift by cause). The short top resistor keeps vb above
+0 V at -40 C, where the pull-down would leave saturation.
+
+The cv bench measures the C-V at -40, 27 and 125 C, small-signal and averaged over a node-B
+amplitude of 0.33 V, half the swing that the osc bench shows at typical (``make cv``).
 
 .. include:: cv_table.rst
 
 .. image:: img/varactor_cv.png
+
+Band bank
+---------
+
+Each bit is 2^k copies of one unit, a 6.4 um MIM from node B to the bit's plate over a 42 um
+switch to vss. The switch's gate is fed through a resistor of 200 kohm over the bit's weight, and
+an off plate returns through 400 kohm over the weight, so that every bit settles alike and the off
+plate's Q stays near 90.
+
+The bank's logic runs on vw through an RC filter (29 kohm and 1 pF) and never on vdd. An off
+plate returns to ret, the output of an inverter of its own, which sits at vw, so the plate swings
+about 1.48 V with node B and stays below 1.98 V. Returned to vdd, it peaked at vdd plus the
+coupled swing, 2.4 V at ff (case S2). A return on band_n instead of ret closed a loop through the
+switch that could latch a bit on with its pin low (design notes). band_n carries a 0.5 pF MIM,
+because it faces the full pin level in the first inverter and node B couples into it.
+
+The bank stress bench runs bands 0 and 15 at amplitude code 7 and reads, from the bank's own
+schematic, every device and its nets, then reports the largest voltage between any two terminals.
+The largest is the pin level itself, 1.98 V at the 1.98 V corners, which the input devices see
+between their gate and vss. The figure is given to the nearest mV, because node B couples up to
+0.15 mV into band0_n. The off plates reach 1.85 V at ss, 125 C.
+
+Bias, buffer and enable
+-----------------------
+
+The bias takes iref into a plain diode and mirrors it through a pmos line at L = 2 um. The sink has
+17 cascoded units of 0.2 mA (ten always on, then 1, 2 and 4 for amp[2:0]), each with an nmos switch
+in series at its foot. vg is four units of an M1 replica, each 10.7 um at 50 uA on a 10.2 kohm
+resistor. en gates only the sink and the buffer: vg, vb and Cb's charge stay while en is low. An
+iref detector holds the buffer's enable low when the reference current is missing, so clk is held
+low.
+
+The buffer couples node s through 0.2 pF into a self-biased inverter with a pfet bleeder (without
+it the stage has no gain at ss, -40 C, 1.62 V), then through a second coupling into a second
+self-biased stage and a NAND of the same size, whose trip point tracks it, and an output inverter.
+clk overshoots the rails by about 0.15 V, because the output inverter's gate-drain capacitance
+couples its fast input edge into clk. A run with a 10 fF capacitor in place of the divider kept the
+overshoot. The osc bench's swing figure reads the levels that clk holds in the middle half of each
+phase, so overshoot cannot count.
+
+Layout
+------
+
+Both blocks are drawn by short klayout.db scripts (``make layout``) on the device functions of
+layout/devices.py, and each has a configuration of kind analog that runs DRC in KLayout and Magic,
+LVS and extraction at tt and two extremes.
+
+============== ============ ============================================================
+Block          Area (um2)   Floorplan
+============== ============ ============================================================
+kolclapp_core  5587         M1's eight slices in 4 rows by 2 columns, symmetric about the
+                            gate and source buses; Ce beside M1's source; the varactor's
+                            twenty slices in 4 rows by 5 columns in one well, symmetric
+                            about node b's buses; the four well-decoupling MIMs below
+kolclapp_bank  4994         15 units in a 3 by 5 array ordered 3 2 3 2 3 / 3 1 0 1 3 /
+                            3 2 3 2 3, so every bit has its centroid on the middle unit;
+                            the resistor field, the filter and the pin buffers beside it
+============== ============ ============================================================
+
+.. image:: img/kolclapp_core.png
+
+.. image:: img/kolclapp_bank.png
+
+Magic extracts one transistor a finger, 245 in the core against 28 slices in the schematic. The
+kit's models give every instance fixed 50 ohm body resistors, so a netlist of fingers has ten
+times the body conductance of the slices, and it runs twice as slowly. ``make pex`` folds each set
+of parallel fingers back onto the schematic's slices (kolclapp/pex.py) and keeps every extracted
+capacitor, and the configurations simulate that netlist. signoff checks it against the schematic
+and Magic's capacitance. At typical the folded core gave band 5 at 0.09% above the netlist of
+fingers (osc bench, signoff sim on the tree of commit ccf52d1).
+
+Trim
+----
+
+``kolclapp/trim.py`` runs on transistors. At 27 C and 1.8 V it picks the highest band whose
+frequency at 0.9 V is above 2.50 GHz, by secant steps on 1/f^2, then the lowest amplitude code
+whose node-s swing reaches 0.54 V (typical's code-3 swing at band 5, less 1%), then the lock
+voltage, again by secant steps. With those frozen, it measures the drift at the point's
+temperature and supply and locks again there. A run holds at most 12 simulations.
+
+The varactor's tuning gain below the trim point is about a third of that above it (section C-V and
+the trim point), so the trim takes the band that locks at or above 0.9 V. With the nearest band,
+ss at 125 C and 1.62 V locked at 0.69 V in a make test run of commit a59c700.
+
+Every simulation starts from its own operating point with a 1 mA, 200 ps kick across the coil and
+runs 40 ns. A state carried over from the last run would be wrong after any change of input,
+because the bank's gates settle through their resistors in up to 100 ns.
+
+Settling of the tank's bias
+---------------------------
+
+When the oscillation grows, the varactor and M1 rectify part of the swing, and the charge flows
+through Rg and Rb into the decoupling of vg and vb, which their generators then hand back. With one
+unit of each replica this took about 40 ns, and a kick into coil_a added 0.2 pC more, so the first
+cut's judged frequencies sat 0.5 to 0.7% above the settled ones (case S1). The kick now goes across
+the coil, vg and vb are four units of their replicas, and the bias settles with a time constant
+near 14 ns.
+
+``make settle`` runs the production trim at each corner, then the osc condition (band 5, code 4,
+0.9 V), the trim condition and the four frozen points of the trim box for 200 ns, and compares
+the frequency over the 20 cycles that end at 40 ns, which the benches judge, with the last 20
+cycles.
+
+.. list-table:: Judged against settled frequency, make settle on commit a59c700 (extracted core and bank)
+   :header-rows: 1
+
+   * - Corner
+     - Trimmed
+     - osc
+     - trim condition
+     - Frozen points, worst
+     - Drift at 125 C, 1.62 V, judged / settled
+   * - tt_027C_1v80
+     - band 5, code 3, 0.888 V
+     - +0.030%
+     - +0.025%
+     - +0.024%
+     - -0.725% / -0.723%
+   * - ss_125C_1v62
+     - band 4, code 4, 0.877 V
+     - +0.030%
+     - +0.024%
+     - +0.027%
+     - -0.923% / -0.926%
+   * - ff_n40C_1v98
+     - band 7, code 3, 0.886 V
+     - +0.028%
+     - +0.024%
+     - +0.035%
+     - -0.764% / -0.773%
+
+Every judged frequency lies within 0.035% of its settled value, and the judged drift within
+0.011% of the settled drift. The run used the nearest-band trim, which the trim has since left for
+the band above the target; the settling does not depend on the band.
+
+Drift by cause
+--------------
+
+The breakdown holds one cause at a time and reruns the frozen drift at typical, band 5, code 3,
+0.9 V, on the extracted core and bank. vb, vw and vg are held at their 27 C, 1.8 V values by ideal
+sources, the varactor is replaced by a fixed 1.09 pF, the sink by an ideal 2.6 mA source and the
+bank by a fixed 0.69 pF. These runs were made on scratch decks built from the project's cells and
+its build/pex netlists on commit a59c700, outside the project, and their folders were not kept.
+
+.. list-table:: Frozen drift at typical and its causes (%)
+   :header-rows: 1
+
+   * - Case
+     - 125 C, 1.62 V
+     - 125 C, 1.98 V
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+   * - whole circuit
+     - -0.71
+     - -0.34
+     - +0.17
+     - +0.54
+   * - vb, vw and vg held
+     - -2.76
+     - -2.67
+     - +1.20
+     - +1.34
+   * - vb held
+     - -3.00
+     - -2.64
+     - +1.23
+     - +1.51
+   * - vw held
+     - -0.72
+     - -0.48
+     - +0.29
+     - +0.58
+   * - vg held
+     - -0.69
+     - -0.42
+     - +0.21
+     - +0.49
+   * - varactor fixed
+     - -0.73
+     - -0.49
+     - +0.32
+     - +0.59
+   * - varactor fixed, ideal sink
+     - -0.75
+     - -0.59
+     - +0.47
+     - +0.62
+   * - varactor and bank fixed
+     - -0.74
+     - -0.49
+     - +0.31
+     - +0.58
+
+Read by cause:
+
+- The varactor with vb held drifts by about -3.0% at 125 C and +1.5% at -40 C. vb's slope takes
+  back +2.3% and -1.0%, so that the varactor and its bias together add only about +0.02% and
+  -0.05% to the whole circuit.
+- The rest of the tank (M1's gate and source, Ce, the buffer's input and the amplitude's effect on
+  them) gives -0.73% at 125 C and +0.59% at -40 C. This is now the largest term. Of it the sink's
+  junctions and the bank give less than 0.03% each.
+- Supply pushing from 1.62 to 1.98 V is +0.37% at both temperatures. vw gives 0.13% of it (its
+  feed compresses at 1.62 V), vg 0.10% (through node s's junctions) and the tank the rest.
+- vw's and vg's temperature terms are below 0.05%.
+
+The first cut's own row varactor_tracking judged only the varactor's lock shift. lock_tracking,
+on the trim bench, now judges the whole tank's. The aims of this step, drift within 1.0% and a lock
+within 0.75 to 1.05 V at every trim point, are met in the CI run. The largest remaining term,
+outside the varactor, could only be cut by more slope of vb, which vb's floor at -40 C and the
+C-V's position (next section) both limit.
+
+C-V and the trim point
+----------------------
+
+The varactor's C-V rises steeply where vctrl - vb passes the threshold of the body-biased pfet,
+near 1.1 to 1.2 V, above the 0.9 V trim point. High bands therefore gain little below the lock.
+On the extracted circuit, band 15 at ss, 125 C gains 0.17% from 0.2 to 0.7 V, 0.43% from 0.7 to
+0.9 V and 1.12% from 0.9 to 1.1 V (bands bench, signoff sim on commit 24e5a41). The aim of
+bringing the steep part near 0.9 V (case S4) was not reached in three attempts.
+
+1. The first cut (vb 0.17 V at 27 C, well on vg near 1.33 V): band 15 at ss, 125 C gained 0.32%
+   from 0.2 to 0.7 V (design review, case S4).
+2. This circuit (vb 0.23 V, vw 1.48 V): 0.17% from 0.2 to 0.7 V. vb's larger slope (case S3) and
+   the higher well (case S5) both raise the transition.
+3. vx's top resistor shorted, so that vb is 0.19 V at 27 C and 34 mV at -40 C: 0.21% from 0.2 to
+   0.7 V and 0.53% from 0.7 to 0.9 V, while the drift at -40 C, 1.98 V rose from +0.54% to +0.63%
+   (scratch runs on the cells of commit a59c700).
+
+The transition is vb plus the threshold, and vb cannot go below 0 V at -40 C without losing its
+tracking. A shorter varactor lowers the threshold (about 70 mV at L = 0.25 um), but cuts the C-V
+ratio from about 4.9 to 3.3, and band 15 keeps only 0.7% of margin over its 4% row at ss, 125 C.
+The circuit of attempt 2 is kept, and the trim takes the band that locks at or above 0.9 V, on the
+steep side.
+
+The trim at the passive crossings that the locked corners never pair (ss with low passives, ff
+with high passives) is run by ``make crossings`` from 27 C and 1.8 V to the four box points.
+
+.. list-table:: Trim at the passive crossings, make crossings on commit 796f655 (extracted core and bank)
+   :header-rows: 1
+
+   * - Corner at the trim
+     - Trimmed
+     - Lock, V (-40 C 1.62 V / 1.98 V / 125 C 1.62 V / 1.98 V)
+     - Drift, %
+   * - ss, low res and cap
+     - band 6, code 4
+     - 0.941 / 0.968 / 0.798 / 0.857
+     - +0.21 / +0.63 / -0.98 / -0.57
+   * - ff, high res and cap
+     - band 3, code 3
+     - 0.923 / 0.948 / 0.870 / 0.905
+     - +0.03 / +0.49 / -0.58 / -0.18
+
+Both crossings meet the trim rows. ss with low passives is the hardest case of the whole box, with
+-0.98% of drift and a lock of 0.798 V at 125 C, 1.62 V, just inside this step's aims of 1.0% and
+0.75 V.
+
+Crossings
+---------
+
+``make crossings`` runs the shortest benches of the whole circuit, the core and the bank at the
+crossings of process, passives, temperature and supply that the ranges allow and the locked
+corners do not hold.
+
+.. list-table:: Shortest benches at the crossings, make crossings on commit 796f655 (extracted core and bank)
+   :header-rows: 1
+
+   * - Crossing
+     - osc (GHz, swing %)
+     - startup (ns, duty %)
+     - bank stress (V)
+     - well forward bias (V)
+     - core C-V ratio
+     - bank step error (%)
+   * - ss, -40 C, 1.62 V, low res and cap
+     - 2.5266, 97.7
+     - 20.5, 49.9
+     - 1.757
+     - 0.125
+     - 3.86
+     - 7.9
+   * - ff, 125 C, 1.62 V, low res and cap
+     - 2.5025, 98.2
+     - 40.2, 51.1
+     - 1.716
+     - 0.156
+     - 4.04
+     - 7.8
+   * - ff, 125 C, 1.62 V, high res and cap
+     - 2.4596, 98.3
+     - 19.0, 50.6
+     - 1.829
+     - 0.131
+     - 4.04
+     - 6.5
+   * - ff, -40 C, 1.98 V, high res and cap
+     - 2.4954, 99.4
+     - 9.4, 47.9
+     - 1.980
+     - 0.150
+     - 3.89
+     - 6.5
+
+Every block works at every crossing, and every row that these benches carry is met. The longest
+start-up is 40.2 ns, at ff, 125 C, 1.62 V with low passives, and the largest current into vctrl at
+1.6 V is 248 nA, at the same crossing. The osc bench is untrimmed, so its frequency is only a
+record here.
+
+Mismatch
+--------
+
+The duty row runs ten fixed-seed mismatch samples at typical in CI. ``make mismatch`` runs the
+trim at its worst point (typical, 125 C, 1.62 V) over ten fixed seeds, which vary the varactor
+against its replica, the bank's units and the sink.
+
+.. list-table:: Trim at typical, 125 C, 1.62 V over ten mismatch samples, make mismatch on commit 796f655
+   :header-rows: 1
+
+   * - Figure
+     - Without mismatch
+     - Over the ten samples
+   * - band, amplitude code
+     - 5, 3
+     - 4 to 5, 3 to 4
+   * - lock (V)
+     - 0.789
+     - 0.787 to 0.879 (sigma 0.036)
+   * - lock shift from the trim (mV)
+     - -100
+     - -103 to -54 (sigma 19)
+   * - drift (%)
+     - -0.72
+     - -0.77 to -0.59 (sigma 0.06)
+
+Mismatch moves the trimmed band, and with it the lock, but no sample leaves the rows, and the
+drift stays within 0.8%.
 
 Sizing
 ------
@@ -76,46 +420,15 @@ Sizing
 .. include:: sizing_tables.rst
 
 The small-signal start-up ratio is below the plan's budget of 3 at typical and 1.6 in the start-up
-case. The binding row is the start-up time, which the startup bench meets at every corner (within
-31 ns of enable), because the coil's Q of 10 gives the tank a time constant of a few ns. M1 stays
-saturated at the gate's peak at ss, -40 C, 1.62 V and code 7 (the gate rises 0.5 V above the
-drain, well under M1's threshold there). Node s's trough reaches 0.32 V at typical and 0.37 V at
-ss, -40 C at code 7, at or just below the 0.35 V edge of the sink's compliance, so the sink
-current dips briefly at each trough.
-
-Bias, buffer and enable
------------------------
-
-The bias takes iref into a plain diode and mirrors it through a pmos line at L = 2 um. The sink has
-17 cascoded units of 0.2 mA (ten always on, then 1, 2 and 4 for amp[2:0]), each with an nmos switch
-in series at its foot. vg is a replica of M1 on a 10 kohm resistor. en gates only the sink and the
-buffer: vg, vb and Cb's charge stay while en is low. An iref detector holds the buffer's enable
-low when the reference current is missing, so clk is held low.
-
-The buffer couples node s through 0.2 pF into a self-biased inverter with a pfet bleeder (without
-it the stage has no gain at ss, -40 C, 1.62 V), then through a second coupling into a second
-self-biased stage and a NAND of the same size, whose trip point tracks it, and an output inverter.
-
-Trim
-----
-
-``kolclapp/trim.py`` runs on transistors. It picks the band nearest 2.50 GHz at 0.9 V at 27 C and
-1.8 V by secant steps on 1/f^2 (three or four runs in the CI run), then the lowest amplitude code whose
-node-s swing reaches 0.58 V (the typical swing at band 5 and code 3, less 1%), then the lock voltage, again by secant
-steps. With those frozen, it measures the drift at the point's temperature and supply and locks
-again there. A run holds at most 12 simulations. Every simulation starts from its own operating
-point with a kick and runs 16 ns, so that all searches compare runs of the same length: the bank's
-gates settle in up to 100 ns and the tank's bias through Rg, Rb and Cb in about 130 ns, so a state
-carried over from the last run would be wrong after any input change.
+case. The binding row is the start-up time, which the startup bench meets at every corner,
+because the coil's Q of 10 gives the tank a time constant of a few ns.
 
 Limitations of these figures
 ----------------------------
 
-Frequencies are measured over the last 20 cycles of runs of 16 to 30 ns. The tank's DC bias
-relaxes through Rg, Rb and Cb with a time constant of about 130 ns, because the varactor and M1
-rectify part of the swing at start-up. A 400 ns run of the osc deck at typical (``signoff sim``
-outside CI, on commit 8dbf35a) gave 2.4988 GHz over 20 to 30 ns and 2.4861 GHz over 390 to 400 ns,
-while node B's mean fell from 0.204 V to 0.174 V, which is vb. Absolute frequencies in the benches
-are therefore about 0.5% above the settled ones, and lock voltages about 50 mV above. Both trim
-conditions use runs of the same length, so the offset cancels in the drift to first order. The
-difference that remains has not been measured.
+The bias, the buffer and the top cell are schematics, with estimated loads for Cb's plate and the
+routes between the blocks. Wire resistance is not extracted, as the kit notes advise, so the
+gates' poly resistance (about 2.6 ohm at g and 1.3 ohm at b in a resistance extraction run outside
+CI) is not in the tank's loss. ngspice's trapezoidal integration at a 5 ps step reads frequencies
+about 0.05% high against a 2.5 ps step, the same at every condition, so it cancels in drift and
+tuning figures.
