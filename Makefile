@@ -15,8 +15,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_027C_1v80
 CV_CORNERS := tt_027C_1v80,ss_125C_1v62,ff_n40C_1v98
 SIMDIR := build/signoff/kolclapp.sim
-# Ce of the design, all parts: MIM 0.52, M1's source junction about 0.1, sink 0.36, buffer 0.02
-DESIGN_CE_PF := 1.0
+# Ce of the design, all parts: MIM 0.52, M1's source junction about 0.1, sink 0.37, buffer 0.02, wiring 0.04
+DESIGN_CE_PF := 1.05
 
 .PHONY: all env sim test pytest signoff lock layout pex layout-plots settle crossings mismatch cv tuning-ratio sizing clean
 
