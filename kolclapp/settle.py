@@ -7,7 +7,6 @@ four frozen points of the trim box. Each long run gives the frequency over the
 last 20 cycles, and the error between them.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -24,15 +23,10 @@ def window_frequency(waves, vdd, stop):
 
 
 def main():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"error: {missing.args[0]} is not set", file=sys.stderr)
+    given = trim.bench_environment()
+    if given is None:
         return 2
+    header, netlist, folder, temp, vdd = given
     root = Path(__file__).resolve().parent.parent
     sim = trim.Transistors(root, folder, header.read_text(), netlist)
     try:

@@ -302,16 +302,25 @@ class Transistors:
         return Result(frequency, swing)
 
 
-def main():
+def bench_environment():
+    """Header, netlist, run folder, temperature and supply that signoff gives a command bench.
+
+    Returns None, after saying which, when one is not set.
+    """
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]),
+                float(os.environ["SIGNOFF_VDD"]))
     except KeyError as missing:
         print(f"error: {missing.args[0]} is not set", file=sys.stderr)
+        return None
+
+
+def main():
+    given = bench_environment()
+    if given is None:
         return 2
+    header, netlist, folder, temp, vdd = given
     root = Path(__file__).resolve().parent.parent
     budget = Budget()
     try:
