@@ -118,7 +118,7 @@ failing case, its severity, the fix or the reason for none, and the test or run 
        returns through an inverter of its own to vw, about 1.48 V, and swings about it. band_n has
        a small MIM against ripple, and the register-file sources share the chip's ground. The
        largest voltage is the pin level itself, 1.98 V at the 1.98 V corners, and an off plate
-       reaches about 1.95 V at ss, 125 C.
+       reaches 1.85 V at ss, 125 C (CI run of commit af18ba3).
      - bankstress bench, own row bank_stress (at most 1.98 V across any two terminals of any bank
        device at bands 0 and 15, code 7, every corner). The planted fault bank_rail_on_vdd must
        fail it.
@@ -132,7 +132,8 @@ failing case, its severity, the fix or the reason for none, and the test or run 
        also takes some of M1's and node s's drift. The rest of the tank gives -0.73% and +0.59%,
        the sink's junctions and the bank almost nothing. Supply pushing, +0.37% from 1.62 to
        1.98 V, comes from vw and vg (0.13% and 0.10%) and the tank. The aims of 1.0% and a lock
-       within 0.75 to 1.05 V are met at all twelve points in the CI run. The own row lock_tracking
+       within 0.75 to 1.05 V are met at all twelve points in the CI run of commit af18ba3 (drift
+       -0.79% to +0.59%, lock 0.789 to 0.977 V). The own row lock_tracking
        judges the whole tank's lock shift and replaces varactor_tracking.
      - trim bench (drift, trim_lock, lock_tracking) at three corners and twelve points; the
        breakdown runs named in the design document.
@@ -152,8 +153,8 @@ failing case, its severity, the fix or the reason for none, and the test or run 
        varactor's p+ junctions were forward-biased by 0.35 V and drew microamps.
      - medium
      - vw comes from a 14.5/9 gate-source multiplier fed at low density, near 1.42 V at ff and
-       1.50 V at ss, independent of vdd, so the forward bias at ff, 125 C, 1.62 V is about 0.15 V
-       and the current into vctrl about 70 nA.
+       1.50 V at ss, independent of vdd. In the CI run of commit af18ba3 the forward bias at ff,
+       125 C, 1.62 V is 0.156 V with 248 nA into vctrl, and 0.173 V at most at any corner.
      - wellbias bench (operating point at vctrl = 1.6 V, printing vw, the forward bias and the
        current into vctrl), own row well_forward_bias, at most 0.2 V at every corner at 1.62 V.
    * - S6

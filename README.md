@@ -7,9 +7,10 @@ pfet_01v8 varactor, a 4-bit MIM band bank and an off-macro coil sets the frequen
 production trim at 27 C and 1.8 V, the PLL holds 2.50 GHz with the control voltage inside 0.7 to
 1.1 V from -40 to 125 C and 1.62 to 1.98 V.
 
-This is the first cut: every block is a transistor schematic, simulated with junction areas and
-estimated wire loads. The core and the band bank are not drawn yet, and the Python model is not
-built yet.
+The core (M1, Ce, the varactor and its well decoupling) and the band bank are drawn by klayout.db
+scripts, signed off in configurations of their own, and every row simulates their extracted
+netlists. The bias, the buffer and the top cell are transistor schematics with junction areas and
+estimated wire loads. The Python model is not built yet.
 
 ```
  vdd ─────────────────────────┬───────────────────────────────────────┐
@@ -25,49 +26,65 @@ built yet.
 
 ## Results
 
-Figures from the schematic, from the CI run named below the table (`signoff run
-signoff/kolclapp.toml`, five corners, ten mismatch samples for the duty row).
+Figures from the CI run of commit af18ba3 (`.ci/run` on a fresh clone with an empty HOME and
+../shared beside it, `signoff run` on every configuration). Every row simulates the extracted core
+and bank, with the bias, the buffer and the top cell as schematics; "extracted" below means that.
+The worst value is over the row's corners, its trim points or its ten mismatch samples.
 
 | Row | Specification's limit | Result, worst over its corners | Source |
 |---|---|---|---|
-| osc_typical | 2.45 to 2.55 GHz at typical | 2.4988 GHz | schematic |
-| osc_swing | at least 90% of vdd | 106.4% (ff, 125 C) | schematic |
-| trim_lock | 0.7 to 1.1 V after trim | 0.805 to 0.978 V over 12 points | schematic, trim on transistors |
-| drift | within 1.5% | -1.33% to +1.13% over 12 points | schematic, trim on transistors |
-| tune_band0 | at least 4% | 16.2% (ss, -40 C) | schematic |
-| tune_band7 | at least 4% | 8.8% (ss, -40 C) | schematic |
-| tune_band8 | at least 4% | 8.1% (ss, -40 C) | schematic |
-| tune_band15 | at least 4% | 5.2% (ss, 125 C) | schematic |
-| band_overlap | at least 30% | 97.3% (ss, 125 C) | schematic |
-| startup | at most 100 ns | 30.6 ns (ff, 125 C) | schematic |
-| duty | 45 to 55% | 47.9% to 50.2% | schematic |
-| duty_mismatch | 45 to 55% over 10 samples | 48.7% to 49.0% | schematic, mismatch |
-| supply_current | at most 8 mA at typical, code 7 | 4.52 mA | schematic |
+| osc_typical | 2.45 to 2.55 GHz at typical | 2.5003 GHz | extracted |
+| osc_swing | at least 90% of vdd, held levels | 97.3% (ss, 125 C) | extracted |
+| trim_lock | 0.7 to 1.1 V after trim | 0.789 to 0.977 V over 12 points | extracted, trim on transistors |
+| drift | within 1.5% | -0.79% to +0.59% over 12 points | extracted, trim on transistors |
+| tune_band0 | at least 4% | 12.1% (ss, 125 C) | extracted |
+| tune_band7 | at least 4% | 7.4% (ss, 125 C) | extracted |
+| tune_band8 | at least 4% | 6.9% (ss, 125 C) | extracted |
+| tune_band15 | at least 4% | 4.7% (ss, 125 C) | extracted |
+| band_overlap | at least 30% | 97.1% (ss, 125 C) | extracted |
+| startup | at most 100 ns | 48.8 ns (ff, 125 C) | extracted |
+| duty | 45 to 55% | 47.8% to 50.4% | extracted |
+| duty_mismatch | 45 to 55% over 10 samples | 48.7% to 49.4% | extracted, mismatch |
+| supply_current | at most 8 mA at typical, code 7 | 4.93 mA | extracted core and bank, schematic bias and buffer |
 | phase_noise | at most -100 dBc/Hz | not built yet (model) | model |
 | phase_noise_typical (stretch) | at most -106 dBc/Hz | not built yet (model) | model |
 | model_agreement | within 1% | not built yet (model) | model |
-| clk_low_without_iref (own) | clk within 10% of vss | 0.02% (ff, 125 C) | schematic |
-| tune_monotonic (own) | no rising 0.1 V step | 0 rising steps | schematic |
-| varactor_tracking (own) | lock shift within 50 mV | 8.7 mV (ff, -40 C process) | schematic |
+| clk_low_without_iref (own) | clk within 10% of vss | 0.02% (ff, 125 C) | extracted |
+| tune_monotonic (own) | no rising 0.1 V step | 0 rising steps | extracted |
+| lock_tracking (own) | lock shift within 150 mV | -100 to +41 mV over 12 points | extracted, trim on transistors |
+| bank_stress (own) | at most 1.98 V across any bank device | 1.980 V, the pin level at 1.98 V (ff) | extracted |
+| well_forward_bias (own) | at most 0.2 V at vctrl 1.6 V, 1.62 V | 0.173 V (ff, -40 C) | extracted |
+| core_cv_ratio (core's own) | at least 3.5 | 3.89 to 4.02 | extracted core |
+| bank_step_error (bank's own) | at most 25% | 6.5% to 8.0% | extracted bank |
 
-CI run: `.ci/run` on a fresh clone of commit 2c2314a with ../shared beside it, ending SIGNOFF OPEN.
-The drawn core and band bank, the model and the planted faults are not built yet, and they are
-listed in `signoff/pending` with the two model rows.
+The configuration signoff/kolclapp.toml ends SIGNOFF OPEN, with phase_noise and model_agreement
+as its only open rows, and its planted circuit fault (the bank's logic rail tied to vdd) caught by
+bank_stress. signoff/kolclapp_core.toml and signoff/kolclapp_bank.toml end SIGNOFF PASS (DRC in
+KLayout and Magic, LVS, extraction); the core's planted layout fault (the vctrl spine too close to
+Ce's MIM) is caught by DRC. The core is 5587 um2 and the bank 4994 um2. The model and the other
+open parts are listed in `signoff/pending`.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole circuit at typical and prints frequency, swing, duty and supply current |
-| `make test` | runs pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs pytest, draws and extracts the core and the bank, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws the core and the bank into build/gds |
+| `make pex` | extracts them and folds their fingers onto the schematic's slices, into build/pex |
+| `make layout-plots` | plots of both layouts, into doc/img |
+| `make settle` | the trim's conditions run for 200 ns against the judged 40 ns, at three corners |
+| `make crossings` | the shortest benches at the corner crossings, and the trim at the passive crossings |
+| `make mismatch` | the trim at its worst point over ten mismatch samples |
 | `make cv` | varactor C-V at -40, 27 and 125 C for tt, ss and ff, into doc/cv_table.rst and doc/img/varactor_cv.png |
 | `make tuning-ratio` | tuning ratio against Ce, into doc/img/tuning_ratio.png |
 | `make sizing` | sizing tables from the last sign-off run, into doc/sizing_tables.rst |
 
-Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that
-everything that failed is listed in `signoff/pending`. CI is `.ci/run`, which installs the pinned
-Python packages and calls `make test`. On this machine (8 cores) the CI run of commit 2c2314a took 6 min 42 s of wall time and
-40 min of CPU time.
+`make sim` and `make test` create the pinned Python environment in .venv on first use. Only
+`SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`. CI is `.ci/run`, which checks the tools and
+calls `make test`. On this machine (8 cores) the CI run of commit af18ba3 took 18 min 44 s of wall time and
+108 min of CPU time.
 
 ## Pins
 
@@ -79,15 +96,16 @@ Python packages and calls `make test`. On this machine (8 cores) the CI run of c
 | en | digital input | vdd level | high runs the macro. Low stops the core current and the buffer and holds clk low, while vg and vb stay biased |
 | band[3:0] | digital inputs | vdd level | band code. Code 15 adds the most capacitance and gives the lowest frequency |
 | amp[2:0] | digital inputs | vdd level | amplitude code. The core current is (10 + code) units of 0.2 mA |
-| coil_a, coil_b | analog | | the coil, 6.9 nH with Q of 10, in series between Cb and node B |
+| coil_a, coil_b | analog | | the coil, 6.25 nH with Q of 10, in series between Cb and node B |
 | clk | digital output | full swing | clock into the divider input |
 
 ## Tools
 
-The project needs ngspice (45 was used) and `signoff`, the sign-off command installed on the
-machine, whose last line decides: only SIGNOFF PASS is signed off. The kit is SKY130 under
-`$PDK_ROOT` (sky130A, models from libs.tech/combined). Python 3.11 with numpy, matplotlib and
-pytest, pinned in requirements.txt, runs the measurements, the trim and the reports.
+The project needs ngspice (45 was used), Magic, netgen and KLayout, and `signoff`, the sign-off
+command installed on the machine, whose last line decides: only SIGNOFF PASS is signed off. The kit
+is SKY130 under `$PDK_ROOT` (sky130A, models from libs.tech/combined). The layouts are drawn with
+the klayout module of `$PYTHON_EXE`. Python 3.11 with numpy, matplotlib and pytest, pinned in
+requirements.txt, runs the measurements, the trim and the reports.
 
 ## Documents
 
