@@ -84,7 +84,9 @@ open parts are listed in `signoff/pending`.
 `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`. CI is `.ci/run`, which checks the tools and
 calls `make test`. On this machine (8 cores) the CI run of commit af18ba3 took 18 min 44 s of wall time and
-108 min of CPU time.
+108 min of CPU time. The CI run of commit 1b5764a on a fresh clone with nothing beside it (so the lock
+check is not applicable) also ended OPEN on signoff/kolclapp.toml and PASS on both drawn blocks, in
+20 min 46 s.
 
 ## Pins
 
