@@ -24,6 +24,7 @@
 * logic rail, vlo filtered
 * vlo carries the well's RF ripple, about 50 mVpp. The filter keeps it off the pin buffers, whose
 * inputs sit at the full pin level, so that no buffer sees the ripple on top of it.
+* 29 kohm and 1 pF, a 30 ns filter that no static current loads
 XRF vlo vlof vss sky130_fd_pr__res_high_po w=0.35 l=26
 XCF vlof vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
@@ -36,15 +37,17 @@ XP2_0 drive0 band0_n vlof vlof sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29
 * plate return level, vlo when off
 * The return has an inverter of its own, because a plate return on band0_n closed a loop through
 * the switch that could latch the bit on with its pin low, and operating points at tt and ss found it.
+* the pin buffers' sizes, with the pfet doubled to charge the plate return
 XN3_0 ret0 drive0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3_0 ret0 drive0 vlof vlof sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * hold band0_n, which faces the full pin level, against the ripple coupled from drive0
+* 0.5 pF
 XCN0 band0_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * gate feed, 200 kohm for one unit
 XRG0 drive0 gate0 vss sky130_fd_pr__res_high_po w=0.35 l=200
 * plate return, 400 kohm for one unit
 XRP0 plate0 ret0 vss sky130_fd_pr__res_high_po w=0.35 l=400
-* one unit, 7 um fingers for Q 41 at tt
+* one unit, 7 um fingers; the gate drive is vw, about 1.48 V, so Q is below the 41 that vdd gave
 XC0_0 b plate0 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 XS0_0 plate0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 
@@ -57,15 +60,17 @@ XP2_1 drive1 band1_n vlof vlof sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29
 * plate return level, vlo when off
 * The return has an inverter of its own, because a plate return on band1_n closed a loop through
 * the switch that could latch the bit on with its pin low, and operating points at tt and ss found it.
+* the pin buffers' sizes, with the pfet doubled to charge the plate return
 XN3_1 ret1 drive1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3_1 ret1 drive1 vlof vlof sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * hold band1_n, which faces the full pin level, against the ripple coupled from drive1
+* 0.5 pF
 XCN1 band1_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * gate feed, 100 kohm for two units
 XRG1 drive1 gate1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 * plate return, 200 kohm for two units
 XRP1 plate1 ret1 vss sky130_fd_pr__res_high_po w=0.35 l=200
-* two units, 7 um fingers for Q 41 at tt
+* two units, 7 um fingers; the gate drive is vw, about 1.48 V, so Q is below the 41 that vdd gave
 XC1_0 b plate1 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 XS1_0 plate1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 XC1_1 b plate1 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
@@ -80,15 +85,17 @@ XP2_2 drive2 band2_n vlof vlof sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29
 * plate return level, vlo when off
 * The return has an inverter of its own, because a plate return on band2_n closed a loop through
 * the switch that could latch the bit on with its pin low, and operating points at tt and ss found it.
+* the pin buffers' sizes, with the pfet doubled to charge the plate return
 XN3_2 ret2 drive2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3_2 ret2 drive2 vlof vlof sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * hold band2_n, which faces the full pin level, against the ripple coupled from drive2
+* 0.5 pF
 XCN2 band2_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * gate feed, 50 kohm for four units
 XRG2 drive2 gate2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 * plate return, 100 kohm for four units
 XRP2 plate2 ret2 vss sky130_fd_pr__res_high_po w=0.35 l=100
-* four units, 7 um fingers for Q 41 at tt
+* four units, 7 um fingers; the gate drive is vw, about 1.48 V, so Q is below the 41 that vdd gave
 XC2_0 b plate2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 XS2_0 plate2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 XC2_1 b plate2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
@@ -107,15 +114,17 @@ XP2_3 drive3 band3_n vlof vlof sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29
 * plate return level, vlo when off
 * The return has an inverter of its own, because a plate return on band3_n closed a loop through
 * the switch that could latch the bit on with its pin low, and operating points at tt and ss found it.
+* the pin buffers' sizes, with the pfet doubled to charge the plate return
 XN3_3 ret3 drive3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3_3 ret3 drive3 vlof vlof sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * hold band3_n, which faces the full pin level, against the ripple coupled from drive3
+* 0.5 pF
 XCN3 band3_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * gate feed, 25 kohm for eight units
 XRG3 drive3 gate3 vss sky130_fd_pr__res_high_po w=0.35 l=25
 * plate return, 50 kohm for eight units
 XRP3 plate3 ret3 vss sky130_fd_pr__res_high_po w=0.35 l=50
-* eight units, 7 um fingers for Q 41 at tt
+* eight units, 7 um fingers; the gate drive is vw, about 1.48 V, so Q is below the 41 that vdd gave
 XC3_0 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 XS3_0 plate3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 XC3_1 b plate3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4

@@ -114,7 +114,9 @@ Xvxc vx vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * The well must stay within 0.2 V of vctrl's 1.6 V top, or the varactor's p+ junctions conduct into it,
 * and it must not follow vdd, because the varactor's body effect would turn that into supply pushing.
 * The feed runs at 0.1 uA/um, so that it stays saturated with 0.17 V across it at 1.62 V.
+* 10 uA from iref at its own density
 Xwpn wpb iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+* diode and feed at 0.1 uA/um, 10 uA and 20 uA
 Xwpd wpb wpb vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
 Xwpf0 vw wpb vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
 Xwpf1 vw wpb vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
