@@ -18,9 +18,9 @@ XM1_7 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62
 XCE s vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * Cv, inversion-mode varactor, gate on B, drain and source on vctrl, n-well on vw
-* The well sits on vw, a quiet bias near 1.33 V. It is far enough above node B that the device never reaches
-* accumulation, so frequency falls over the whole control range, and it does not follow vdd, so the body effect
-* adds no supply pushing. Its lower body bias also brings the C-V transition closer to the 0.9 V trim point
+* The well sits on vw, a quiet bias near 1.48 V of its own. It is far enough above node B that the device never
+* reaches accumulation, so frequency falls over the whole control range, and it moves only 20 to 40 mV over the
+* supply range, about 0.13% of supply pushing through the body effect
 * 800 um at L = 0.5 um puts the swing-averaged Cv near Ce at 0.9 V. Twenty 40 um slices of 5 um fingers
 XCV_0 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XCV_1 vctrl b vctrl vw sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9

@@ -36,10 +36,10 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - The varactor threshold drifts about -1.5 mV/K, so the lock voltage falls about 0.145 V at 125 C.
      - high
      - vb comes from a pfet_01v8 replica of Cv at the same length, in weak inversion like the
-       varactor at 0.9 V, so that vb rises about 2 mV/K. Neither well is on vdd, so the body
-       effect adds no supply pushing.
-     - cv bench (own row varactor_tracking, the lock shift over -40 to 125 C at every corner), and
-       the trim bench (trim_lock and drift rows).
+       varactor at 0.9 V, so that vb rises about 2.5 mV/K (case S3). Neither well is on vdd, and
+       vw still moves 20 to 40 mV with the supply, about 0.13% of supply pushing.
+     - make cv (the varactor's lock shift over -40 to 125 C at each process), and the trim bench
+       (trim_lock, drift and, for the whole tank, lock_tracking).
    * - R4
      - The C-V transition sits above the 0.9 V trim point, where the slope is low.
      - high
