@@ -26,6 +26,33 @@ Xcssd ncass ncass vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 p
 * hold the cascode gates against the 2.5 GHz swing on isink, 1 pF against 0.15 pF of Cgd
 Xcssc ncass vss sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 
+* filter the sink's gate line, 1 Mohm and 10 pF, corner near 16 kHz
+* The line's diode, its pmos feed and the reference carry flicker noise that the mirror scales up by
+* about 28. Unfiltered it pushes the tank at 1 MHz offset harder than the tank's own white noise does.
+* The resistor's own noise, filtered by the same capacitor, adds about 0.06 nA/rtHz to the sink.
+* en switches only the legs below, so the filtered line never has to recharge at start-up.
+Xsfr0 nsink nsinkr1 vss sky130_fd_pr__res_high_po w=0.35 l=105
+Xsfr1 nsinkr1 nsinkr2 vss sky130_fd_pr__res_high_po w=0.35 l=105
+Xsfr2 nsinkr2 nsinkr3 vss sky130_fd_pr__res_high_po w=0.35 l=105
+Xsfr3 nsinkr3 nsinkr4 vss sky130_fd_pr__res_high_po w=0.35 l=105
+Xsfr4 nsinkr4 nsinkr5 vss sky130_fd_pr__res_high_po w=0.35 l=105
+Xsfr5 nsinkr5 nsinkr6 vss sky130_fd_pr__res_high_po w=0.35 l=105
+Xsfr6 nsinkr6 nsinkr7 vss sky130_fd_pr__res_high_po w=0.35 l=105
+Xsfr7 nsinkr7 nsinkr8 vss sky130_fd_pr__res_high_po w=0.35 l=105
+Xsfr8 nsinkr8 nsinkr9 vss sky130_fd_pr__res_high_po w=0.35 l=105
+Xsfr9 nsinkr9 nsinkf vss sky130_fd_pr__res_high_po w=0.35 l=105
+* 10 pF as five stacked pairs of MIM, metal 4 on the line
+Xsfc0 nsinkf vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xsfc1 nsinkf vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xsfc2 nsinkf vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xsfc3 nsinkf vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xsfc4 nsinkf vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xsfc5 vss nsinkf sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
+Xsfc6 vss nsinkf sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
+Xsfc7 vss nsinkf sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
+Xsfc8 vss nsinkf sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
+Xsfc9 vss nsinkf sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
+
 * sink, ten base units of 0.2 mA
 * cascode 30 um a unit keeps isink below 0.4 pF and gives 2 % compliance down to 0.35 V
 Xbasec0 isink ncass basem vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=8.7 as=8.7 pd=69.28 ps=69.28
@@ -34,28 +61,28 @@ Xbasec2 isink ncass basem vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=8.7 a
 Xbasec3 isink ncass basem vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=8.7 as=8.7 pd=69.28 ps=69.28
 Xbasec4 isink ncass basem vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=8.7 as=8.7 pd=69.28 ps=69.28
 * bottom 40 um a unit at L = 0.25 keeps the turn-on charge small
-Xbaseb0 basem nsink bases vss sky130_fd_pr__nfet_01v8 w=100 l=0.25 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-Xbaseb1 basem nsink bases vss sky130_fd_pr__nfet_01v8 w=100 l=0.25 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-Xbaseb2 basem nsink bases vss sky130_fd_pr__nfet_01v8 w=100 l=0.25 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-Xbaseb3 basem nsink bases vss sky130_fd_pr__nfet_01v8 w=100 l=0.25 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+Xbaseb0 basem nsinkf bases vss sky130_fd_pr__nfet_01v8 w=100 l=0.25 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+Xbaseb1 basem nsinkf bases vss sky130_fd_pr__nfet_01v8 w=100 l=0.25 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+Xbaseb2 basem nsinkf bases vss sky130_fd_pr__nfet_01v8 w=100 l=0.25 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+Xbaseb3 basem nsinkf bases vss sky130_fd_pr__nfet_01v8 w=100 l=0.25 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
 * switch 10 um a unit, about 15 mV at 0.2 mA
 Xbases bases sinkon vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=40 ad=14.5 as=14.5 pd=123.2 ps=123.2
 
 * sink, amp2 adds four units
 Xa2c0 isink ncass a2m vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=8.7 as=8.7 pd=69.28 ps=69.28
 Xa2c1 isink ncass a2m vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=8.7 as=8.7 pd=69.28 ps=69.28
-Xa2b0 a2m nsink a2s vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
-Xa2b1 a2m nsink a2s vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xa2b0 a2m nsinkf a2s vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xa2b1 a2m nsinkf a2s vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
 Xa2s a2s a2on vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=16 ad=5.8 as=5.8 pd=49.28 ps=49.28
 
 * sink, amp1 adds two units
 Xa1c0 isink ncass a1m vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=8.7 as=8.7 pd=69.28 ps=69.28
-Xa1b0 a1m nsink a1s vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xa1b0 a1m nsinkf a1s vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
 Xa1s a1s a1on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=2.9 pd=24.64 ps=24.64
 
 * sink, amp0 adds one unit
 Xa0c0 isink ncass a0m vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=8 ad=4.35 as=4.35 pd=34.64 ps=34.64
-Xa0b0 a0m nsink a0s vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
+Xa0b0 a0m nsinkf a0s vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
 Xa0s a0s a0on vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=1.45 pd=12.32 ps=12.32
 
 * gate bias, M1 replica at 200 uA, the density of 2.8 mA in 600 um
@@ -141,21 +168,38 @@ Xwr13 w13 vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 * varactor replica, 36 uA in 400 um at the varactor length, well on its source
 * At about 0.09 uA/um it sits in weak inversion, where the varactor works near 0.9 V, so that vb follows
 * the foot of the C-V as well as its midpoint. Four units keep vb within a few mV while the tank starts
-Xvbr0 vx vb vb vx sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-Xvbr1 vx vb vb vx sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-Xvbr2 vx vb vb vx sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-Xvbr3 vx vb vb vx sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+Xvbr0 vx vbs vbs vx sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+Xvbr1 vx vbs vbs vx sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+Xvbr2 vx vbs vbs vx sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+Xvbr3 vx vbs vbs vx sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
 * pull down vb with 40 uA in weak inversion
 * vb falls to about 20 mV at -40 C, and a pull-down in weak inversion loses the least current there.
-Xvbn0 vb vbw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
-Xvbn1 vb vbw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
-Xvbn2 vb vbw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
-Xvbn3 vb vbw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xvbn0 vbs vbw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xvbn1 vbs vbw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xvbn2 vbs vbw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xvbn3 vbs vbw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
 Xvbd vbw vbw vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
 Xvbp vbw pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
 * 3.6 pF keeps the node-B swing coupled through 1.5 kohm to about 9 mVpp
-Xvbc0 vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xvbc1 vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xvbc0 vbs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xvbc1 vbs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* filter vb for the tank, 200 kohm and 10 pF, corner near 80 kHz
+* The replica, its pull-down and the pbias line give vb about 70 nV/rtHz at 1 MHz, which the
+* varactor turns straight into frequency noise. Node B draws no DC, so the resistor drops nothing.
+Xbfr0 vbs vbr1 vss sky130_fd_pr__res_high_po w=0.35 l=105
+Xbfr1 vbr1 vb vss sky130_fd_pr__res_high_po w=0.35 l=105
+* 10 pF as five stacked pairs of MIM, metal 4 on vb
+Xbfc0 vb vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xbfc1 vb vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xbfc2 vb vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xbfc3 vb vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xbfc4 vb vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xbfc5 vss vb sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
+Xbfc6 vss vb sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
+Xbfc7 vss vb sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
+Xbfc8 vss vb sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
+Xbfc9 vss vb sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
 
 * detect iref, 25 uA against 73 kohm, trips near 24 uA of iref at 1.8 V
 Xdetn det iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
@@ -204,7 +248,7 @@ Xa2ip a2on a2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 
 * wire estimates, about 100 um each across the sink array
 Cwisink isink vss 15f
-Cwnsink nsink vss 15f
+Cwnsink nsinkf vss 15f
 Cwncass ncass vss 15f
 Cwsinkon sinkon vss 10f
 Cwpbias pbias vss 10f
