@@ -52,7 +52,11 @@ RAMP2 amp2_src amp2 1k
 * to drain away. Across the coil the charge flows round the tank and its bias does not move.
 IKICK coil_b coil_a pulse(0 {kick} 0.1n 20p 20p 200p 1)
 
+* amplitude detector outputs on the analog test bus, 2 pF each
+CDET amp_det vss 2p
+CREF amp_ref vss 2p
+
 * macro and clock load, the deck adds the coil or its stand-in
-XDUT vdd vss vctrl iref en band0 band1 band2 band3 amp0 amp1 amp2 coil_a coil_b clk kolclapp
+XDUT vdd vss vctrl iref en band0 band1 band2 band3 amp0 amp1 amp2 coil_a coil_b clk amp_det amp_ref kolclapp
 XDIV vdd_div vss clk q tspc_div2
 

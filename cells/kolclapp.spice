@@ -1,11 +1,12 @@
 * kolclapp top
-.subckt kolclapp vdd vss vctrl iref en band0 band1 band2 band3 amp0 amp1 amp2 coil_a coil_b clk
+.subckt kolclapp vdd vss vctrl iref en band0 band1 band2 band3 amp0 amp1 amp2 coil_a coil_b clk amp_det amp_ref
 
 * blocks
 XCORE vdd vss g s coil_b vctrl vw kolclapp_core
 XBANK vw vss coil_b band0 band1 band2 band3 kolclapp_bank
 XBIAS vdd vss iref en amp0 amp1 amp2 s vg vb vw on kolclapp_bias
 XBUF vdd vss s on clk kolclapp_buf
+XDET vdd vss iref on s amp_det amp_ref kolclapp_det
 
 * Cb, 20 pF DC block, top plate of the lower MIM on the gate
 * Above ten times Ce, so that it costs little tuning. Each 1 pF of cap_mim_m3_1 has 1 pF of cap_mim_m3_2 stacked

@@ -1,8 +1,9 @@
 """kolclapp production trim.
 
 The trim runs at 27 C and 1.8 V: it picks the highest band whose frequency at
-0.9 V control is above 2.50 GHz, then the lowest amplitude code whose node-s swing
-reaches the swing target, then the control voltage that gives 2.50 GHz. With
+0.9 V control is above 2.50 GHz, then the lowest amplitude code at which the
+amplitude detector's reading (amp_det - amp_ref, on the analog test bus)
+reaches its target, then the control voltage that gives 2.50 GHz. With
 those codes and that control frozen, it then measures the drift at the
 temperature and supply of the run's point, and the control voltage that locks
 there.
@@ -37,10 +38,13 @@ LOCK_TOLERANCE = 2e-4
 # after the kick, so the last 20 cycles of a 40 ns run lie within 0.1% of the settled frequency.
 RUN_NS = 40
 
-# Swing target of the amplitude trim: node-s peak-to-peak that the extracted
-# core and bank reach at band 5 and amplitude code 3 at typical, 0.548 V in the
-# trim's own 40 ns runs, less 1% so that typical settles on code 3.
-SWING_TARGET_V = 0.54
+# Amplitude trim target, amp_det - amp_ref: the reading when node s swings 0.54 Vpp in the
+# oscillating macro at typical (154 mV at 0.546 Vpp). That swing is three times the buffer's least
+# input at its worst corner (0.173 Vpp at ss, -40 C, 1.62 V), which covers the amplitude's fall
+# over temperature and supply, the detector's spread of about 11% over the corners and its offset.
+DETECTOR_TARGET_MV = 150.0
+# The detector settles within 15 ns of the swing, so the reading is the mean of the last 2 ns
+DETECTOR_WINDOW_NS = 2.0
 
 
 class TrimError(RuntimeError):
@@ -51,6 +55,11 @@ class TrimError(RuntimeError):
 class Result:
     frequency: float
     swing: float
+    detector_mv: float = float("nan")
+
+
+def detector_reading(result):
+    return result.detector_mv
 
 
 @dataclass
@@ -149,20 +158,20 @@ def search_band(simulate, start=5, first_step=5, tries=5):
     return above[-1], known
 
 
-def search_amplitude(simulate, target=SWING_TARGET_V, known=None, tries=3):
-    """Lowest amplitude code whose swing reaches the target.
+def search_amplitude(simulate, target=DETECTOR_TARGET_MV, known=None, tries=3, level=detector_reading):
+    """Lowest amplitude code whose level reaches the target.
 
-    simulate(amp) returns a Result; swing rises with the code. known holds
-    results already simulated at this band and control, by code. Returns the
-    code and the results, by code.
+    simulate(amp) returns a Result, and level(result) rises with the code.
+    known holds results already simulated at this band and control, by code.
+    Returns the code and the results, by code.
     """
     low, high = min(AMP_CODES), max(AMP_CODES)
     results = dict(known or {})
     if not results:
         results[SEARCH_AMP_CODE] = simulate(SEARCH_AMP_CODE)
     for attempt in range(tries + 1):
-        meeting = [code for code, result in results.items() if result.swing >= target]
-        failing = [code for code, result in results.items() if result.swing < target]
+        meeting = [code for code, result in results.items() if level(result) >= target]
+        failing = [code for code, result in results.items() if level(result) < target]
         best = min(meeting) if meeting else None
         worst = max(failing) if failing else None
         if best is not None and (best == low or worst == best - 1):
@@ -171,15 +180,15 @@ def search_amplitude(simulate, target=SWING_TARGET_V, known=None, tries=3):
             return high, results
         if attempt == tries:
             break
-        # the core is current-limited, so swing scales with its (10 + code) units
+        # the core is current-limited, so the amplitude scales with its (10 + code) units
         anchor = best if best is not None else worst
-        guess = math.ceil((10 + anchor) * target / results[anchor].swing - 10 - 1e-9)
+        guess = math.ceil((10 + anchor) * target / max(level(results[anchor]), 1e-9) - 10 - 1e-9)
         lower = worst + 1 if worst is not None else low
         upper = best - 1 if best is not None else high
         code = min(max(guess, lower), upper)
         results[code] = simulate(code)
     raise TrimError(f"amplitude search did not settle in {tries} simulations: "
-                    f"{ {code: round(result.swing, 4) for code, result in sorted(results.items())} }")
+                    f"{ {code: round(level(result), 4) for code, result in sorted(results.items())} }")
 
 
 def search_control(simulate, start, start_frequency, slope=None, tries=3):
@@ -209,7 +218,7 @@ def search_control(simulate, start, start_frequency, slope=None, tries=3):
     return voltage, None, slope
 
 
-def production_trim(simulate):
+def production_trim(simulate, target=DETECTOR_TARGET_MV, level=detector_reading):
     """Band, amplitude and lock at the trim condition.
 
     simulate(band, amp, vctrl) returns a Result and never repeats a run.
@@ -217,7 +226,8 @@ def production_trim(simulate):
     """
     band, _ = search_band(lambda code: simulate(code, SEARCH_AMP_CODE, TRIM_CONTROL_V))
     known = {SEARCH_AMP_CODE: simulate(band, SEARCH_AMP_CODE, TRIM_CONTROL_V)}
-    amp, results = search_amplitude(lambda code: simulate(band, code, TRIM_CONTROL_V), known=known)
+    amp, results = search_amplitude(lambda code: simulate(band, code, TRIM_CONTROL_V), target=target,
+                                    known=known, level=level)
     vctrl, frequency, slope = search_control(lambda v: simulate(band, amp, v), TRIM_CONTROL_V,
                                              results[amp].frequency)
     if frequency is None:
@@ -266,12 +276,12 @@ class Transistors:
             f".param band={band} amp={amp} vc={vctrl:.6f} en0=1 ten=1n iref=50u kick=1m",
             f".include {self.root / 'benches' / 'fixture.spice'}",
             "XCOIL coil_a coil_b coil",
-            ".save v(clk) v(xdut.s)",
+            ".save v(clk) v(xdut.s) v(amp_det) v(amp_ref)",
             f".tran 5p {run_ns:g}n",
             ".control",
             "set num_threads=1",
             "run",
-            f"wrdata {name}.txt v(clk) v(xdut.s)",
+            f"wrdata {name}.txt v(clk) v(xdut.s) v(amp_det) v(amp_ref)",
             ".endc",
             ".end",
         ]
@@ -285,7 +295,7 @@ class Transistors:
         if done.returncode != 0 or re.search(r"^\s*error", done.stdout, re.M | re.I):
             raise TrimError(f"ngspice failed in {deck} (exit {done.returncode}); see {name}.log")
         try:
-            return measure.read_wrdata(self.folder / f"{name}.txt", ["clk", "s"])
+            return measure.read_wrdata(self.folder / f"{name}.txt", ["clk", "s", "det", "ref"])
         except measure.MeasureError as error:
             raise TrimError(f"{name}: {error}") from None
 
@@ -296,10 +306,12 @@ class Transistors:
             frequency = measure.frequency(time, waves["clk"], vdd / 2, 20)
             level = measure.mean(time, waves["s"], start=time[-1] - 4e-9)
             swing = measure.smallest_swing(time, waves["s"], level, 20)
+            start = time[-1] - DETECTOR_WINDOW_NS * 1e-9
+            detector = 1e3 * (measure.mean(time, waves["det"], start=start) - measure.mean(time, waves["ref"], start=start))
         except measure.MeasureError as error:
             raise TrimError(f"simulation {self.count}: {error}") from None
-        print(f"  {frequency / 1e9:.5f} GHz, node s swing {swing:.4f} V", flush=True)
-        return Result(frequency, swing)
+        print(f"  {frequency / 1e9:.5f} GHz, node s swing {swing:.4f} V, detector {detector:.1f} mV", flush=True)
+        return Result(frequency, swing, detector)
 
 
 def bench_environment():

@@ -30,7 +30,9 @@ class Law:
         return 1 / (2 * math.pi * math.sqrt(self.inductance * ceff))
 
     def __call__(self, band, amp, vctrl):
-        return Result(self.frequency(band, vctrl), self.swing_per_unit * (10 + amp))
+        swing = self.swing_per_unit * (10 + amp)
+        # a detector reading with an offset, as the peak follower gives
+        return Result(self.frequency(band, vctrl), swing, 330.0 * (swing - 0.13))
 
 
 def brute_band(law):
@@ -83,14 +85,15 @@ def test_amplitude_search_finds_the_lowest_code(target, expected):
     law = Law(swing_per_unit=0.06)
     budget = Budget()
     simulate = Counted(lambda amp: law(5, amp, 0.9), budget)
-    amp, _ = trim.search_amplitude(simulate, target=target)
+    amp, _ = trim.search_amplitude(simulate, target=target, level=lambda result: result.swing)
     assert amp == expected
     assert budget.used <= 4
 
 
 def test_amplitude_search_gives_the_top_code_when_none_meets():
     law = Law(swing_per_unit=0.01)
-    amp, _ = trim.search_amplitude(Counted(lambda code: law(5, code, 0.9), Budget()), target=0.5)
+    amp, _ = trim.search_amplitude(Counted(lambda code: law(5, code, 0.9), Budget()), target=0.5,
+                                   level=lambda result: result.swing)
     assert amp == 7
 
 
@@ -99,7 +102,8 @@ def test_amplitude_search_with_a_swing_that_is_not_proportional():
     def saturating(band, amp, vctrl):
         return Result(2.5e9, 0.9 * (1 - math.exp(-(amp + 1) / 2.5)))
     answers = [code for code in range(8) if saturating(0, code, 0).swing >= 0.7]
-    amp, _ = trim.search_amplitude(Counted(lambda code: saturating(5, code, 0.9), Budget()), target=0.7, tries=4)
+    amp, _ = trim.search_amplitude(Counted(lambda code: saturating(5, code, 0.9), Budget()), target=0.7, tries=4,
+                                   level=lambda result: result.swing)
     assert amp == min(answers)
 
 
@@ -128,7 +132,7 @@ def test_production_trim_end_to_end():
     budget = Budget()
     result, slope = trim.production_trim(Counted(law, budget))
     assert result.band == brute_band(law)
-    assert result.amp == min(code for code in range(8) if law(0, code, 0).swing >= trim.SWING_TARGET_V)
+    assert result.amp == min(code for code in range(8) if law(0, code, 0).detector_mv >= trim.DETECTOR_TARGET_MV)
     assert result.vctrl == pytest.approx(brute_lock(law, result.band), abs=2e-3)
     assert budget.used <= 9
 
