@@ -321,3 +321,25 @@ def rises_against_control(frequencies):
     if values.size < 2 or not np.all(np.isfinite(values)):
         raise MeasureError("a monotonic check needs two or more frequencies")
     return int(np.count_nonzero(np.diff(values) > 0))
+
+
+def fundamental(time, values, frequency, cycles=4):
+    """Phasor of the first harmonic over the last whole cycles, against sin(2 pi f t).
+
+    Returns a complex amplitude A such that the waveform's first harmonic is
+    Re(A) sin(wt) + Im(A) cos(wt).
+    """
+    time = check_time(time)
+    values = np.asarray(values, dtype=float)
+    if frequency <= 0 or cycles < 1:
+        raise MeasureError("frequency and cycles must be positive")
+    period = 1.0 / frequency
+    start = time[-1] - cycles * period
+    if start < time[0]:
+        raise MeasureError(f"the waveform is shorter than {cycles} cycles of {frequency:g} Hz")
+    grid = np.linspace(start, time[-1], 64 * cycles + 1)
+    samples = np.interp(grid, time, values)
+    omega = 2 * np.pi * frequency
+    scale = 2.0 / (grid[-1] - grid[0])
+    return complex(scale * np.trapezoid(samples * np.sin(omega * grid), grid),
+                   scale * np.trapezoid(samples * np.cos(omega * grid), grid))

@@ -19,6 +19,7 @@ import sys
 import numpy as np
 
 from kolclapp.measure import read_figures
+from kolclapp.model import tuning_ratio_pct
 
 CONTROL_LOW_V = 0.2
 CONTROL_HIGH_V = 1.6
@@ -36,19 +37,6 @@ def read_cv(path, temp=27):
     if len(controls) < 10:
         raise ValueError(f"{path}: fewer than ten C-V points at {temp} C")
     return np.array(controls), np.array(small), np.array(averaged)
-
-
-def series(*capacitances):
-    return 1.0 / sum(1.0 / value for value in capacitances)
-
-
-def tuning_ratio_pct(ce, cgs, cp, cb, cv_low, cv_high, fixed):
-    cs = series(cgs, ce) + cp
-    low = series(cs, cb, cv_low + fixed)
-    high = series(cs, cb, cv_high + fixed)
-    # f goes as Ceff^-1/2
-    f_low, f_high = high ** -0.5, low ** -0.5
-    return 200.0 * (f_high - f_low) / (f_high + f_low)
 
 
 def main(argv=None):

@@ -1,0 +1,87 @@
+"""Model equations against hand values and the reference procedure."""
+
+import math
+
+import numpy as np
+import pytest
+
+from kolclapp import measure, model
+
+INF = float("inf")
+
+
+def test_first_order_tuning_ratio_reproduces_the_reference_values():
+    # Kao and Chien, section Tuning Range: Cv halves from 1 to 3 V; 16.6% with Cv(1) = Ce and
+    # 12.5% with Cv(1) = 2 Ce, both without Cpi and Cb
+    ce = 2.0
+    assert model.first_order_tuning_ratio_pct(ce, INF, 0.0, INF, ce, ce / 2) == pytest.approx(16.67, abs=0.01)
+    assert model.first_order_tuning_ratio_pct(ce, INF, 0.0, INF, 2 * ce, ce) == pytest.approx(12.5, abs=0.01)
+
+
+def test_tuning_ratio_falls_when_cpi_and_cb_are_counted():
+    ce = 2.0
+    bare = model.first_order_tuning_ratio_pct(ce, INF, 0.0, INF, ce, ce / 2)
+    loaded = model.first_order_tuning_ratio_pct(ce, 4.58, 0.0, 10.0, ce, ce / 2)
+    assert loaded < bare
+
+
+def test_series_tank_frequency():
+    assert model.series_tank_frequency(6.25e-9, 0.648e-12) == pytest.approx(2.5e9, rel=2e-3)
+
+
+def test_charge_average_of_a_linear_capacitor():
+    voltage = np.linspace(-1, 2, 61)
+    capacitance = np.full_like(voltage, 1.5e-12)
+    resistance = np.full_like(voltage, 2.0)
+    omega = 2 * math.pi * 2.5e9
+    charge = 0.3 * 1.5e-12
+    c_eff, r_eff, swing = model.charge_average(voltage, capacitance, resistance, 0.2, charge, omega)
+    assert c_eff == pytest.approx(1.5e-12, rel=1e-3)
+    assert r_eff == pytest.approx(2.0, rel=1e-2)
+    assert swing == pytest.approx(0.6, rel=1e-3)
+
+
+def test_charge_average_keeps_the_mean_and_rises_into_the_steep_side():
+    voltage = np.linspace(-1, 2, 301)
+    capacitance = 1e-12 * (1 + 1 / (1 + np.exp((voltage - 0.2) / 0.05)))
+    resistance = np.zeros_like(voltage)
+    omega = 2 * math.pi * 2.5e9
+    small, _, _ = model.charge_average(voltage, capacitance, resistance, 0.6, 0.01e-12, omega)
+    large, _, _ = model.charge_average(voltage, capacitance, resistance, 0.6, 0.6e-12, omega)
+    assert small == pytest.approx(1e-12, rel=1e-2)
+    assert large > small
+
+
+def test_charge_average_off_the_table_is_an_error():
+    voltage = np.linspace(0, 1, 11)
+    capacitance = np.full_like(voltage, 1e-12)
+    with pytest.raises(model.ModelError):
+        model.charge_average(voltage, capacitance, np.zeros_like(voltage), 0.5, 2e-12, 1e10)
+
+
+def test_leeson_by_hand():
+    # 2FkT/P with F = 1, T = 300 K, P = 1 mW; f0/(2 QL df) = 125
+    estimate = model.leeson_dbc(1e6, 2.5e9, 10, 1.0, 1e-3, 0.0, 300.0)
+    expected = 10 * math.log10(2 * model.BOLTZMANN * 300 / 1e-3 * (1 + 125 ** 2))
+    assert estimate == pytest.approx(expected)
+    assert model.leeson_dbc(1e6, 2.5e9, 10, 1.0, 1e-3, 1e6, 300.0) == pytest.approx(expected + 10 * math.log10(2))
+
+
+def test_fundamental_of_a_sine():
+    frequency = 2.5e9
+    time = np.linspace(0, 4e-9, 4001)
+    wave = 0.3 + 0.5 * np.sin(2 * np.pi * frequency * time) + 0.2 * np.cos(2 * np.pi * frequency * time)
+    phasor = measure.fundamental(time, wave, frequency)
+    assert phasor.real == pytest.approx(0.5, abs=1e-3)
+    assert phasor.imag == pytest.approx(0.2, abs=1e-3)
+
+
+def test_fundamental_of_a_short_waveform_is_an_error():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental(time, np.sin(time), 2.5e9)
+
+
+def test_point_tags():
+    assert model.point_tag(-40, 1.62) == "m040c_1v62"
+    assert model.point_tag(125, 1.98) == "125c_1v98"
