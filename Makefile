@@ -18,7 +18,7 @@ SIMDIR := build/signoff/kolclapp.sim
 # Ce of the design, all parts: MIM 0.52, M1's source junction about 0.1, sink 0.37, buffer 0.02, wiring 0.04
 DESIGN_CE_PF := 1.05
 
-.PHONY: all env sim test pytest signoff lock layout pex layout-plots settle crossings mismatch cv tuning-ratio sizing clean
+.PHONY: all env sim test pytest signoff lock layout pex layout-plots datasheet-plots settle crossings mismatch cv tuning-ratio sizing clean
 
 all: test
 
@@ -76,6 +76,13 @@ layout-plots: layout
 	for block in $(BLOCKS); do \
 	  $(KLAYOUT_PYTHON) layout/plot.py build/gds/$$block.gds doc/img/$$block.png || exit 1; \
 	done
+
+# Datasheet curves from the last sign-off run and the model's sweep at typical, into doc/img
+datasheet-plots: $(ENV_STAMP) layout
+	@test -f build/signoff/kolclapp/spec/values.csv || { echo "run 'make test' first"; exit 1; }
+	$(SIGNOFF) sim signoff/kolclapp.toml tuning --corner $(TYPICAL) --samples 0
+	$(PYTHON) -m kolclapp.datasheet plots --run build/signoff/kolclapp \
+	  --sweep $(SIMDIR).tuning/spec/tuning/$(TYPICAL)/tuning.csv --out doc/img
 
 # Settling of the tank's bias over ten time constants, outside CI
 settle: $(ENV_STAMP)
