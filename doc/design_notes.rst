@@ -150,3 +150,43 @@ Bank stress over 1.98 V on the extracted bank
    at the pin level, 1.98 V, and in the drawn bank node b couples 0.25 fF into band0_n, which
    moves it 0.15 mV below vss. Fix: none in the circuit. The figure is reported to the nearest mV,
    because a voltage 0.15 mV above the pin level is no stress, and the design document says so.
+
+Phase noise set by the bias's low-frequency noise
+   The model's first estimate at typical (band 5, code 4, 0.9 V) was -96.7 dBc/Hz at 1 MHz, with
+   a 1/f^3 corner near 78 MHz, against -115.7 dBc/Hz for the white part alone. The sink line's
+   diode, its pmos feed and the reference (Xslb, Xpmd, Xpmn, Xrefb) put 0.83 nA/rtHz of flicker
+   noise on the 2.8 mA sink at 1 MHz through the mirror's gain of about 28, and the model's
+   pushing is about 36 MHz for a doubling of the core current. vb carried 70 nV/rtHz at 1 MHz
+   from the replica, its pull-down and the pbias line, which the varactor turns into frequency
+   noise at about 250 MHz/V. Fix: the sink legs take their gate through 1 Mohm and 10 pF, and vb
+   reaches Rb through 200 kohm and 10 pF. The estimate became -112.4 dBc/Hz on the same scratch
+   run. The vb filter holds the charge that the start-up rectifies into node B, so node B's mean
+   sat 3.8 mV higher at 40 ns and the osc bench read 2.5007 against 2.4996 GHz.
+
+Model amplitude 7 to 10% high
+   The first agreement run (bands 0, 7, 8 and 15 at typical) met the frequency within 0.71% but
+   put node s's swing 7 to 10% above the transistors'. Saving the coil's current in the osc bench
+   showed the gate port's impedance and node B's reactance as the model had them, but the
+   transistors' node B looked 1 ohm lossier. The macro's vss moves about 9 mV at 2.5 GHz on the
+   package's 0.5 nH, and the gate port's drive was read against ground while node B was read
+   against vss, so that motion fell on one side of the loop only. Fix: the gate port is read
+   against vss as well. The swing error fell to 3 to 7% and the frequency error to 0.44%.
+
+ngspice's notes inside the model's figures
+   At -40 C every node-B operating point needed gmin stepping, and ngspice's note about it, on
+   stderr, landed inside a number that the sweep echoed on stdout, so the model stopped with an
+   unparsed line. Fix: the model reads stdout alone and logs stderr after it.
+
+Detector too slow in its first cuts
+   A 2 um follower at 5 uA settled far too slowly on the test bus's 2 pF, a pmos mirror for the
+   detector's gate bias took over 40 ns to turn on, and equal 20 uA in the detector and its
+   replica settled in 18 to 18.8 ns at the 125 C corners. Fix: 25 uA in a 20 um follower, a
+   replica at a fifth of its width and current, and a resistor feed for the gate bias
+   (detector benches, 7.6 to 14.4 ns over the corners).
+
+Check deck with a coarse time step
+   A transient check of node B under a sine current read its capacitance 2% above the model's
+   swing average when it ran with a 25 ps step (16 points a cycle). With 4 ps the two agreed within
+   0.4% at bands 0, 5 and 15. The model's gate-port drives run at a hundredth of a period for this
+   reason, and the transistor benches' 5 ps step moved the osc bench's frequency by 0.04% and its
+   swing by under 0.1% against a 2 ps run.

@@ -6,7 +6,7 @@ calculation against the kit's model cards. A second reading of the plan added ca
 D2 came out of the first simulations of the tank and changed the architecture, so they are listed
 here with the same treatment (their figures come from design-time port-impedance runs of the
 schematic, whose folders were not kept). The circuit as built was then reviewed again, by reading its cells,
-benches and documents and the waveforms of a clean CI run, and cases S1 to S8 follow. The table gives each
+benches and documents and the waveforms of a clean CI run, and cases S1 to S8 follow. Case S9 came out of the model's first phase-noise estimate. The table gives each
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
@@ -170,12 +170,28 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - The amplitude trim reads node s, which no tester can see, against typical's own code-3
        swing.
      - medium
-     - Not fixed in this step. It comes with the model, whose trim must use the same criterion. It
-       is listed in signoff/pending.
-     - signoff/pending, row amplitude_trim_criterion.
+     - The macro gains an amplitude detector (kolclapp_det), a replica-referenced peak follower
+       on node s with two outputs, amp_det and amp_ref, for the analog test bus. The trim takes
+       the lowest code whose reading amp_det - amp_ref reaches 150 mV, the reading at 0.54 Vpp at
+       typical. That swing is three times the buffer's least input at its worst corner (0.173 Vpp
+       at ss, -40 C, 1.62 V, buffer_input bench), and the model's phase noise at the trimmed code
+       is below the specification's limit at every corner. The trim on transistors and the trim on
+       the model both judge the detector: the model runs the detector on its own node-s waveform.
+     - trim and modeltrim benches; own rows detector_monotonic, detector_settle and
+       buffer_least_input; the model bench prints the reading at every corner.
    * - S8
      - A fresh machine had no Python environment for make sim.
      - low
      - make sim and make test create the pinned environment in .venv themselves, and .ci/run
        calls make test.
      - a fresh clone with an empty HOME, in the CI run named in the README.
+   * - S9
+     - The bias's low-frequency noise reached the tank. The sink line's flicker noise, scaled by
+       the mirror, and vb's noise gave the first phase-noise estimate a 1/f^3 corner near 78 MHz
+       and -96.7 dBc/Hz at 1 MHz at typical, short of the specification's -100 dBc/Hz.
+     - high
+     - The sink legs take their gate through 1 Mohm and 10 pF, and vb reaches Rb through 200 kohm
+       and 10 pF. The model's estimate counts the sink current's and vb's noise at 1 MHz through
+       its own pushing figures.
+     - model bench (phase_noise at every corner), planted fault vb_filter_bypassed, which must
+       fail phase_noise.
