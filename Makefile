@@ -18,7 +18,7 @@ SIMDIR := build/signoff/kolclapp.sim
 # Ce of the design, all parts: MIM 0.52, M1's source junction about 0.1, sink 0.37, buffer 0.02, wiring 0.04
 DESIGN_CE_PF := 1.05
 
-.PHONY: all env sim test pytest signoff lock layout pex layout-plots datasheet-plots settle crossings mismatch cv tuning-ratio sizing clean
+.PHONY: all env sim test pytest signoff lock layout pex layout-plots datasheet-plots model-tables settle crossings mismatch cv tuning-ratio sizing clean
 
 all: test
 
@@ -83,6 +83,10 @@ datasheet-plots: $(ENV_STAMP) layout
 	$(SIGNOFF) sim signoff/kolclapp.toml tuning --corner $(TYPICAL) --samples 0
 	$(PYTHON) -m kolclapp.datasheet plots --run build/signoff/kolclapp \
 	  --sweep $(SIMDIR).tuning/spec/tuning/$(TYPICAL)/tuning.csv --out doc/img
+
+# Model tables from the last sign-off run, into doc/model_tables.rst
+model-tables: $(ENV_STAMP)
+	$(PYTHON) -m kolclapp.model_report --run build/signoff/kolclapp --out doc/model_tables.rst
 
 # Settling of the tank's bias over ten time constants, outside CI
 settle: $(ENV_STAMP)

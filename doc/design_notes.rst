@@ -187,6 +187,6 @@ Detector too slow in its first cuts
 Check deck with a coarse time step
    A transient check of node B under a sine current read its capacitance 2% above the model's
    swing average when it ran with a 25 ps step (16 points a cycle). With 4 ps the two agreed within
-   0.4% at bands 0, 5 and 15. The model's gate-port drives run at a hundredth of a period for this
+   0.4% at bands 0, 5 and 15. The model's gate-port drives take 80 steps a period for this
    reason, and the transistor benches' 5 ps step moved the osc bench's frequency by 0.04% and its
    swing by under 0.1% against a 2 ps run.

@@ -43,7 +43,8 @@ from kolclapp.trim import TrimError, condition_header
 
 BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1e6
-# Node-B sweep: vb runs 0.05 to 0.5 V over the corners, and code 7 swings it about 0.45 V either way
+# Node-B sweep: vb runs 0.05 to 0.5 V over the corners, and the largest gate-port drive swings it about
+# 0.9 V either way
 NODE_B_LOW_V = -0.9
 NODE_B_HIGH_V = 1.5
 NODE_B_STEP_V = 0.05
@@ -52,6 +53,8 @@ DRIVE_BASE_A = 9e-3
 DRIVE_SHARES = (0.45, 0.65, 0.85, 1.05, 1.3, 1.65)
 DRIVE_NS = 6.0
 DRIVE_RAMP_NS = 1.0
+# Steps a period: the trapezoidal rule's phase error, 2% of node B's capacitance at 16, is under 0.1% here
+DRIVE_POINTS = 80
 # A gate-port set serves frequencies within this share of its own
 SET_REACH = 0.01
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -201,7 +204,30 @@ class Blocks:
 
     def fixture(self, band, amp, vctrl):
         return [f".param band={band} amp={amp} vc={vctrl:.6f} en0=1 ten=1n iref=50u kick=0",
-                f".include {self.root / 'benches' / 'fixture.spice'}"]
+                f".include {self.block_fixture()}"]
+
+    def block_fixture(self):
+        """The bench fixture without the divider, with its includes made absolute.
+
+        The divider loads only clk, which no block of the model looks past the
+        buffer to see, and its latches make every operating point step gmin,
+        which made the node-B sweeps two and a half times slower.
+        """
+        path = self.folder / "model_fixture.spice"
+        if not path.is_file():
+            benches = self.root / "benches"
+            lines = []
+            for line in (benches / "fixture.spice").read_text().splitlines():
+                words = line.split()
+                if words and words[0].upper() in ("XDIV", "VDIV"):
+                    continue
+                if words and words[0].lower() == ".include":
+                    line = f".include {(benches / words[1]).resolve()}"
+                lines.append(line)
+            if sum(line.startswith(".include") for line in lines) < 2:
+                raise ModelError(f"{benches / 'fixture.spice'}: the cell includes were not found")
+            path.write_text("\n".join(lines) + "\n")
+        return path
 
     def node_b(self, band, vctrl):
         """Capacitance and series loss of coil_b against its voltage, at 2.5 GHz."""
@@ -261,7 +287,7 @@ class Blocks:
             "LDC coil_a coil_b 1",
             f"BDRIVE vss coil_a i = idrive*min(time/{DRIVE_RAMP_NS}n,1)*sin(2*pi*fdrive*time)",
             ".save v(coil_a) v(vss) v(xdut.g) v(xdut.s)",
-            f".tran {period_ns / 100:.4f}n {DRIVE_NS}n",
+            f".tran {period_ns / DRIVE_POINTS:.4f}n {DRIVE_NS}n",
             ".control",
             "set num_threads=1",
         ]
@@ -652,9 +678,9 @@ def model_trim(trim_model, point_model):
         lambda vctrl: _result(point_model.solve(setting.band, setting.amp, vctrl), setting.amp), budget)
     frozen = point_sim(setting.vctrl)
     drift = 100.0 * (frozen.frequency / setting.frequency - 1)
-    lock, locked, _ = production.search_control(point_sim, setting.vctrl, frozen.frequency, slope=slope,
-                                                tries=min(2, budget.left))
-    return setting, drift, lock, locked is not None, budget.used
+    lock, locked, slope = production.search_control(point_sim, setting.vctrl, frozen.frequency, slope=slope,
+                                                     tries=min(2, budget.left))
+    return setting, drift, lock, locked is not None, budget.used, slope
 
 
 def _result(solution, amp):
@@ -692,7 +718,7 @@ def main(argv=None):
             return trim_points(trim_model, model_at)
         print(f"model trim at {TRIM_TEMP_C:g} C and {TRIM_VDD_V:g} V, then {temp:g} C and {vdd:g} V", flush=True)
         own = trim_model if (temp, vdd) == (TRIM_TEMP_C, TRIM_VDD_V) else model_at(temp, vdd, "point")
-        setting, drift, lock, locked, used = model_trim(trim_model, own)
+        setting, drift, lock, locked, used, slope = model_trim(trim_model, own)
         print(f"trimmed on the model: band {setting.band}, amp {setting.amp}, vctrl {setting.vctrl:.4f} V; "
               f"{used} model evaluations", flush=True)
 
@@ -700,9 +726,10 @@ def main(argv=None):
         solution = own.solve(setting.band, setting.amp, lock)
         detector = own.detector_mv(solution, setting.amp)
         noise = own.phase_noise(setting.band, setting.amp, lock, solution)
-        step = 0.05
-        high = own.solve(setting.band, setting.amp, lock + step).frequency
-        low = own.solve(setting.band, setting.amp, lock - step).frequency
+        if slope is None:
+            # the trim locked at its first point, so take the slope from a step of its own
+            stepped = own.solve(setting.band, setting.amp, lock + 0.05).frequency
+            slope = (stepped ** -2 - solution.frequency ** -2) / 0.05
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -721,7 +748,8 @@ def main(argv=None):
         "vctrl_lock_v": round(lock, 4),
         "drift_pct": round(drift, 4),
         "freq_ghz": round(solution.frequency / 1e9, 5),
-        "tuning_gain_mhz_per_v": round((high - low) / (2 * step) / 1e6, 1),
+        # the trim's last secant slope of 1/f^2 against control
+        "tuning_gain_mhz_per_v": round(-0.5 * solution.frequency ** 3 * slope / 1e6, 1),
         "loop_current_ma": round(solution.current * 1e3, 3),
         "c_gate_pf": round(solution.c_gate * 1e12, 4),
         "c_node_b_pf": round(solution.c_node_b * 1e12, 4),
@@ -751,7 +779,7 @@ def trim_points(trim_model, model_at):
         for point_vdd in POINT_SUPPLIES:
             tag = point_tag(point_temp, point_vdd)
             print(f"model point {point_temp:g} C, {point_vdd:g} V", flush=True)
-            setting, drift, lock, locked, _ = model_trim(trim_model, model_at(point_temp, point_vdd, tag))
+            setting, drift, lock, locked, _, _ = model_trim(trim_model, model_at(point_temp, point_vdd, tag))
             if not locked:
                 print(f"the lock at {tag} is the last secant estimate, not evaluated")
             results.append((tag, setting, lock, drift))
