@@ -61,7 +61,8 @@ NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 NODE_B_LINE = re.compile(rf"^nodeb {NUMBER} {NUMBER} {NUMBER}", re.M)
 COIL_FREQUENCIES = np.linspace(1.6e9, 3.6e9, 201)
 SOLVE_TRIES = 40
-# Node-s waveform kept from each gate-port drive, one period, for the detector
+# Node-s waveform kept from each gate-port drive, one period, for the detector. The detector
+# reads at 40 ns, as in the trim's transistor runs, because under a sudden swing it settles from above.
 PERIOD_POINTS = 48
 DETECTOR_NS = 40.0
 
@@ -665,8 +666,12 @@ def point_tag(temp, vdd):
     return f"{'m' if temp < 0 else ''}{abs(temp):03.0f}c_{vdd:.2f}".replace(".", "v")
 
 
-def model_trim(trim_model, point_model):
-    """The production trim on the model, then the frozen drift and lock at the point."""
+def model_trim(trim_model):
+    """The production trim on the model at 27 C and 1.8 V.
+
+    Returns the trim, the last slope of 1/f^2 against control and the
+    evaluations used, which count against the same budget as on transistors.
+    """
     from kolclapp import trim as production
 
     budget = production.Budget()
@@ -674,13 +679,22 @@ def model_trim(trim_model, point_model):
         lambda band, amp, vctrl: _result(trim_model.solve(band, amp, vctrl), amp), budget)
     setting, slope = production.production_trim(
         trim_sim, level=lambda result: trim_model.detector_mv(result.solution, result.amp))
+    return setting, slope, budget.used
+
+
+def model_point(point_model, setting, slope, used):
+    """The trim frozen at the point: drift, then the lock, within what is left of the budget."""
+    from kolclapp import trim as production
+
+    budget = production.Budget()
+    budget.used = used
     point_sim = production.Counted(
         lambda vctrl: _result(point_model.solve(setting.band, setting.amp, vctrl), setting.amp), budget)
     frozen = point_sim(setting.vctrl)
     drift = 100.0 * (frozen.frequency / setting.frequency - 1)
     lock, locked, slope = production.search_control(point_sim, setting.vctrl, frozen.frequency, slope=slope,
                                                      tries=min(2, budget.left))
-    return setting, drift, lock, locked is not None, budget.used, slope
+    return drift, lock, locked is not None, slope, budget.used
 
 
 def _result(solution, amp):
@@ -718,7 +732,8 @@ def main(argv=None):
             return trim_points(trim_model, model_at)
         print(f"model trim at {TRIM_TEMP_C:g} C and {TRIM_VDD_V:g} V, then {temp:g} C and {vdd:g} V", flush=True)
         own = trim_model if (temp, vdd) == (TRIM_TEMP_C, TRIM_VDD_V) else model_at(temp, vdd, "point")
-        setting, drift, lock, locked, used, slope = model_trim(trim_model, own)
+        setting, slope, used = model_trim(trim_model)
+        drift, lock, locked, slope, used = model_point(own, setting, slope, used)
         print(f"trimmed on the model: band {setting.band}, amp {setting.amp}, vctrl {setting.vctrl:.4f} V; "
               f"{used} model evaluations", flush=True)
 
@@ -774,18 +789,18 @@ def main(argv=None):
 
 def trim_points(trim_model, model_at):
     """The trim on the model at 27 C and 1.8 V, then frozen at the four temperature and supply points."""
+    setting, slope, used = model_trim(trim_model)
+    print(f"trimmed on the model: band {setting.band}, amp {setting.amp}, vctrl {setting.vctrl:.4f} V", flush=True)
     results = []
     for point_temp in POINT_TEMPS:
         for point_vdd in POINT_SUPPLIES:
             tag = point_tag(point_temp, point_vdd)
             print(f"model point {point_temp:g} C, {point_vdd:g} V", flush=True)
-            setting, drift, lock, locked, _, _ = model_trim(trim_model, model_at(point_temp, point_vdd, tag))
+            drift, lock, locked, _, _ = model_point(model_at(point_temp, point_vdd, tag), setting, slope, used)
             if not locked:
                 print(f"the lock at {tag} is the last secant estimate, not evaluated")
-            results.append((tag, setting, lock, drift))
-    setting = results[0][1]
-    print(f"trimmed on the model: band {setting.band}, amp {setting.amp}, vctrl {setting.vctrl:.4f} V")
-    for tag, _, lock, drift in results:
+            results.append((tag, lock, drift))
+    for tag, lock, drift in results:
         print(f"lock_{tag}_v = {lock:.4f}")
         print(f"drift_{tag}_pct = {drift:.4f}")
     return 0
