@@ -84,9 +84,10 @@ datasheet-plots: $(ENV_STAMP) layout
 	$(PYTHON) -m kolclapp.datasheet plots --run build/signoff/kolclapp \
 	  --sweep $(SIMDIR).tuning/spec/tuning/$(TYPICAL)/tuning.csv --out doc/img
 
-# Model tables from the last sign-off run, into doc/model_tables.rst
+# Model tables and the datasheet's table of every row from the last sign-off run, into doc
 model-tables: $(ENV_STAMP)
-	$(PYTHON) -m kolclapp.model_report --run build/signoff/kolclapp --out doc/model_tables.rst
+	$(PYTHON) -m kolclapp.model_report --run build/signoff/kolclapp --out doc/model_tables.rst \
+	  --performance doc/performance_table.rst
 
 # Settling of the tank's bias over ten time constants, outside CI
 settle: $(ENV_STAMP)
