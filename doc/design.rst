@@ -4,12 +4,15 @@ kolclapp design
 kolclapp is a series-tuned Clapp oscillator. M1, an nfet_01v8 with its drain on vdd, gets a
 negative resistance from the MIM capacitor Ce in its source. The series tank runs from the gate
 through the DC block Cb and the off-macro coil to node B, which carries the inversion-mode varactor
-Cv and the 4-bit band bank. A cascoded mirror sinks the core current from node s, and a
-self-biased buffer, AC-coupled to node s, drives clk into the first divider stage.
+Cv and the 4-bit band bank. A cascoded mirror sinks the core current from node s, a
+self-biased buffer, AC-coupled to node s, drives clk into the first divider stage, and an
+amplitude detector on node s reports the swing to the analog test bus.
 
 The core (M1, Ce, Cv and the well decoupling) and the band bank are drawn, and every row of the
 specification simulates their extracted netlists. The bias, the buffer and the top cell (Cb, Rg,
-Rb and the decoupling) are schematics with junction areas and estimated wire loads. Each table
+Rb and the decoupling) and the detector are schematics with junction areas and estimated wire
+loads. A Python model of the tank gives frequency, tuning gain, drift and a phase-noise estimate
+from block simulations at each corner. Each table
 names the run that made it. Figures in the text come from the CI run named in the README, except
 where the text names another run.
 
@@ -109,6 +112,17 @@ resistor. en gates only the sink and the buffer: vg, vb and Cb's charge stay whi
 iref detector holds the buffer's enable low when the reference current is missing, so clk is held
 low.
 
+Two filters keep the bias's low-frequency noise out of the tank (case S9). The sink legs take their
+gate through 1 Mohm and 10 pF (corner near 16 kHz), because the sink line's diode, its pmos feed
+and the reference carry flicker noise that the mirror scales up by about 28. vb reaches Rb through
+200 kohm and 10 pF (corner near 80 kHz), because the replica, its pull-down and the pbias line gave
+vb about 70 nV/rtHz at 1 MHz, which the varactor turns into frequency noise. Both capacitors are
+stacked MIM pairs. en switches only the sink's legs, so the filtered gate line never recharges at
+start-up. Node B draws no DC, so the vb filter drops nothing, but it holds the charge that the
+start-up rectifies into node B, and node B's mean sits about 4 mV above vb for the 2 us that the
+filter takes to hand it back. vb pushes the tank about as hard as vctrl does, 0.3 to 0.4 GHz/V at
+typical, so that is 0.05 to 0.06% of frequency, inside the 0.1% of case S1.
+
 The buffer couples node s through 0.2 pF into a self-biased inverter with a pfet bleeder (without
 it the stage has no gain at ss, -40 C, 1.62 V), then through a second coupling into a second
 self-biased stage and a NAND of the same size, whose trip point tracks it, and an output inverter.
@@ -116,6 +130,30 @@ clk overshoots the rails by about 0.15 V, because the output inverter's gate-dra
 couples its fast input edge into clk. A run with a 10 fF capacitor in place of the divider kept the
 overshoot. The osc bench's swing figure reads the levels that clk holds in the middle half of each
 phase, so overshoot cannot count.
+
+Amplitude detector
+------------------
+
+The detector couples node s through 150 fF into the gate of a 20 um nfet follower, whose 25 uA
+sink holds it in weak inversion, so that its source (amp_det, 2 pF of test bus) follows the peaks
+of node s. A replica at a fifth of the width and current, with its coupling capacitor on vss,
+gives amp_ref at the same density and Vgs, so that thresholds and process cancel in the reading
+amp_det - amp_ref. The gates are biased one Vgs above 0.35 V from a diode fed with 5 uA, through
+50 kohm each. The detector draws 30 to 35 uA and loads node s with under 20 fF. With en low it
+draws nothing and holds both outputs low.
+
+The det bench drives node s with a sine through 50 ohm at every corner. The reading is zero
+within 2 mV without swing, rises monotonically (detector_monotonic), 118 mV at 0.5 Vpp at
+typical, and lies within -11.5% to +9.6% of typical over the corners. It settles within 2% in
+7.6 to 14.4 ns after the swing appears (detector_settle, det_settle bench). After en rises it
+needs about 0.2 us to charge its coupling capacitors (det bench with en stepped, design-time run).
+
+The trim takes the lowest amplitude code whose reading reaches 150 mV, which the oscillating macro
+gives at 0.54 Vpp of node s at typical. The buffer needs at least 0.173 Vpp at its worst corner (ss,
+-40 C, 1.62 V) for a full-swing clock with 45 to 55% duty (buffer_input bench, buffer_least_input),
+so the target leaves a factor of three for the amplitude's fall over temperature and supply, the
+detector's spread over the corners and its offset. The detector's mismatch was not simulated; its
+offset sigma is estimated at about 6 mV from the follower's area, against a reading of 150 mV.
 
 Layout
 ------
@@ -151,10 +189,10 @@ fingers (osc bench, signoff sim on the tree of commit ccf52d1).
 Trim
 ----
 
-``kolclapp/trim.py`` runs on transistors. At 27 C and 1.8 V it picks the highest band whose
-frequency at 0.9 V is above 2.50 GHz, by secant steps on 1/f^2, then the lowest amplitude code
-whose node-s swing reaches 0.54 V (typical's code-3 swing at band 5, less 1%), then the lock
-voltage, again by secant steps. With those frozen, it measures the drift at the point's
+``kolclapp/trim.py`` runs on transistors and on the model with the same search code. At 27 C and
+1.8 V it picks the highest band whose frequency at 0.9 V is above 2.50 GHz, by secant steps on
+1/f^2, then the lowest amplitude code whose detector reading reaches 150 mV (section Amplitude
+detector), then the lock voltage, again by secant steps. With those frozen, it measures the drift at the point's
 temperature and supply and locks again there. A run holds at most 12 simulations.
 
 The varactor's tuning gain below the trim point is about a third of that above it (section C-V and
@@ -211,6 +249,10 @@ cycles.
 Every judged frequency lies within 0.035% of its settled value, and the judged drift within
 0.011% of the settled drift. The run used the nearest-band trim, which the trim has since left for
 the band above the target; the settling does not depend on the band.
+
+make settle has not been run again since the bias filters and the detector were added. The vb
+filter holds part of the start-up charge for about 2 us (section Bias, buffer and enable), which a
+200 ns run cannot show; it is 0.05 to 0.06% of frequency at typical.
 
 Drift by cause
 --------------
@@ -413,6 +455,63 @@ against its replica, the bank's units and the sink.
 
 Mismatch moves the trimmed band, and with it the lock, but no sample leaves the rows, and the
 drift stays within 0.8%.
+
+Model
+-----
+
+``kolclapp/model.py`` solves the tank as one series loop at its first harmonic. The coil filters
+the loop current, so each side of the coil is described by its impedance to vss under a sinusoidal
+current I:
+
+    Z_A(I, f) + Z_coil(f) + Z_B(I, f) = 0
+
+The imaginary part is the series-tank equation, f = 1 / (2 pi sqrt(L_eff Ceff)) with
+1/Ceff = 1/C_A + 1/C_B, where C_A is the gate port seen through Cb (Cser and Cp of M1, Ce and
+Cb's plates), C_B is node B (the varactor at the control voltage, the bank at its code, Rb and the
+wiring), and L_eff is the coil's reactance over omega, its shunt capacitance included. The real
+part sets I, where the gate port's negative resistance, which falls as M1 limits, meets the loss of
+the coil and of node B. The small-signal ratio of the two is the start-up ratio.
+
+Every parameter comes from block simulations at the run's corner, on the netlists that signoff
+gives, so the core and the bank are their extractions. The model's decks hold the bench fixture
+without the divider.
+
+- Gate port: the macro with the coil replaced by a sine current into coil_a at six amplitudes, at
+  the loop's frequency (a new set when the frequency moves more than 1%). The first harmonic of
+  coil_a against vss gives Z_A, so M1's gate is averaged over the swing that it really sees, and
+  node s's waveform is kept for the detector.
+- Node B: coil_b held at 49 voltages from -0.9 to 1.5 V, an operating point and a 2.5 GHz ac run at
+  each, for C(V) and its loss. The loop current is sinusoidal, not node B's voltage, so the model
+  averages node B over a sinusoidal charge, q(V) = integral of C dV, about a mean that Rb holds at
+  vb. A transient check under a sine current agreed within 0.4% at bands 0, 5 and 15.
+- Coil: an ac run of the coil alone.
+- Detector: the detector with the bias block, its node s driven with the loop's own node-s
+  waveform, one period repeated.
+- Noise: ``.noise`` of the open loop across the coil pins at the loop's frequency, at the operating
+  point, and ``.noise`` of the sink current and of vb at 1 MHz.
+
+Phase noise is an estimate in Leeson's form,
+
+    L(df) = 10 log10[ (2 F k T / Ps) (1 + (f0 / (2 QL df))^2) (1 + fc / df) ]
+
+with Ps = I^2 (R_coil + R_B) / 2 the power that the tank loses, QL from the slope of the loop's
+reactance over the tank's loss, and F the open loop's noise (all devices and the coil) over the
+thermal noise of the tank's loss. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the device noise is that of the DC operating point. That overstates M1's
+channel noise, because M1 conducts for only part of each cycle, so F (7 to 8) and the estimate are
+pessimistic. The 1/f^3 corner fc is where the frequency noise from the sink current's and vb's
+noise at 1 MHz, through the model's pushing by one amplitude code and its vb pushing, equals the
+white part. M1's own flicker noise, vg's and vw's noise and the loop filter's noise on vctrl are
+not counted; the last is the PLL's to budget.
+
+The agreement bench runs the transistors as the trim does and the model at bands 0, 7, 8 and 15
+at 0.9 V and code 4 at typical. The model's frequency error grows from band 0 to band 15 and its
+node-s swing is 3 to 7% high, so a band whose frequency at 0.9 V lies within about 0.3% of
+2.50 GHz can trim to the neighbouring band on the model. The model bench runs the production trim
+on the model at every corner and prints the lock, the drift and the phase noise at the locked
+control; the modeltrim bench freezes that trim at the twelve points of the locked trim rows.
+
+.. include:: model_tables.rst
 
 Sizing
 ------

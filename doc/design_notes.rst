@@ -190,3 +190,18 @@ Check deck with a coarse time step
    0.4% at bands 0, 5 and 15. The model's gate-port drives take 80 steps a period for this
    reason, and the transistor benches' 5 ps step moved the osc bench's frequency by 0.04% and its
    swing by under 0.1% against a 2 ps run.
+
+CI over its 30 minutes with the model
+   The first CI run with the model (commit ee3e98a) took 38 min 47 s, and the next (commit 9fcdf07)
+   33 min 36 s. The model's node-B sweeps stepped gmin at every point because the divider's
+   latches were in their decks, the trim on the model ran again, with fresh detector runs, for
+   each of its four points, the phase-noise fault reran the whole model bench at five corners four
+   at a time, and the modeltrim runs started last. Fix: the model's decks leave the divider out
+   (a node-B sweep went from 16.6 to 6.5 s), its drives take 80 steps a period, modeltrim trims
+   once, and its rows come first among the project's rows.
+
+Detector read too early on the model
+   Cutting the model's detector run from 40 to 25 ns raised its reading at code 4 at typical from
+   174 to 201 mV, and the trim on the model took code 2 where the transistors take code 3. Under
+   a swing that starts at full size the detector settles from above. Fix: the model reads the
+   detector at 40 ns, as the trim's transistor runs do.

@@ -47,6 +47,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--commit", help="the commit that the run was made on, when it is not this checkout's")
     parser.add_argument("--performance", help="also write the table of every row, for the datasheet")
+    parser.add_argument("--config", default="signoff/kolclapp.toml", help="the configuration that the run used")
     args = parser.parse_args(argv)
     spec = Path(args.run) / "spec"
 
@@ -118,7 +119,7 @@ def main(argv=None):
     print(f"wrote {args.out}")
     if args.performance:
         try:
-            rows = performance_rows(spec / "table.md")
+            rows = performance_rows(spec / "table.md", spec / "values.csv", Path(args.config))
         except (OSError, ValueError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
@@ -141,16 +142,38 @@ SOURCES = (("(model, estimate)", "model, estimate"), ("(model)", "model"),
            ("(transistors)", "transistors: extracted core and bank, schematic bias, buffer and detector"))
 
 
-def performance_rows(path):
+# Benches that simulate one block alone
+BLOCK_BENCHES = {"det": "transistors: detector schematic alone",
+                 "det_settle": "transistors: detector schematic alone",
+                 "buffer_input": "transistors: buffer schematic alone, divider load"}
+
+
+def row_benches(config, values):
+    """Each row's bench, in the order of signoff's table."""
+    import csv
+    import tomllib
+
+    specs = []
+    for path in (config, config.parent / config.name.replace(".toml", ".limits.toml")):
+        specs += tomllib.loads(path.read_text()).get("spec", [])
+    bench = {spec["name"]: spec["figure"].split(".")[0] for spec in specs}
+    with open(values, newline="") as handle:
+        order = list(dict.fromkeys(row["row"] for row in csv.DictReader(handle)))
+    return [bench[name] for name in order]
+
+
+def performance_rows(path, values, config):
     if not path.is_file():
         raise OSError(f"{path}: no such table; run 'make test' first")
+    benches = row_benches(config, values)
     rows = []
-    for line in path.read_text().splitlines()[2:]:
+    for index, line in enumerate(path.read_text().splitlines()[2:]):
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 8:
             raise ValueError(f"{path}: a row without eight cells: {line[:60]!r}")
         about, limit, worst, unit, where, least, greatest, status = cells
-        source = next((label for tag, label in SOURCES if about.endswith(tag)), None)
+        source = BLOCK_BENCHES.get(benches[index]) if index < len(benches) else None
+        source = source or next((label for tag, label in SOURCES if about.endswith(tag)), None)
         if source is None and about.startswith("Largest model frequency error"):
             source = "model against transistors"
         if source is None:
@@ -160,8 +183,8 @@ def performance_rows(path):
         stretch = " (stretch, gates nothing)" if "stretch" in status else ""
         rows.append([about + stretch, f"{limit} {unit}".strip(), f"{worst} {unit}".strip(), where,
                      f"{least} to {greatest}", source])
-    if not rows:
-        raise ValueError(f"{path}: no rows")
+    if not rows or len(rows) != len(benches):
+        raise ValueError(f"{path}: {len(rows)} rows against {len(benches)} in {values}")
     return rows
 
 

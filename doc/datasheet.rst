@@ -1,0 +1,195 @@
+kolclapp datasheet
+==================
+
+kolclapp is a 2.5 GHz series-tuned Clapp LC oscillator hard macro on SKY130, the clock source of
+the transmit PLL of a 2.5 Gb/s serial link. One nfet_01v8 (M1) takes its negative resistance from a
+MIM capacitor Ce in its source. The series tank runs from M1's gate through a 20 pF DC block, the
+off-macro coil and node B, which carries an inversion-mode pfet_01v8 varactor and a 4-bit MIM band
+bank. A cascoded sink with a 3-bit amplitude DAC sets the core current from iref, a self-biased
+buffer drives a full-swing clock into the first divider stage, and an amplitude detector reports
+the swing to the analog test bus. After one production trim at 27 C and 1.8 V, the PLL holds
+2.50 GHz with the control voltage inside 0.7 to 1.1 V from -40 to 125 C and 1.62 to 1.98 V.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 18 54
+
+   * - Pin
+     - Type
+     - Range
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - single supply and ground
+   * - vctrl
+     - analog input
+     - 0.2 to 1.6 V
+     - varactor control from the loop filter. Frequency falls as vctrl rises. Decoupled by 10 pF
+       inside the macro
+   * - iref
+     - analog input
+     - 50 uA into the macro
+     - reference current into an nmos diode. Without it clk is held low
+   * - en
+     - digital input
+     - vdd level
+     - high runs the core and the buffer. Low stops the core current and holds clk low, while the
+       tank's bias stays
+   * - band[3:0]
+     - digital inputs
+     - vdd level
+     - band code. Each step adds about 67 fF at node B; code 15 gives the lowest frequency
+   * - amp[2:0]
+     - digital inputs
+     - vdd level
+     - amplitude code. The core current is (10 + code) units of 0.2 mA
+   * - coil_a, coil_b
+     - analog
+     -
+     - the coil, 6.25 nH with Q of 10 at 2.5 GHz and self-resonance near 10 GHz, in series between
+       the DC block and node B
+   * - clk
+     - digital output
+     - full swing
+     - clock into the divider, which loads it as one TSPC stage
+   * - amp_det, amp_ref
+     - analog outputs
+     - 0 to 1 V
+     - amplitude detector, for the analog test bus (2 pF each). amp_det - amp_ref rises with the
+       swing of M1's source; both are held low when en is low
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+     - Note
+   * - Supply vdd
+     - 1.62 to 1.98 V
+     - every device is a 1.8 V device; do not exceed 1.98 V
+   * - Junction temperature
+     - -40 to 125 C
+     -
+   * - vctrl
+     - 0.2 to 1.6 V
+     - the varactor's well sits on an internal bias near 1.42 V (ff) to 1.50 V (ss). Above 1.6 V
+       its p+ junctions forward-bias into the well by more than 0.2 V and draw current from the
+       loop filter
+   * - iref
+     - 50 uA, from a source of at least 1 Mohm
+     - below about 24 uA the macro holds clk low
+   * - Coil
+     - 6.25 nH, Q of 10
+     - off-macro. Its series loss sets the amplitude and the phase noise
+
+Using the macro
+---------------
+
+Apply vdd and iref, then raise en. The tank starts by itself within 100 ns at band 0 and code 0,
+the slowest case. Trim once at 27 C and 1.8 V, with vctrl held at 0.9 V:
+
+1. Find the highest band code whose frequency at 0.9 V is above 2.50 GHz.
+2. Find the lowest amplitude code at which amp_det - amp_ref reaches 150 mV.
+3. Store both codes. The PLL then sets vctrl.
+
+The production trim program (kolclapp/trim.py) does this in at most 12 measurements, by secant
+steps on 1/f^2. The 150 mV reading corresponds to 0.54 Vpp at M1's source at typical, three times
+the least swing that the buffer needs at its worst corner.
+
+Performance
+-----------
+
+Every figure below comes from the CI run of commit 8b9093e (``.ci/run`` on a fresh clone with
+an empty HOME, ``signoff run`` on every configuration, which ended SIGNOFF PASS on all three).
+Transistor rows simulate the extracted netlists of the drawn core and band bank, with the bias,
+the buffer, the detector and the top cell as schematics. Model rows come from the Python model,
+whose parameters come from block simulations at the same corner. Phase noise is an estimate:
+ngspice has no periodic noise analysis, so the model takes the device noise of ``.noise`` at the
+operating point (section Model of the design document). The corners are tt at 27 C and 1.8 V, ss
+at -40 C and 125 C with 1.62 V and high resistance and capacitance, and ff at -40 C and 125 C with
+1.98 V and low resistance and capacitance. Trim rows run at the four temperature and supply
+extremes of one corner of each process.
+
+.. include:: performance_table.rst
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - kolclapp_core (M1, Ce, the varactor and its well decoupling)
+     - 5587
+     - signoff/kolclapp_core.toml, drawn, DRC and LVS clean
+   * - kolclapp_bank (band bank)
+     - 4994
+     - signoff/kolclapp_bank.toml, drawn, DRC and LVS clean
+
+The bias, the buffer, the detector, Cb and the decoupling are not drawn yet; their MIM capacitors
+alone (Cb's 20 pF stacked, 10 pF on vctrl, 20 pF on vdd, the two stacked 10 pF filters and the
+bias's own decoupling) take about 29,000 um2 of MIM footprint, counted from the schematics.
+
+Curves
+------
+
+Frequency against control for every band at typical, at amplitude code 4. The lines are the
+model (the tuning sweep of make datasheet-plots, run by signoff sim at tt on the tree of commit
+9fcdf07, whose solver commit 8b9093e leaves unchanged) and the dots the transistors' bands bench of
+the CI run.
+
+.. image:: img/tuning_bands.png
+
+Tuning ratio of band 0 against Ce, from the kit's varactor C-V and M1's gate capacitance at
+typical, in the reference procedure's first-order form (Kao and Chien, Frequency Control in a Low
+Voltage, Wide Tuning VCO Design at 2.4 GHz, section Tuning Range; make tuning-ratio).
+
+.. image:: img/tuning_ratio.png
+
+Phase noise against offset at each corner, model estimate at the trimmed and locked condition.
+
+.. image:: img/phase_noise.png
+
+Frozen frequency against temperature after the trim at 27 C and 1.8 V, with the codes and the
+control voltage held.
+
+.. image:: img/drift_temperature.png
+
+The two drawn blocks, core (top) and band bank.
+
+.. image:: img/kolclapp_core.png
+
+.. image:: img/kolclapp_bank.png
+
+Model
+-----
+
+The model solves the series loop at its first harmonic from block simulations at each corner:
+the gate port under sine current drives, node B's C-V averaged over a sinusoidal charge, the
+coil's impedance, the detector on the loop's own node-s waveform, and ``.noise``. It runs the
+production trim at every corner, and its frequency lies within the specification's 1% of the
+transistors at bands 0, 7, 8 and 15.
+
+.. include:: model_tables.rst
+
+Limitations
+-----------
+
+- Phase noise is an estimate. The device noise is that of the DC operating point, which overstates
+  M1's noise, and the 1/f^3 part counts only the sink current's and vb's low-frequency noise.
+  M1's own flicker noise, vg's and vw's noise and the loop filter's noise on vctrl are not counted.
+- The model's node-s swing runs a few percent above the transistors', so a band whose frequency at
+  0.9 V lies within about 0.3% of 2.50 GHz can trim to the neighbouring band on the model.
+- The detector's mismatch was not simulated. Its offset sigma is estimated at about 6 mV against
+  the 150 mV target.
+- The bias, the buffer, the detector and the top cell are schematics with estimated wire loads,
+  and wire resistance is not extracted.

@@ -9,8 +9,10 @@ production trim at 27 C and 1.8 V, the PLL holds 2.50 GHz with the control volta
 
 The core (M1, Ce, the varactor and its well decoupling) and the band bank are drawn by klayout.db
 scripts, signed off in configurations of their own, and every row simulates their extracted
-netlists. The bias, the buffer and the top cell are transistor schematics with junction areas and
-estimated wire loads. The Python model is not built yet.
+netlists. The bias, the buffer, the amplitude detector and the top cell are transistor schematics
+with junction areas and estimated wire loads. A Python model of the tank, built from block
+simulations at each corner, gives frequency, tuning gain, drift and a phase-noise estimate, and the
+production trim runs on it as well as on the transistors. doc/datasheet.rst is the user guide.
 
 ```
  vdd ─────────────────────────┬───────────────────────────────────────┐
@@ -26,43 +28,50 @@ estimated wire loads. The Python model is not built yet.
 
 ## Results
 
-Figures from the CI run of commit af18ba3 (`.ci/run` on a fresh clone with an empty HOME and
-../shared beside it, `signoff run` on every configuration). Every row simulates the extracted core
-and bank, with the bias, the buffer and the top cell as schematics; "extracted" below means that.
-The worst value is over the row's corners, its trim points or its ten mismatch samples.
+Figures from the CI run of commit 8b9093e (`.ci/run` on a fresh clone with an empty HOME and
+../shared beside it, `signoff run` on every configuration). Transistor rows simulate the extracted
+core and bank, with the bias, the buffer, the detector and the top cell as schematics ("extracted"
+below). Model rows come from the Python model, built from block simulations at the same corner.
+The worst value is over the row's corners, its trim points or its ten mismatch samples. The
+datasheet (doc/datasheet.rst) gives every row with its range.
 
 | Row | Specification's limit | Result, worst over its corners | Source |
 |---|---|---|---|
-| osc_typical | 2.45 to 2.55 GHz at typical | 2.5003 GHz | extracted |
+| osc_typical | 2.45 to 2.55 GHz at typical | 2.498 GHz | extracted |
 | osc_swing | at least 90% of vdd, held levels | 97.3% (ss, 125 C) | extracted |
-| trim_lock | 0.7 to 1.1 V after trim | 0.789 to 0.977 V over 12 points | extracted, trim on transistors |
-| drift | within 1.5% | -0.79% to +0.59% over 12 points | extracted, trim on transistors |
-| tune_band0 | at least 4% | 12.1% (ss, 125 C) | extracted |
-| tune_band7 | at least 4% | 7.4% (ss, 125 C) | extracted |
-| tune_band8 | at least 4% | 6.9% (ss, 125 C) | extracted |
+| trim_lock | 0.7 to 1.1 V after trim | 0.812 to 0.976 V over 12 points | extracted, trim on transistors |
+| drift | within 1.5% | -0.87% to +0.64% over 12 points | extracted, trim on transistors |
+| tune_band0 | at least 4% | 12.0% (ss, 125 C) | extracted |
+| tune_band7 | at least 4% | 7.3% (ss, 125 C) | extracted |
+| tune_band8 | at least 4% | 6.8% (ss, 125 C) | extracted |
 | tune_band15 | at least 4% | 4.7% (ss, 125 C) | extracted |
 | band_overlap | at least 30% | 97.1% (ss, 125 C) | extracted |
-| startup | at most 100 ns | 48.8 ns (ff, 125 C) | extracted |
-| duty | 45 to 55% | 47.8% to 50.4% | extracted |
-| duty_mismatch | 45 to 55% over 10 samples | 48.7% to 49.4% | extracted, mismatch |
-| supply_current | at most 8 mA at typical, code 7 | 4.93 mA | extracted core and bank, schematic bias and buffer |
-| phase_noise | at most -100 dBc/Hz | not built yet (model) | model |
-| phase_noise_typical (stretch) | at most -106 dBc/Hz | not built yet (model) | model |
-| model_agreement | within 1% | not built yet (model) | model |
+| startup | at most 100 ns | 14.5 ns (ss, 125 C) | extracted |
+| duty | 45 to 55% | 47.9% to 50.5% | extracted |
+| duty_mismatch | 45 to 55% over 10 samples | 48.8% to 49.2% | extracted, mismatch |
+| supply_current | at most 8 mA at typical, code 7 | 4.96 mA | extracted core and bank, schematic bias and buffer |
+| phase_noise | at most -100 dBc/Hz at 1 MHz | -104.8 dBc/Hz (ff, -40 C) | model, estimate |
+| phase_noise_typical (stretch) | at most -106 dBc/Hz at 1 MHz | -112.1 dBc/Hz | model, estimate |
+| model_agreement | within 1% | 0.43% (band 15) | model against transistors |
+| model_trim_lock, model_lock_* (own) | 0.7 to 1.1 V | 0.793 to 0.987 V over 5 corners and 12 points | model |
+| model_drift, model_drift_* (own) | within 1.5% | -0.91% to +0.94% | model |
 | clk_low_without_iref (own) | clk within 10% of vss | 0.02% (ff, 125 C) | extracted |
 | tune_monotonic (own) | no rising 0.1 V step | 0 rising steps | extracted |
-| lock_tracking (own) | lock shift within 150 mV | -100 to +41 mV over 12 points | extracted, trim on transistors |
+| lock_tracking (own) | lock shift within 150 mV | -101 to +41 mV over 12 points | extracted, trim on transistors |
 | bank_stress (own) | at most 1.98 V across any bank device | 1.980 V, the pin level at 1.98 V (ff) | extracted |
 | well_forward_bias (own) | at most 0.2 V at vctrl 1.6 V, 1.62 V | 0.173 V (ff, -40 C) | extracted |
+| detector_monotonic (own) | reading never falls with swing | 0 falling steps | detector schematic |
+| detector_settle (own) | at most 20 ns | 14.4 ns (ss, 125 C) | detector schematic |
+| buffer_least_input (own) | at most 0.18 Vpp | 0.173 Vpp (ss, -40 C) | buffer schematic |
 | core_cv_ratio (core's own) | at least 3.5 | 3.89 to 4.02 | extracted core |
-| bank_step_error (bank's own) | at most 25% | 6.5% to 8.0% | extracted bank |
+| bank_step_error (bank's own) | at most 25% | 6.5% to 7.9% | extracted bank |
 
-The configuration signoff/kolclapp.toml ends SIGNOFF OPEN, with phase_noise and model_agreement
-as its only open rows, and its planted circuit fault (the bank's logic rail tied to vdd) caught by
-bank_stress. signoff/kolclapp_core.toml and signoff/kolclapp_bank.toml end SIGNOFF PASS (DRC in
-KLayout and Magic, LVS, extraction); the core's planted layout fault (the vctrl spine too close to
-Ce's MIM) is caught by DRC. The core is 5587 um2 and the bank 4994 um2. The model and the other
-open parts are listed in `signoff/pending`.
+All three configurations end SIGNOFF PASS. In signoff/kolclapp.toml both planted circuit faults
+are caught: the bank's logic rail tied to vdd by bank_stress, and the vb filter bypassed (the
+varactor replica driving vb ahead of its filter) by phase_noise, which it moves to -96.7 dBc/Hz at
+ss, -40 C. signoff/kolclapp_core.toml and signoff/kolclapp_bank.toml pass DRC in KLayout and
+Magic, LVS and extraction, and the core's planted layout fault (the vctrl spine too close to Ce's
+MIM) is caught by DRC. The core is 5587 um2 and the bank 4994 um2.
 
 ## Use
 
@@ -79,6 +88,8 @@ open parts are listed in `signoff/pending`.
 | `make cv` | varactor C-V at -40, 27 and 125 C for tt, ss and ff, into doc/cv_table.rst and doc/img/varactor_cv.png |
 | `make tuning-ratio` | tuning ratio against Ce, into doc/img/tuning_ratio.png |
 | `make sizing` | sizing tables from the last sign-off run, into doc/sizing_tables.rst |
+| `make model-tables` | the model's tables from the last sign-off run, into doc/model_tables.rst |
+| `make datasheet-plots` | the model's tuning sweep at typical, then the datasheet's curves from the last sign-off run, into doc/img |
 
 `make sim` and `make test` create the pinned Python environment in .venv on first use. Only
 `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that
@@ -100,6 +111,7 @@ check is not applicable) also ended OPEN on signoff/kolclapp.toml and PASS on bo
 | amp[2:0] | digital inputs | vdd level | amplitude code. The core current is (10 + code) units of 0.2 mA |
 | coil_a, coil_b | analog | | the coil, 6.25 nH with Q of 10, in series between Cb and node B |
 | clk | digital output | full swing | clock into the divider input |
+| amp_det, amp_ref | analog outputs | 0 to 1 V | amplitude detector for the analog test bus. The trim takes the lowest amp code at which amp_det - amp_ref reaches 150 mV |
 
 ## Tools
 
@@ -111,6 +123,7 @@ requirements.txt, runs the measurements, the trim and the reports.
 
 ## Documents
 
-- doc/design.rst: the design, the tank sizing, the varactor bias and the trim
+- doc/datasheet.rst: the user guide, with every figure, its source and its run
+- doc/design.rst: the design, the tank sizing, the varactor bias, the detector, the trim and the model
 - doc/design_review.rst: faults found in the plan, with their fixes and the runs that cover them
 - doc/design_notes.rst: design failures met, with cause and fix
