@@ -62,8 +62,8 @@ Pins
      - amplitude detector, for the analog test bus (2 pF each). amp_det - amp_ref rises with the
        swing of M1's source; both are held low when en is low
 
-Operating conditions
---------------------
+Operating conditions and absolute limits
+----------------------------------------
 
 .. list-table::
    :header-rows: 1

@@ -66,7 +66,7 @@ junctions conduct into the well (case S5), and it must not follow vdd, because t
 effect would turn that into supply pushing (4.5%/V of frequency per volt of vw at band 5).
 
 vb comes from a pfet_01v8 replica of the varactor at the same length, four units of 100 um at about
-0.09 uA/um, with its well on its source, hung from vx: vb = vx - |Vgs|. At 0.9 V the varactor
+0.09 uA/um, with its well on its source, hung from vx: vb = vx - \|Vgs\|. At 0.9 V the varactor
 works on the foot of its C-V, in weak inversion, so the replica runs in weak inversion too. vx is a
 6.2/6 gate-source multiplier whose nmos runs at about 30 uA/um, twice its zero temperature
 coefficient density, so that vx rises 0.5 mV/K. vb then rises about 2.5 mV/K (0.06 V at -40 C,

@@ -65,7 +65,7 @@ Trim resumed from a stale state
    own operating point with the same kick, 16 ns long, so that the searches compare like with like.
 
 Self-biased buffer dead at ss, -40 C, 1.62 V
-   There Vtn + |Vtp| exceeds vdd, and the plain self-biased inverter idled at a few uA with a gain
+   There Vtn + \|Vtp\| exceeds vdd, and the plain self-biased inverter idled at a few uA with a gain
    of 0.3 to 0.5 at 2.5 GHz. Fix: a pfet bleeder keeps the first stage in strong inversion, and a
    second self-biased stage, AC-coupled, re-centres the signal for a NAND stage of the same size.
 
