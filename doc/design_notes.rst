@@ -198,7 +198,10 @@ CI over its 30 minutes with the model
    each of its four points, the phase-noise fault reran the whole model bench at five corners four
    at a time, and the modeltrim runs started last. Fix: the model's decks leave the divider out
    (a node-B sweep went from 16.6 to 6.5 s), its drives take 80 steps a period, modeltrim trims
-   once, and its rows come first among the project's rows.
+   once, and its rows come first among the project's rows. The run of commit ec2dee7 with nothing
+   beside it still took 33 min 56 s: the bands bench (60 runs of 40 ns a corner) starts behind the
+   twelve trim runs and takes 16 to 18 minutes on a full machine, and the phase-noise fault runs
+   the model bench at five corners four at a time after the rows. This is not fixed.
 
 Detector read too early on the model
    Cutting the model's detector run from 40 to 25 ns raised its reading at code 4 at typical from

@@ -94,10 +94,11 @@ MIM) is caught by DRC. The core is 5587 um2 and the bank 4994 um2.
 `make sim` and `make test` create the pinned Python environment in .venv on first use. Only
 `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`. CI is `.ci/run`, which checks the tools and
-calls `make test`. On this machine (8 cores) the CI run of commit af18ba3 took 18 min 44 s of wall time and
-108 min of CPU time. The CI run of commit 1b5764a on a fresh clone with nothing beside it (so the lock
-check is not applicable) also ended OPEN on signoff/kolclapp.toml and PASS on both drawn blocks, in
-20 min 46 s.
+calls `make test`. On this machine (8 cores) the CI run of commit 8b9093e, with ../shared beside it,
+took 36 min 0 s, with the model's tuning sweep running beside it for its first 17 minutes, and the
+CI run of commit ec2dee7 (the same circuits, benches and model) on a fresh clone with nothing beside
+it, so that the lock check is not applicable, ended SIGNOFF PASS on all three configurations in
+33 min 56 s. Both are over the 30 minutes that CI aims at; signoff/pending lists it.
 
 ## Pins
 
