@@ -116,7 +116,8 @@ Two filters keep the bias's low-frequency noise out of the tank (case S9). The s
 gate through 1 Mohm and 10 pF (corner near 16 kHz), because the sink line's diode, its pmos feed
 and the reference carry flicker noise that the mirror scales up by about 28. vb reaches Rb through
 200 kohm and 10 pF (corner near 80 kHz), because the replica, its pull-down and the pbias line gave
-vb about 70 nV/rtHz at 1 MHz, which the varactor turns into frequency noise. Both capacitors are
+vb about 70 nV/rtHz at 1 MHz, which the varactor turns into frequency noise (model block runs on
+scratch decks at typical, before the filters, folders not kept). Both capacitors are
 stacked MIM pairs. en switches only the sink's legs, so the filtered gate line never recharges at
 start-up. Node B draws no DC, so the vb filter drops nothing, but it holds the charge that the
 start-up rectifies into node B, and node B's mean sits about 4 mV above vb for the 2 us that the
@@ -142,10 +143,11 @@ amp_det - amp_ref. The gates are biased one Vgs above 0.35 V from a diode fed wi
 50 kohm each. The detector draws 30 to 35 uA and loads node s with under 20 fF. With en low it
 draws nothing and holds both outputs low.
 
-The det bench drives node s with a sine through 50 ohm at every corner. The reading is zero
-within 2 mV without swing, rises monotonically (detector_monotonic), 118 mV at 0.5 Vpp at
-typical, and lies within -11.5% to +9.6% of typical over the corners. It settles within 2% in
-7.6 to 14.4 ns after the swing appears (detector_settle, det_settle bench). After en rises it
+The det bench drives node s with a sine through 50 ohm at every corner (detector schematic). In
+signoff sim runs of the detector's first commit (572c2d9) the reading was zero within 2 mV without
+swing and 118 mV at 0.5 Vpp at typical, and lay within -11.5% to +9.6% of typical over the
+corners. In the CI run named in the README it rises monotonically (detector_monotonic) and settles
+within 2% in 7.6 to 14.4 ns after the swing appears (detector_settle, det_settle bench). After en rises it
 needs about 0.2 us to charge its coupling capacitors (det bench with en stepped, design-time run).
 
 The trim takes the lowest amplitude code whose reading reaches 150 mV, which the oscillating macro
@@ -483,7 +485,8 @@ without the divider.
 - Node B: coil_b held at 49 voltages from -0.9 to 1.5 V, an operating point and a 2.5 GHz ac run at
   each, for C(V) and its loss. The loop current is sinusoidal, not node B's voltage, so the model
   averages node B over a sinusoidal charge, q(V) = integral of C dV, about a mean that Rb holds at
-  vb. A transient check under a sine current agreed within 0.4% at bands 0, 5 and 15.
+  vb. A transient check under a sine current (scratch deck at typical, folder not kept) agreed
+  within 0.4% at bands 0, 5 and 15.
 - Coil: an ac run of the coil alone.
 - Detector: the detector with the bias block, its node s driven with the loop's own node-s
   waveform, one period repeated.
@@ -504,8 +507,9 @@ noise at 1 MHz, through the model's pushing by one amplitude code and its vb pus
 white part. M1's own flicker noise, vg's and vw's noise and the loop filter's noise on vctrl are
 not counted; the last is the PLL's to budget.
 
-The agreement bench runs the transistors as the trim does and the model at bands 0, 7, 8 and 15
-at 0.9 V and code 4 at typical. The model's frequency error grows from band 0 to band 15 and its
+The agreement bench runs the transistors (extracted core and bank) as the trim does and the model
+at bands 0, 7, 8 and 15 at 0.9 V and code 4 at typical. In the tables below, generated from the CI
+run of commit 8b9093e, the model's frequency error grows from band 0 to band 15 and its
 node-s swing is 3 to 7% high, so a band whose frequency at 0.9 V lies within about 0.3% of
 2.50 GHz can trim to the neighbouring band on the model. The model bench runs the production trim
 on the model at every corner and prints the lock, the drift and the phase noise at the locked
