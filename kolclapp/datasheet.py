@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from kolclapp.measure import MeasureError, read_figures
+
 SWEEP_CONTROLS = (0.2, 0.4, 0.6, 0.8, 0.9, 1.0, 1.2, 1.4, 1.6)
 SWEEP_AMP_CODE = 4
 CORNERS = ("tt_027C_1v80", "ss_n40C_1v62", "ss_125C_1v62", "ff_n40C_1v98", "ff_125C_1v98")
@@ -53,17 +55,6 @@ def sweep():
 
 
 # Reading the sign-off run
-
-def figures(path):
-    """name = number lines of a bench's log."""
-    values = {}
-    if path.is_file():
-        for line in path.read_text().splitlines():
-            found = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line.strip())
-            if found:
-                values[found.group(1)] = float(found.group(2))
-    return values
-
 
 def corner_temp(corner):
     found = re.match(r"^\w\w_(n?)(\d+)C_", corner)
@@ -123,11 +114,14 @@ def plots(args):
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     offsets = np.logspace(4, 8, 81)
     for corner in CORNERS:
-        values = figures(spec / "model" / corner / "command.log")
         try:
+            values = read_figures(spec / "model" / corner / "command.log")
             f0, q_loaded = values["freq_ghz"] * 1e9, values["q_loaded"]
             noise_factor, power = values["noise_factor"], 1e-3 * 10 ** (values["signal_power_dbm"] / 10)
             corner_hz = values["flicker_corner_khz"] * 1e3
+        except MeasureError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
         except KeyError as missing_key:
             print(f"error: the model run at {corner} has no {missing_key.args[0]}", file=sys.stderr)
             return 1

@@ -347,6 +347,17 @@ class Blocks:
         return noise_groups(self.folder / f"model_{self.tag}_noise.txt")
 
 
+    def bias_block(self, amp, iref):
+        """The bias block alone on ideal supply, reference and codes, its sink left to the caller."""
+        bits = [self.vdd * ((amp >> k) & 1) for k in range(3)]
+        return [
+            "VSUPPLY vdd 0 {vdd}",
+            f"IREF 0 iref {iref}", "RIREF iref 0 1meg", "CIREF iref 0 1p",
+            "VEN en 0 {vdd}",
+            f"VAMP0 amp0 0 {bits[0]:g}", f"VAMP1 amp1 0 {bits[1]:g}", f"VAMP2 amp2 0 {bits[2]:g}",
+            "XBIAS vdd 0 iref en amp0 amp1 amp2 isink vg vb vw on kolclapp_bias",
+        ]
+
     def detector(self, frequency, s_period, amp):
         """amp_det - amp_ref in mV with node s repeating one period of the loop's waveform.
 
@@ -358,13 +369,7 @@ class Blocks:
         step = period / len(s_period)
         values = list(s_period) + [s_period[0]]
         points = [f"+ {index * step:.6e} {value:.6f}" for index, value in enumerate(values)]
-        bits = [self.vdd * ((amp >> k) & 1) for k in range(3)]
-        body = [
-            "VSUPPLY vdd 0 {vdd}",
-            "IREF 0 iref 50u", "RIREF iref 0 1meg", "CIREF iref 0 1p",
-            "VEN en 0 {vdd}",
-            f"VAMP0 amp0 0 {bits[0]:g}", f"VAMP1 amp1 0 {bits[1]:g}", f"VAMP2 amp2 0 {bits[2]:g}",
-            "XBIAS vdd 0 iref en amp0 amp1 amp2 isink vg vb vw on kolclapp_bias",
+        body = self.bias_block(amp, "50u") + [
             "VSINK isink 0 0.6",
             "* one period of node s, repeated",
             "VWAVE wave 0 pwl(", *points, "+ ) r=0",
@@ -388,13 +393,7 @@ class Blocks:
         The sink drives a fixed 0.6 V, near node s, through a 0 V source whose
         current a noiseless 1 ohm transresistance turns into the output.
         """
-        bits = [self.vdd * ((amp >> k) & 1) for k in range(3)]
-        body = [
-            "VSUPPLY vdd 0 {vdd}",
-            "IREF 0 iref dc 50u ac 1", "RIREF iref 0 1meg", "CIREF iref 0 1p",
-            "VEN en 0 {vdd}",
-            f"VAMP0 amp0 0 {bits[0]:g}", f"VAMP1 amp1 0 {bits[1]:g}", f"VAMP2 amp2 0 {bits[2]:g}",
-            "XBIAS vdd 0 iref en amp0 amp1 amp2 isink vg vb vw on kolclapp_bias",
+        body = self.bias_block(amp, "dc 50u ac 1") + [
             "VSINK sinkdc isink 0", "VLEVEL sinkdc 0 0.6",
             "HSENSE sense 0 VSINK 1",
             ".control", "set num_threads=1",
