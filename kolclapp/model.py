@@ -336,6 +336,8 @@ class Blocks:
         body = self.fixture(band, amp, vctrl) + [
             "LDC coil_a coil_b 1",
             "IPORT coil_b coil_a dc 0 ac 1",
+            # ngspice refuses .noise under KLU, which the header may ask for
+            ".options sparse",
             ".control",
             "set num_threads=1",
             f"noise v(coil_a,coil_b) iport lin 1 {frequency:.6g} {frequency:.6g} 1",
@@ -396,6 +398,7 @@ class Blocks:
         body = self.bias_block(amp, "dc 50u ac 1") + [
             "VSINK sinkdc isink 0", "VLEVEL sinkdc 0 0.6",
             "HSENSE sense 0 VSINK 1",
+            ".options sparse",
             ".control", "set num_threads=1",
             "op", "let sink = i(vsink)", "echo \"sink_a = $&sink\"",
             f"noise v(sense) iref lin 1 {offset:g} {offset:g}",
