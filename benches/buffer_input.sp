@@ -16,7 +16,8 @@ XBUF vdd 0 in on clk kolclapp_buf
 XDIV vdd_div 0 clk q tspc_div2
 
 .save v(in) v(clk)
-.tran 1p 40n
+* linearize resamples on the 1 ps output step below, while the solver's step is held to 5 ps
+.tran 1p 40n 0 5p
 
 .control
 set num_threads=1
