@@ -201,7 +201,15 @@ CI over its 30 minutes with the model
    once, and its rows come first among the project's rows. The run of commit ec2dee7 with nothing
    beside it still took 33 min 56 s: the bands bench (60 runs of 40 ns a corner) starts behind the
    twelve trim runs and takes 16 to 18 minutes on a full machine, and the phase-noise fault runs
-   the model bench at five corners four at a time after the rows. This is not fixed.
+   the model bench at five corners four at a time after the rows. Second fix: the header asks
+   ngspice for its KLU solver, which gave the same Newton iterations and frequencies within 1e-9
+   of SPARSE, and one band-0 run of the bands deck at 0.9 V in 27.4 s against 31.0 s (the model's
+   two noise decks ask for SPARSE again: ngspice has no ``.noise`` under KLU); buffer_input holds
+   its solver step to 5 ps while it writes on a 1 ps grid; and the bands bench steps at 10 ps.
+   At typical on an idle machine, ``signoff sim`` of the bands bench took 15 min 9 s at 10 ps
+   against 24 min 22 s at 5 ps, and gave tuning ranges of 12.315, 7.931, 7.482 and 5.394% for
+   bands 0, 7, 8 and 15 and an overlap of 97.758%, against 12.354, 7.954, 7.504, 5.408 and
+   97.804% at 5 ps: 0.014 to 0.046 of a point lower, with no rising step at either.
 
 Detector read too early on the model
    Cutting the model's detector run from 40 to 25 ns raised its reading at code 4 at typical from
