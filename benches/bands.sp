@@ -4,10 +4,7 @@ kolclapp bands: bands 0, 7, 8 and 15 over 0.2 to 1.6 V control in 0.1 V steps
 XCOIL coil_a coil_b coil
 
 .save v(clk)
-* 10 ps, 40 points a cycle: the step lowers every frequency by about 0.2%, but the judged figures are
-* ratios within a band, which it lowered by 0.05 of a point at most at typical
-* (Design notes, section "CI over its 30 minutes with the model")
-.tran 10p 40n
+.tran 5p 40n
 
 .control
 set num_threads=1

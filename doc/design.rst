@@ -535,6 +535,4 @@ gates' poly resistance (about 2.6 ohm at g and 1.3 ohm at b in a resistance extr
 CI) is not in the tank's loss. ngspice's trapezoidal integration at a 5 ps step reads frequencies
 about 0.04% low against a 2.5 ps step (2.49796 against 2.49890 GHz in standalone ngspice runs
 of the trim bench's deck at typical, taken from the CI run of commit ec2dee7), nearly the same at
-every condition, so it cancels in drift and tuning figures. The bands bench steps at 10 ps, which
-reads its frequencies about 0.2% low and its tuning ranges and overlap up to 0.05 of a point low
-(Design notes, section "CI over its 30 minutes with the model").
+every condition, so it cancels in drift and tuning figures.

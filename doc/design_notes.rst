@@ -204,12 +204,18 @@ CI over its 30 minutes with the model
    the model bench at five corners four at a time after the rows. Second fix: the header asks
    ngspice for its KLU solver, which gave the same Newton iterations and frequencies within 1e-9
    of SPARSE, and one band-0 run of the bands deck at 0.9 V in 27.4 s against 31.0 s (the model's
-   two noise decks ask for SPARSE again: ngspice has no ``.noise`` under KLU); buffer_input holds
-   its solver step to 5 ps while it writes on a 1 ps grid; and the bands bench steps at 10 ps.
-   At typical on an idle machine, ``signoff sim`` of the bands bench took 15 min 9 s at 10 ps
-   against 24 min 22 s at 5 ps, and gave tuning ranges of 12.315, 7.931, 7.482 and 5.394% for
-   bands 0, 7, 8 and 15 and an overlap of 97.758%, against 12.354, 7.954, 7.504, 5.408 and
-   97.804% at 5 ps: 0.014 to 0.046 of a point lower, with no rising step at either.
+   two noise decks ask for SPARSE again: ngspice has no ``.noise`` under KLU), and buffer_input
+   holds its solver step to 5 ps while it writes on a 1 ps grid.
+
+Bands bench at a 10 ps step
+   A 10 ps step would have cut the bands bench, the longest in CI, by a third: at typical,
+   ``signoff sim`` of it took 15 min 9 s against 24 min 22 s at 5 ps, with tuning ranges of
+   12.315, 7.931, 7.482 and 5.394% for bands 0, 7, 8 and 15 and an overlap of 97.758%, against
+   12.354, 7.954, 7.504, 5.408 and 97.804% at 5 ps. But in the CI run of commit 9424a8d (nothing
+   beside it) band 7 at ff_n40C_1v98 read 2.5558 GHz at 0.2 V and 2.5561 GHz at 0.3 V, and
+   tune_monotonic failed. At the bottom of the C-V a 0.1 V step moves the frequency by as little as
+   0.004% (band 15 at that corner, 2.4695 to 2.4694 GHz), which the coarser step's error can
+   reverse. Fix: the bench steps at 5 ps again.
 
 Detector read too early on the model
    Cutting the model's detector run from 40 to 25 ns raised its reading at code 4 at typical from
