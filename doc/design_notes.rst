@@ -217,6 +217,13 @@ Bands bench at a 10 ps step
    0.004% (band 15 at that corner, 2.4695 to 2.4694 GHz), which the coarser step's error can
    reverse. Fix: the bench steps at 5 ps again.
 
+Bands bench over the deck time-out
+   In the CI run of commit 8b282d9 (../shared beside it) the bands bench at tt_027C_1v80 had not
+   finished after signoff's 30 minutes for a deck, and the six band rows gave no value. That
+   machine's cores ran the trim's first transient alone in 37.3 s, where the machine of the
+   earlier CI runs took 13.8 s, and the bench alone at typical took 24 min 22 s. Fix: the bench
+   may take 60 minutes.
+
 Detector read too early on the model
    Cutting the model's detector run from 40 to 25 ns raised its reading at code 4 at typical from
    174 to 201 mV, and the trim on the model took code 2 where the transistors take code 3. Under
