@@ -205,7 +205,13 @@ CI over its 30 minutes with the model
    ngspice for its KLU solver, which gave the same Newton iterations and frequencies within 1e-9
    of SPARSE, and one band-0 run of the bands deck at 0.9 V in 27.4 s against 31.0 s (the model's
    two noise decks ask for SPARSE again: ngspice has no ``.noise`` under KLU), and buffer_input
-   holds its solver step to 5 ps while it writes on a 1 ps grid.
+   holds its solver step to 5 ps while it writes on a 1 ps grid. A third try, the bands bench at a
+   10 ps step, failed (next note). The CI run of commit 2dbc128, with ../shared beside it, ended
+   SIGNOFF PASS on all three configurations in 65 min 8 s and about 440 CPU-minutes, on a machine
+   whose cores ran the trim's first transient alone in 37.3 s, against 13.8 s on the machine of
+   the run of commit ec2dee7. The bands bench, one ngspice run of 60 transients at each corner (31 to 40
+   minutes each), and the twelve trim runs (8 to 11 minutes each) took about 290 of them. This is
+   not fixed.
 
 Bands bench at a 10 ps step
    A 10 ps step would have cut the bands bench, the longest in CI, by a third: at typical,
@@ -220,9 +226,9 @@ Bands bench at a 10 ps step
 Bands bench over the deck time-out
    In the CI run of commit 8b282d9 (../shared beside it) the bands bench at tt_027C_1v80 had not
    finished after signoff's 30 minutes for a deck, and the six band rows gave no value. That
-   machine's cores ran the trim's first transient alone in 37.3 s, where the machine of the
-   earlier CI runs took 13.8 s, and the bench alone at typical took 24 min 22 s. Fix: the bench
-   may take 60 minutes.
+   machine's cores ran the trim's first transient alone in 37.3 s, where the machine of the CI
+   run of commit ec2dee7 took 13.8 s, and the bench alone at typical took 24 min 22 s. Fix: the
+   bench may take 60 minutes.
 
 Detector read too early on the model
    Cutting the model's detector run from 40 to 25 ns raised its reading at code 4 at typical from

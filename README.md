@@ -94,11 +94,14 @@ MIM) is caught by DRC. The core is 5587 um2 and the bank 4994 um2.
 `make sim` and `make test` create the pinned Python environment in .venv on first use. Only
 `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`. CI is `.ci/run`, which checks the tools and
-calls `make test`. On this machine (8 cores) the CI run of commit 8b9093e, with ../shared beside it,
-took 36 min 0 s, with the model's tuning sweep running beside it for its first 17 minutes, and the
-CI run of commit ec2dee7 (the same circuits, benches and model) on a fresh clone with nothing beside
-it, so that the lock check is not applicable, ended SIGNOFF PASS on all three configurations in
-33 min 56 s. Both are over the 30 minutes that CI aims at; signoff/pending lists it.
+calls `make test`. On 8 cores the CI run of commit 8b9093e, with ../shared beside it, took
+36 min 0 s, with the model's tuning sweep running beside it for its first 17 minutes, and the CI run
+of commit ec2dee7 (the same circuits, benches and model) on a fresh clone with nothing beside it,
+so that the lock check is not applicable, ended SIGNOFF PASS on all three configurations in
+33 min 56 s. The CI run of commit 2dbc128 (the same circuits, with KLU and the bands bench's longer
+time-out), with ../shared beside it, ended SIGNOFF PASS on all three configurations in 65 min 8 s,
+on a machine whose cores ran the trim's first transient in 37.3 s against 13.8 s on the machine of
+the run of commit ec2dee7. All are over the 30 minutes that CI aims at; signoff/pending lists it.
 
 ## Pins
 
