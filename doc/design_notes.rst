@@ -211,7 +211,8 @@ CI over its 30 minutes with the model
    whose cores ran the trim's first transient alone in 37.3 s, against 13.8 s on the machine of
    the run of commit ec2dee7. The bands bench, one ngspice run of 60 transients at each corner
    (31 to 40 minutes each), and the twelve trim runs (8 to 11 minutes each) took about 290 of
-   them. This is not fixed.
+   them. The CI run of commit 40c0891 on the same machine, with nothing beside it, ended SIGNOFF
+   PASS on all three configurations in 63 min 33 s. This is not fixed.
 
 Bands bench at a 10 ps step
    A 10 ps step would have cut the bands bench, the longest in CI, by a third: at typical,

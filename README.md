@@ -101,7 +101,9 @@ so that the lock check is not applicable, ended SIGNOFF PASS on all three config
 33 min 56 s. The CI run of commit 2dbc128 (the same circuits, with KLU and the bands bench's longer
 time-out), with ../shared beside it, ended SIGNOFF PASS on all three configurations in 65 min 8 s,
 on a machine whose cores ran the trim's first transient in 37.3 s against 13.8 s on the machine of
-the run of commit ec2dee7. All are over the 30 minutes that CI aims at; signoff/pending lists it.
+the run of commit ec2dee7. On the same slower machine the CI run of commit 40c0891 (the same
+circuits and benches) with nothing beside it ended SIGNOFF PASS on all three configurations in
+63 min 33 s. All are over the 30 minutes that CI aims at; signoff/pending lists it.
 
 ## Pins
 
