@@ -1,18 +1,4 @@
-"""kolclapp production trim.
-
-The trim runs at 27 C and 1.8 V: it picks the highest band whose frequency at
-0.9 V control is above 2.50 GHz, then the lowest amplitude code at which the
-amplitude detector's reading (amp_det - amp_ref, on the analog test bus)
-reaches its target, then the control voltage that gives 2.50 GHz. With
-those codes and that control frozen, it then measures the drift at the
-temperature and supply of the run's point, and the control voltage that locks
-there.
-
-As signoff's trim bench it simulates the transistors through $SIGNOFF_HEADER
-and $SIGNOFF_NETLIST and prints vctrl_lock_v and drift_pct. Every search is
-bounded by a count of simulations, and the whole run holds at most
-MAX_SIMULATIONS of them.
-"""
+"""kolclapp production trim."""
 
 import math
 import os
@@ -34,6 +20,14 @@ AMP_CODES = range(8)
 CONTROL_RANGE_V = (0.2, 1.6)
 MAX_SIMULATIONS = 12
 LOCK_TOLERANCE = 2e-4
+
+# Temperature and supply points at which the trim is frozen
+POINT_TEMPS = (-40.0, 125.0)
+POINT_SUPPLIES = (1.62, 1.98)
+POINTS = tuple((temp, vdd) for temp in POINT_TEMPS for vdd in POINT_SUPPLIES)
+# Simulations of each point, apart from the trim's: the frozen run and two secant steps
+POINT_SIMULATIONS = 3
+
 # Run length of every trim simulation: the tank's bias settles with a time constant near 14 ns
 # after the kick, so the last 20 cycles of a 40 ns run lie within 0.1% of the settled frequency.
 RUN_NS = 40
@@ -235,6 +229,51 @@ def production_trim(simulate, target=DETECTOR_TARGET_MV, level=detector_reading)
     return Trim(band, amp, vctrl, frequency), slope
 
 
+def point_tag(temp, vdd):
+    """Name of a point in figures, as in the model's rows (m040c_1v62)."""
+    return f"{'m' if temp < 0 else ''}{abs(temp):03.0f}c_{vdd:.2f}".replace(".", "v")
+
+
+@dataclass
+class Point:
+    temp: float
+    vdd: float
+    drift: float
+    lock: float
+    shift: float
+    locked: bool
+    used: int
+    limit: int
+
+    @property
+    def tag(self):
+        return point_tag(self.temp, self.vdd)
+
+
+def freeze_points(simulate, setting, slope, budget=POINT_SIMULATIONS, points=POINTS):
+    """The trim frozen at each temperature and supply point: drift, then lock.
+
+    simulate(temp, vdd, vctrl) returns a Result at the trimmed band and
+    amplitude code. Every point has budget simulations of its own, the frozen
+    run included. A point whose search runs out of them keeps its last secant
+    estimate, with locked False.
+    """
+    if budget < 2:
+        raise TrimError(f"a point needs at least 2 simulations, the frozen run and one step, not {budget}")
+    done = []
+    for temp, vdd in points:
+        print(f"frozen at {temp:g} C and {vdd:g} V", flush=True)
+        counter = Budget(budget)
+        point_sim = Counted(lambda vctrl, temp=temp, vdd=vdd: simulate(temp, vdd, vctrl), counter)
+        frozen = point_sim(setting.vctrl)
+        drift = 100.0 * (frozen.frequency / setting.frequency - 1)
+        lock, frequency, _ = search_control(point_sim, setting.vctrl, frozen.frequency, slope=slope,
+                                            tries=counter.left)
+        done.append(Point(temp, vdd, drift, lock, lock - setting.vctrl, frequency is not None, counter.used,
+                          budget))
+    return done
+
+
 # Simulation on transistors
 
 def condition_header(header_text, temp, vdd):
@@ -314,53 +353,87 @@ class Transistors:
         return Result(frequency, swing, detector)
 
 
-def bench_environment():
-    """Header, netlist, run folder, temperature and supply that signoff gives a command bench.
+def run_environment():
+    """Header, netlist and run folder that signoff gives a command bench.
 
     Returns None, after saying which, when one is not set.
     """
     try:
         return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]),
-                float(os.environ["SIGNOFF_VDD"]))
+                Path(os.environ["SIGNOFF_DIR"]))
     except KeyError as missing:
         print(f"error: {missing.args[0]} is not set", file=sys.stderr)
         return None
 
 
-def main():
-    given = bench_environment()
+def bench_environment():
+    """As run_environment, with the corner's temperature and supply for benches that run there."""
+    given = run_environment()
     if given is None:
-        return 2
-    header, netlist, folder, temp, vdd = given
-    root = Path(__file__).resolve().parent.parent
-    budget = Budget()
+        return None
     try:
-        sim = Transistors(root, folder, header.read_text(), netlist)
-        print(f"trim at {TRIM_TEMP_C:g} C and {TRIM_VDD_V:g} V", flush=True)
-        trim_sim = Counted(lambda band, amp, vctrl: sim.run(TRIM_TEMP_C, TRIM_VDD_V, band, amp, vctrl), budget)
-        trim, slope = production_trim(trim_sim)
-        print(f"trimmed: band {trim.band}, amp {trim.amp}, vctrl {trim.vctrl:.4f} V "
-              f"at {trim.frequency / 1e9:.5f} GHz", flush=True)
+        return (*given, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        print(f"error: {missing.args[0]} is not set", file=sys.stderr)
+        return None
 
-        print(f"frozen at {temp:g} C and {vdd:g} V", flush=True)
-        point_sim = Counted(lambda vctrl: sim.run(temp, vdd, trim.band, trim.amp, vctrl), budget)
-        frozen = point_sim(trim.vctrl)
-        drift = 100.0 * (frozen.frequency / trim.frequency - 1)
-        lock, locked, _ = search_control(point_sim, trim.vctrl, frozen.frequency, slope=slope,
-                                         tries=min(2, budget.left))
+
+def trim_bench(simulate, budget=POINT_SIMULATIONS):
+    """The production trim at 27 C and 1.8 V, then the trim frozen at every point.
+
+    simulate(temp, vdd, band, amp, vctrl) returns a Result. Prints the
+    figures and returns the exit status, 1 when a simulation or a search fails.
+    """
+    trim_budget = Budget()
+    try:
+        print(f"trim at {TRIM_TEMP_C:g} C and {TRIM_VDD_V:g} V", flush=True)
+        trim_sim = Counted(lambda band, amp, vctrl: simulate(TRIM_TEMP_C, TRIM_VDD_V, band, amp, vctrl), trim_budget)
+        setting, slope = production_trim(trim_sim)
+        print(f"trimmed: band {setting.band}, amp {setting.amp}, vctrl {setting.vctrl:.4f} V "
+              f"at {setting.frequency / 1e9:.5f} GHz", flush=True)
+        points = freeze_points(lambda temp, vdd, vctrl: simulate(temp, vdd, setting.band, setting.amp, vctrl),
+                               setting, slope, budget)
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"simulations used: {budget.used} of {budget.limit}")
-    if locked is None:
-        print("the lock at this point is the last secant estimate, not simulated")
-    print(f"band_code = {trim.band}")
-    print(f"amp_code = {trim.amp}")
-    print(f"vctrl_lock_v = {lock:.4f}")
-    print(f"lock_shift_mv = {1e3 * (lock - trim.vctrl):.2f}")
-    print(f"drift_pct = {drift:.4f}")
+
+    # report the counts and any estimate
+    print(f"simulations used in the trim: {trim_budget.used} of {trim_budget.limit}")
+    for point in points:
+        print(f"simulations used at {point.tag}: {point.used} of {point.limit}")
+    for point in points:
+        if not point.locked:
+            print(f"the lock at {point.tag} is the last secant estimate, not simulated")
+
+    print(f"band_code = {setting.band}")
+    print(f"amp_code = {setting.amp}")
+    print(f"trim_vctrl_v = {setting.vctrl:.4f}")
+    print(f"trim_simulations = {trim_budget.used}")
+    for point in points:
+        print(f"lock_{point.tag}_v = {point.lock:.4f}")
+        print(f"drift_{point.tag}_pct = {point.drift:.4f}")
+        print(f"lock_shift_{point.tag}_mv = {1e3 * point.shift:.2f}")
+        print(f"simulations_{point.tag} = {point.used}")
     return 0
+
+
+def main():
+    given = run_environment()
+    if given is None:
+        return 2
+    header, netlist, folder = given
+    root = Path(__file__).resolve().parent.parent
+
+    # check the header once, before any simulation
+    try:
+        header_text = header.read_text()
+        condition_header(header_text, TRIM_TEMP_C, TRIM_VDD_V)
+    except (OSError, TrimError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    sim = Transistors(root, folder, header_text, netlist)
+    return trim_bench(sim.run)
 
 
 if __name__ == "__main__":
