@@ -93,7 +93,7 @@ model-tables: $(ENV_STAMP)
 settle: $(ENV_STAMP)
 	$(SIGNOFF) sim signoff/kolclapp.toml settle --corner $(CV_CORNERS)
 
-# Crossings of the corners, outside CI: the shortest benches at each, then the trim at the passive crossings
+# Crossings of the corners, outside CI: the shortest benches at each, then one trim at each passive crossing
 CROSS := build/crossings
 CROSS_CORNERS := ss_n40C_1v62_lowrc,ff_125C_1v62_lowrc,ff_125C_1v62_highrc,ff_n40C_1v98_highrc
 CROSS_TRIM := ss_027C_1v80_lowrc,ff_027C_1v80_highrc
@@ -110,11 +110,18 @@ crossings: $(ENV_STAMP) layout
 	$(SIGNOFF) sim $(CROSS)/kolclapp_cross.toml wellbias --corner $(CROSS_CORNERS) --samples 0
 	$(SIGNOFF) sim $(CROSS)/kolclapp_core_cross.toml core_cv --corner $(CROSS_CORNERS)
 	$(SIGNOFF) sim $(CROSS)/kolclapp_bank_cross.toml bank_steps --corner $(CROSS_CORNERS)
-	$(SIGNOFF) sim $(CROSS)/kolclapp_cross.toml trim --corner $(CROSS_TRIM) --samples 0 --at temp=-40,125 --at vdd=1.62,1.98
+	$(SIGNOFF) sim $(CROSS)/kolclapp_cross.toml trim --corner $(CROSS_TRIM) --samples 0
 
-# Mismatch of the trim at its worst point, ten fixed seeds, outside CI
+# Mismatch of the trim, ten fixed seeds, outside CI: each sample's run read at its worst point, 125 C and 1.62 V
+MISMATCH_POINT := 125c_1v62
 mismatch: $(ENV_STAMP) layout
-	$(SIGNOFF) sim signoff/kolclapp.toml trim --corner $(TYPICAL) --samples 10 --at temp=125 --at vdd=1.62
+	$(SIGNOFF) sim signoff/kolclapp.toml trim --corner $(TYPICAL) --samples 10
+	@for log in $(SIMDIR).trim/spec/trim/$(TYPICAL)*/command.log; do \
+	  echo "== $$log"; \
+	  grep -E '^(band_code|amp_code|trim_vctrl_v) = ' $$log || exit 1; \
+	  grep -E '^(lock|drift|lock_shift)_$(MISMATCH_POINT)_[a-z]+ = ' $$log || exit 1; \
+	  grep -E '^the lock at $(MISMATCH_POINT) ' $$log || true; \
+	done
 
 # Varactor C-V at -40, 27 and 125 C for tt, ss and ff
 cv: $(ENV_STAMP)
