@@ -61,6 +61,14 @@ def corner_temp(corner):
     return (-1 if found.group(1) else 1) * float(found.group(2))
 
 
+def point_temp(tag):
+    """Temperature of a point tag (m040c_1v62 is -40 C)."""
+    found = re.match(r"^(m?)(\d{3})c_\dv\d\d$", tag)
+    if not found:
+        raise ValueError(f"{tag!r} is not a point tag")
+    return (-1 if found.group(1) else 1) * float(found.group(2))
+
+
 def read_values(path):
     with open(path, newline="") as handle:
         return list(csv.DictReader(handle))
@@ -144,22 +152,15 @@ def plots(args):
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     rows = read_values(spec / "values.csv")
     styles = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red"}
-    for source, prefix, marker in (("transistors", "drift", "o"), ("model", "model_drift_", "x")):
+    for source, prefix, marker in (("transistors", "drift_", "o"), ("model", "model_drift_", "x")):
         for process in ("tt", "ss", "ff"):
             for vdd, line in (("1v62", "-"), ("1v98", "--")):
                 points = [(27.0, 0.0)]
                 for row in rows:
-                    where = row["where"]
-                    if not where.startswith(process) or row["value"] in ("", None):
+                    if not row["where"].startswith(process) or row["value"] in ("", None):
                         continue
-                    if source == "transistors" and row["row"] == "drift":
-                        found = re.search(r"temp=(-?\d+)\D.*vdd=(\d\.\d+)", where)
-                        if found and f"{float(found.group(2)):.2f}".replace(".", "v") == vdd:
-                            points.append((float(found.group(1)), float(row["value"])))
-                    elif source == "model" and row["row"].startswith(prefix) and row["row"].endswith(vdd):
-                        tag = row["row"][len(prefix):]
-                        points.append(((-1 if tag.startswith("m") else 1) * float(tag[1:4] if tag.startswith("m") else tag[:3]),
-                                       float(row["value"])))
+                    if row["row"].startswith(prefix) and row["row"].endswith(vdd):
+                        points.append((point_temp(row["row"][len(prefix):]), float(row["value"])))
                 if len(points) > 1:
                     points.sort()
                     axes.plot([p[0] for p in points], [p[1] for p in points], line, marker=marker,

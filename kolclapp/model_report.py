@@ -75,15 +75,15 @@ def main(argv=None):
         for corner in POINT_CORNERS:
             path = spec / "modeltrim" / corner / "command.log"
             model = read_figures(path)
+            run = spec / "trim" / corner / "command.log"
+            transistors = read_figures(run)
             for temp, vdd, tag in POINTS:
-                run = spec / "trim" / f"{corner}_temp_{temp}_vdd_{vdd}" / "command.log"
-                transistors = read_figures(run)
                 trim_rows.append([
                     f"{corner[:2]}, {temp} C, {vdd} V",
                     f"{need(transistors, 'band_code', run):.0f} / {need(transistors, 'amp_code', run):.0f}",
-                    f"{need(transistors, 'vctrl_lock_v', run):.3f}",
+                    f"{need(transistors, f'lock_{tag}_v', run):.3f}",
                     f"{need(model, f'lock_{tag}_v', path):.3f}",
-                    f"{need(transistors, 'drift_pct', run):+.2f}",
+                    f"{need(transistors, f'drift_{tag}_pct', run):+.2f}",
                     f"{need(model, f'drift_{tag}_pct', path):+.2f}",
                 ])
 

@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 from kolclapp.measure import MeasureError, read_figures as figures
+from kolclapp.trim import POINTS, point_tag
 
 CORNERS = ("tt_027C_1v80", "ss_n40C_1v62", "ss_125C_1v62", "ff_n40C_1v98", "ff_125C_1v98")
 
@@ -24,8 +25,12 @@ def table(title, header, rows):
 
 
 def trim_points(folder):
+    """Band, codes, lock and drift at each point of every corner's trim run, with the control gain at 27 C."""
+    runs = sorted(path.parent for path in Path(folder).glob("*/command.log"))
+    if not runs:
+        raise MeasureError(f"{folder}: no trim run")
     points = []
-    for run in sorted(Path(folder).glob("*_temp_*")):
+    for run in runs:
         log = (run / "command.log").read_text()
         values = figures(run / "command.log")
         sims = re.findall(r"simulation \d+: 27 C 1.8 V band (\d+) amp (\d+) vctrl ([0-9.]+) V(?:, [0-9.]+ ns)?\n\s+([0-9.]+) GHz", log)
@@ -38,7 +43,10 @@ def trim_points(folder):
             (_, v0, f0), (_, v1, f1) = near[0], near[1]
             if v1 != v0:
                 gain = 100 * (f1 - f0) / (v1 - v0) / (0.5 * (f0 + f1))
-        points.append((run.name, band, amp, values["vctrl_lock_v"], values["drift_pct"], gain))
+        for temp, vdd in POINTS:
+            tag = point_tag(temp, vdd)
+            points.append((f"{run.name} at {temp:g} C, {vdd:g} V", band, amp, values[f"lock_{tag}_v"],
+                           values[f"drift_{tag}_pct"], gain))
     return points
 
 
@@ -108,8 +116,7 @@ def main(argv=None):
         lines += table("Reach of bands 0 and 15 (bands bench of the sign-off run)",
                        ["Corner", "Band", "f at 0.2 V (GHz)", "f at 0.9 V (GHz)", "f at 1.6 V (GHz)"], rows)
 
-        rows = [[name.replace("_temp_", " at ").replace("_vdd_", " C, ") + " V", band, amp, f"{lock:.3f}",
-                 f"{drift:+.2f}", "" if gain is None else f"{gain:.1f}"]
+        rows = [[name, band, amp, f"{lock:.3f}", f"{drift:+.2f}", "" if gain is None else f"{gain:.1f}"]
                 for name, band, amp, lock, drift, gain in trim_points(run / "spec" / "trim")]
         lines += table("Trim (trim bench of the sign-off run)",
                        ["Point", "Band", "Amp code", "Lock (V)", "Drift (%)", "Control gain at 27 C (%/V)"], rows)
