@@ -194,8 +194,13 @@ Trim
 ``kolclapp/trim.py`` runs on transistors and on the model with the same search code. At 27 C and
 1.8 V it picks the highest band whose frequency at 0.9 V is above 2.50 GHz, by secant steps on
 1/f^2, then the lowest amplitude code whose detector reading reaches 150 mV (section Amplitude
-detector), then the lock voltage, again by secant steps. With those frozen, it measures the drift at the point's
-temperature and supply and locks again there. A run holds at most 12 simulations.
+detector), then the lock voltage, again by secant steps. The trim holds at most 12 simulations.
+
+The trim bench trims once a corner and then freezes the band, the amplitude code and the control
+voltage at -40 and 125 C with 1.62 and 1.98 V. At each of these four points it measures the drift
+and locks again, within 3 simulations of the point's own (the frozen run and two secant steps).
+Where the lock has not settled in them, the bench prints the last secant estimate and says that it
+was not simulated.
 
 The varactor's tuning gain below the trim point is about a third of that above it (section C-V and
 the trim point), so the trim takes the band that locks at or above 0.9 V. With the nearest band,
@@ -326,11 +331,11 @@ Read by cause:
   feed compresses at 1.62 V), vg 0.10% (through node s's junctions) and the tank the rest.
 - vw's and vg's temperature terms are below 0.05%.
 
-The first cut's own row varactor_tracking judged only the varactor's lock shift. lock_tracking,
-on the trim bench, now judges the whole tank's. The aims of this step, drift within 1.0% and a lock
-within 0.75 to 1.05 V at every trim point, are met in the CI run. The largest remaining term,
-outside the varactor, could only be cut by more slope of vb, which vb's floor at -40 C and the
-C-V's position (next section) both limit.
+The first cut's own row varactor_tracking judged only the varactor's lock shift. The
+lock_tracking_* rows, on the trim bench, now judge the whole tank's. The aims of this step, drift
+within 1.0% and a lock within 0.75 to 1.05 V at every trim point, are met in the CI run. The
+largest remaining term, outside the varactor, could only be cut by more slope of vb, which vb's
+floor at -40 C and the C-V's position (next section) both limit.
 
 C-V and the trim point
 ----------------------
@@ -433,8 +438,8 @@ Mismatch
 --------
 
 The duty row runs ten fixed-seed mismatch samples at typical in CI. ``make mismatch`` runs the
-trim at its worst point (typical, 125 C, 1.62 V) over ten fixed seeds, which vary the varactor
-against its replica, the bank's units and the sink.
+trim at typical over ten fixed seeds, which vary the varactor against its replica, the bank's
+units and the sink, and lists each run's figures at its worst point (125 C, 1.62 V).
 
 .. list-table:: Trim at typical, 125 C, 1.62 V over ten mismatch samples, make mismatch on commit 796f655
    :header-rows: 1

@@ -39,8 +39,8 @@ datasheet (doc/datasheet.rst) gives every row with its range.
 |---|---|---|---|
 | osc_typical | 2.45 to 2.55 GHz at typical | 2.498 GHz | extracted |
 | osc_swing | at least 90% of vdd, held levels | 97.3% (ss, 125 C) | extracted |
-| trim_lock | 0.7 to 1.1 V after trim | 0.812 to 0.976 V over 12 points | extracted, trim on transistors |
-| drift | within 1.5% | -0.87% to +0.64% over 12 points | extracted, trim on transistors |
+| trim_lock_* | 0.7 to 1.1 V after trim | 0.812 to 0.976 V over 12 points | extracted, trim on transistors |
+| drift_* | within 1.5% | -0.87% to +0.64% over 12 points | extracted, trim on transistors |
 | tune_band0 | at least 4% | 12.0% (ss, 125 C) | extracted |
 | tune_band7 | at least 4% | 7.3% (ss, 125 C) | extracted |
 | tune_band8 | at least 4% | 6.8% (ss, 125 C) | extracted |
@@ -57,7 +57,7 @@ datasheet (doc/datasheet.rst) gives every row with its range.
 | model_drift, model_drift_* (own) | within 1.5% | -0.91% to +0.94% | model |
 | clk_low_without_iref (own) | clk within 10% of vss | 0.02% (ff, 125 C) | extracted |
 | tune_monotonic (own) | no rising 0.1 V step | 0 rising steps | extracted |
-| lock_tracking (own) | lock shift within 150 mV | -101 to +41 mV over 12 points | extracted, trim on transistors |
+| lock_tracking_* (own) | lock shift within 150 mV | -101 to +41 mV over 12 points | extracted, trim on transistors |
 | bank_stress (own) | at most 1.98 V across any bank device | 1.980 V, the pin level at 1.98 V (ff) | extracted |
 | well_forward_bias (own) | at most 0.2 V at vctrl 1.6 V, 1.62 V | 0.173 V (ff, -40 C) | extracted |
 | detector_monotonic (own) | reading never falls with swing | 0 falling steps | detector schematic |
@@ -83,8 +83,8 @@ MIM) is caught by DRC. The core is 5587 um2 and the bank 4994 um2.
 | `make pex` | extracts them and folds their fingers onto the schematic's slices, into build/pex |
 | `make layout-plots` | plots of both layouts, into doc/img |
 | `make settle` | the trim's conditions run for 200 ns against the judged 40 ns, at three corners |
-| `make crossings` | the shortest benches at the corner crossings, and the trim at the passive crossings |
-| `make mismatch` | the trim at its worst point over ten mismatch samples |
+| `make crossings` | the shortest benches at the corner crossings, and one trim at each passive crossing |
+| `make mismatch` | the trim over ten mismatch samples, read at its worst point (125 C, 1.62 V) |
 | `make cv` | varactor C-V at -40, 27 and 125 C for tt, ss and ff, into doc/cv_table.rst and doc/img/varactor_cv.png |
 | `make tuning-ratio` | tuning ratio against Ce, into doc/img/tuning_ratio.png |
 | `make sizing` | sizing tables from the last sign-off run, into doc/sizing_tables.rst |
