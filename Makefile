@@ -18,7 +18,7 @@ SIMDIR := build/signoff/kolclapp.sim
 # Ce of the design, all parts: MIM 0.52, M1's source junction about 0.1, sink 0.37, buffer 0.02, wiring 0.04
 DESIGN_CE_PF := 1.05
 
-.PHONY: all env sim test pytest signoff lock layout pex layout-plots datasheet-plots model-tables settle crossings mismatch cv tuning-ratio sizing clean
+.PHONY: all env sim test pytest signoff lock layout pex layout-plots datasheet-plots model-tables settle tones crossings mismatch cv tuning-ratio sizing clean
 
 all: test
 
@@ -36,7 +36,7 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # Run the whole circuit at typical: frequency, swing, duty and current
-sim: $(ENV_STAMP)
+sim: $(ENV_STAMP) pex
 	$(SIGNOFF) sim signoff/kolclapp.toml osc --corner $(TYPICAL) --samples 0
 	$(SIGNOFF) sim signoff/kolclapp.toml supply --corner $(TYPICAL) --samples 0
 
@@ -78,7 +78,7 @@ layout-plots: layout
 	done
 
 # Datasheet curves from the last sign-off run and the model's sweep at typical, into doc/img
-datasheet-plots: $(ENV_STAMP) layout
+datasheet-plots: $(ENV_STAMP) pex
 	@test -f build/signoff/kolclapp/spec/values.csv || { echo "run 'make test' first"; exit 1; }
 	$(SIGNOFF) sim signoff/kolclapp.toml tuning --corner $(TYPICAL) --samples 0
 	$(PYTHON) -m kolclapp.datasheet plots --run build/signoff/kolclapp \
@@ -90,14 +90,18 @@ model-tables: $(ENV_STAMP)
 	  --performance doc/performance_table.rst
 
 # Settling of the tank's bias over ten time constants, outside CI
-settle: $(ENV_STAMP)
+settle: $(ENV_STAMP) pex
 	$(SIGNOFF) sim signoff/kolclapp.toml settle --corner $(CV_CORNERS)
+
+# Pushing figures against a tone on each port's feed at typical, outside CI
+tones: $(ENV_STAMP) pex
+	$(SIGNOFF) sim signoff/kolclapp.toml tones --corner $(TYPICAL) --samples 0
 
 # Crossings of the corners, outside CI: the shortest benches at each, then one trim at each passive crossing
 CROSS := build/crossings
 CROSS_CORNERS := ss_n40C_1v62_lowrc,ff_125C_1v62_lowrc,ff_125C_1v62_highrc,ff_n40C_1v98_highrc
 CROSS_TRIM := ss_027C_1v80_lowrc,ff_027C_1v80_highrc
-crossings: $(ENV_STAMP) layout
+crossings: $(ENV_STAMP) pex
 	@mkdir -p $(CROSS)
 	cat signoff/kolclapp.limits.toml benches/crossings.corners.toml > $(CROSS)/kolclapp.limits.toml
 	sed 's|^include = .*|include = "$(CROSS)/kolclapp.limits.toml"|' signoff/kolclapp.toml > $(CROSS)/kolclapp_cross.toml
@@ -114,7 +118,7 @@ crossings: $(ENV_STAMP) layout
 
 # Mismatch of the trim, ten fixed seeds, outside CI: each sample's run read at its worst point, 125 C and 1.62 V
 MISMATCH_POINT := 125c_1v62
-mismatch: $(ENV_STAMP) layout
+mismatch: $(ENV_STAMP) pex
 	$(SIGNOFF) sim signoff/kolclapp.toml trim --corner $(TYPICAL) --samples 10
 	@for log in $(SIMDIR).trim/spec/trim/$(TYPICAL)*/command.log; do \
 	  echo "== $$log"; \
@@ -124,20 +128,20 @@ mismatch: $(ENV_STAMP) layout
 	done
 
 # Varactor C-V at -40, 27 and 125 C for tt, ss and ff
-cv: $(ENV_STAMP)
+cv: $(ENV_STAMP) pex
 	$(SIGNOFF) sim signoff/kolclapp.toml cv --corner $(CV_CORNERS)
 	$(PYTHON) -m kolclapp.cv_report $(SIMDIR).cv/spec/cv --corners $(CV_CORNERS) \
 	  --table doc/cv_table.rst --plot doc/img/varactor_cv.png
 
 # Tuning ratio against Ce with the kit's varactor and M1's gate capacitance
-tuning-ratio: $(ENV_STAMP)
+tuning-ratio: $(ENV_STAMP) pex
 	$(SIGNOFF) sim signoff/kolclapp.toml cv --corner $(TYPICAL)
 	$(SIGNOFF) sim signoff/kolclapp.toml m1caps --corner $(TYPICAL)
 	$(PYTHON) -m kolclapp.tuning_ratio $(SIMDIR).cv/spec/cv/$(TYPICAL)/cv.csv \
 	  $(SIMDIR).m1caps/spec/m1caps/$(TYPICAL)/run.log --design-ce-pf $(DESIGN_CE_PF) --plot doc/img/tuning_ratio.png
 
 # Sizing tables from the last sign-off run and the sizing benches
-sizing: $(ENV_STAMP)
+sizing: $(ENV_STAMP) pex
 	@test -f build/signoff/kolclapp/report.json || { echo "run 'make test' first"; exit 1; }
 	$(SIGNOFF) sim signoff/kolclapp.toml m1caps --corner $(TYPICAL)
 	$(SIGNOFF) sim signoff/kolclapp.toml port --corner $(TYPICAL),ss_125C_1v62

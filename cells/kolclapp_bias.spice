@@ -230,6 +230,18 @@ Xwn0 vw wt vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=4 nf=1 ad=1.044 as=1.044 pd=7
 Xwn1 vw wt vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=4 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 Xwn2 vw wt vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=4 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 Xwn3 vw wt vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=4 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+* 10 pF across the top resistors makes the multiplier a diode above about 0.6 MHz, so that neither the
+* resistors' noise nor the ratio's gain of 1.66 reaches vw at the offset. Five stacked pairs of MIM.
+Xwct0 vw wt sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xwct1 wt vw sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
+Xwct2 vw wt sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xwct3 wt vw sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
+Xwct4 vw wt sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xwct5 wt vw sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
+Xwct6 vw wt sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xwct7 wt vw sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
+Xwct8 vw wt sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xwct9 wt vw sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
 * 5.9 units over nine units, each a quarter of the first cut's resistance
 Xwr0 vw w1 vss sky130_fd_pr__res_high_po w=1.41 l=38
 Xwr1 w1 w2 vss sky130_fd_pr__res_high_po w=1.41 l=20

@@ -1,5 +1,6 @@
 """Clock and oscillator measurements on simulated waveforms."""
 
+import math
 import re
 from pathlib import Path
 
@@ -343,3 +344,33 @@ def fundamental(time, values, frequency, cycles=4):
     scale = 2.0 / (grid[-1] - grid[0])
     return complex(scale * np.trapezoid(samples * np.sin(omega * grid), grid),
                    scale * np.trapezoid(samples * np.cos(omega * grid), grid))
+
+
+def cycle_frequencies(time, clock, level, least=20):
+    """Frequency of every rising-edge cycle of a clock, at each cycle's middle."""
+    rising = crossings(time, clock, level, "rise")
+    if len(rising) < least:
+        raise MeasureError(f"only {len(rising)} rising edges, {least} needed")
+    return 0.5 * (rising[1:] + rising[:-1]), 1.0 / np.diff(rising)
+
+
+def tone_amplitude(time, values, frequency, start):
+    """Complex amplitude a of a cos(w t) + ... in a waveform after start, its mean and slope removed.
+
+    The waveform is resampled on a uniform grid over whole tone periods that
+    end at its last sample, so uneven solver steps weigh nothing.
+    """
+    time = check_time(time)
+    values = np.asarray(values, dtype=float)
+    if values.shape != time.shape:
+        raise MeasureError("time and values differ in length")
+    period = 1.0 / frequency
+    periods = math.floor((time[-1] - start) / period + 1e-9)
+    if periods < 1:
+        raise MeasureError(f"less than one tone period after {start * 1e9:g} ns")
+    grid = np.linspace(time[-1] - periods * period, time[-1], 4000 * periods, endpoint=False)
+    sampled = np.interp(grid, time, values)
+    phase = 2 * math.pi * frequency * grid
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid), grid - grid.mean()])
+    (cosine, sine, _, _), *_ = np.linalg.lstsq(basis, sampled, rcond=None)
+    return complex(cosine, -sine)

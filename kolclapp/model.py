@@ -16,59 +16,39 @@ C_A the gate port with Cb and C_B node B. The real part sets I: the gate
 port's negative resistance, which falls as M1 limits, meets the loss of the
 coil and of node B.
 
-Every parameter comes from block simulations at the run's corner, on the
-netlists that signoff gives (extracted where a block is drawn):
+Phase noise is an estimate in Leeson's form. Its white part takes the noise
+factor from .noise of the open loop at f0. Its 1/f^3 part is the frequency
+noise of the whole macro at the offset,
 
-    gate port    transient of the macro with the coil replaced by a sine
-                 current into coil_a, at several amplitudes near f
-    node B       C-V and loss of coil_b against its voltage, op and ac
-    coil         ac of the coil alone
-    noise        .noise of the open loop at f, at the operating point
+    S_f = | sum_k K_k x_k |^2,   L_fm = S_f / (2 fm^2)
 
-Node B's capacitance is averaged over the swing for a sinusoidal charge,
-because the loop current, not the voltage, is sinusoidal. Phase noise is an
-estimate in Leeson's form, from .noise at the operating point.
+where x_k is the low-frequency voltage (or current) at port k and K_k the
+model's own pushing figure for it, df/dx_k with the other ports held. The
+sum is formed inside one .noise, so correlated paths add as voltages. The
+block simulations are in kolclapp/blocks.py.
 """
 
 import math
-import re
-import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from kolclapp import measure
-from kolclapp.trim import TrimError, condition_header
+from kolclapp.blocks import (DRIVE_BASE_A, LOOP_FILTER, OFFSET_HZ, PORTS, REFERENCE, Blocks, ModelError,
+                             noise_groups)
+from kolclapp.trim import TrimError
 
 BOLTZMANN = 1.380649e-23
-OFFSET_HZ = 1e6
-# Node-B sweep: vb runs 0.05 to 0.5 V over the corners, and the largest gate-port drive swings it about
-# 0.9 V either way
-NODE_B_LOW_V = -0.9
-NODE_B_HIGH_V = 1.5
-NODE_B_STEP_V = 0.05
-# Gate-port drive: base loop current at amplitude code 4, scaled by the core's units
-DRIVE_BASE_A = 9e-3
-DRIVE_SHARES = (0.45, 0.65, 0.85, 1.05, 1.3, 1.65)
-DRIVE_NS = 6.0
-DRIVE_RAMP_NS = 1.0
-# Steps a period: the trapezoidal rule's phase error, 2% of node B's capacitance at 16, is under 0.1% here
-DRIVE_POINTS = 80
 # A gate-port set serves frequencies within this share of its own
 SET_REACH = 0.01
-NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
-NODE_B_LINE = re.compile(rf"^nodeb {NUMBER} {NUMBER} {NUMBER}", re.M)
-COIL_FREQUENCIES = np.linspace(1.6e9, 3.6e9, 201)
 SOLVE_TRIES = 40
-# Node-s waveform kept from each gate-port drive, one period, for the detector. The detector
-# reads at 40 ns, as in the trim's transistor runs, because under a sudden swing it settles from above.
-PERIOD_POINTS = 48
-DETECTOR_NS = 40.0
+# Port steps for the pushing figures, small against the bias levels and large against the solver's
+# 2e-5 tolerance
+PORT_STEP_V = 0.02
+NODE_B_STEP_V = 0.01
 
-
-class ModelError(TrimError):
-    """A block simulation failed or the loop has no solution."""
+__all__ = ["Blocks", "Model", "ModelError", "noise_groups"]
 
 
 # Equations
@@ -149,316 +129,10 @@ def first_order_tuning_ratio_pct(ce, cgs, cp, cb, cv_low, cv_high, fixed=0.0):
     return 100.0 * (large - small) / (2 * large)
 
 
-# Block simulations
 
-@dataclass
-class GateSample:
-    current: float
-    impedance: complex
-    s_swing: float
-    g_swing: float
-    s_period: np.ndarray
-
-
-@dataclass
-class NodeB:
-    voltage: np.ndarray
-    capacitance: np.ndarray
-    series_resistance: np.ndarray
-    mean: float
-
-
-class Blocks:
-    """ngspice runs of the macro's blocks at one temperature and supply.
-
-    Decks include the signoff header (with this condition's .temp and vdd) and
-    netlist, then the bench fixture with the coil taken out.
-    """
-
-    def __init__(self, root, folder, header_text, netlist, temp, vdd, tag):
-        self.root = Path(root)
-        self.folder = Path(folder)
-        self.netlist = Path(netlist)
-        self.temp = temp
-        self.vdd = vdd
-        self.tag = tag
-        self.header = self.folder / f"model_{tag}.header.spice"
-        self.header.write_text(condition_header(header_text, temp, vdd))
-        self.count = 0
-        self.node_b_cache = {}
-        self.gate_sets = {}
-        self.coil_table = None
-
-    def run(self, title, body):
-        self.count += 1
-        name = f"model_{self.tag}_{self.count:03d}"
-        lines = [f"kolclapp model: {title}", f".include {self.header}", f".include {self.netlist}"]
-        deck = self.folder / f"{name}.sp"
-        deck.write_text("\n".join(lines + body + [".end"]) + "\n")
-        # keep stderr apart: its notes would otherwise break the figures' lines
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                              stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-        (self.folder / f"{name}.log").write_text(done.stdout + "\n* stderr\n" + done.stderr)
-        if done.returncode != 0 or re.search(r"^\s*error", done.stdout + done.stderr, re.M | re.I):
-            raise ModelError(f"ngspice failed in {deck} (exit {done.returncode}); see {name}.log")
-        return name, done.stdout
-
-    def fixture(self, band, amp, vctrl):
-        return [f".param band={band} amp={amp} vc={vctrl:.6f} en0=1 ten=1n iref=50u kick=0",
-                f".include {self.block_fixture()}"]
-
-    def block_fixture(self):
-        """The bench fixture without the divider, with its includes made absolute.
-
-        The divider loads only clk, which no block of the model looks past the
-        buffer to see, and its latches make every operating point step gmin,
-        which made the node-B sweeps two and a half times slower.
-        """
-        path = self.folder / "model_fixture.spice"
-        if not path.is_file():
-            benches = self.root / "benches"
-            lines = []
-            for line in (benches / "fixture.spice").read_text().splitlines():
-                words = line.split()
-                if words and words[0].upper() in ("XDIV", "VDIV"):
-                    continue
-                if words and words[0].lower() == ".include":
-                    line = f".include {(benches / words[1]).resolve()}"
-                lines.append(line)
-            if sum(line.startswith(".include") for line in lines) < 2:
-                raise ModelError(f"{benches / 'fixture.spice'}: the cell includes were not found")
-            path.write_text("\n".join(lines) + "\n")
-        return path
-
-    def node_b(self, band, vctrl):
-        """Capacitance and series loss of coil_b against its voltage, at 2.5 GHz."""
-        key = (band, round(vctrl, 4))
-        if key in self.node_b_cache:
-            return self.node_b_cache[key]
-        points = np.arange(NODE_B_LOW_V, NODE_B_HIGH_V + 1e-9, NODE_B_STEP_V)
-        body = self.fixture(band, 4, vctrl) + [
-            "VNODEB drive vss dc 0 ac 1",
-            "RSWITCH drive coil_b 1e12",
-            "RFLOAT coil_a vss 1g",
-            ".control",
-            "set num_threads=1",
-            "op",
-            "let vbias = v(xdut.vb)",
-            "echo \"vb_dc = $&vbias\"",
-            "alter rswitch = 1e-3",
-            f"foreach level {' '.join(f'{v:.4f}' for v in points)}",
-            "  alter vnodeb dc = $level",
-            "  ac lin 1 2.5e9 2.5e9",
-            "  let admittance = -i(vnodeb)",
-            "  let susceptance = imag(admittance)",
-            "  let conductance = real(admittance)",
-            "  echo nodeb $level $&susceptance $&conductance",
-            "  destroy all",
-            "end",
-            ".endc",
-        ]
-        name, log = self.run(f"node B C-V, band {band}, vctrl {vctrl:.4f} V", body)
-        mean = _figure(log, "vb_dc", name)
-        # ngspice's own notes can land on the same line, so take the numbers alone
-        rows = [[float(value) for value in found.groups()] for found in NODE_B_LINE.finditer(log)]
-        if len(rows) != len(points):
-            raise ModelError(f"{name}: {len(rows)} of {len(points)} node-B points")
-        table = np.array(rows)
-        omega = 2 * math.pi * 2.5e9
-        capacitance = table[:, 1] / omega
-        if np.any(capacitance <= 0):
-            raise ModelError(f"{name}: node B is not capacitive over the sweep")
-        # a parallel G with C is a series R of G / (omega C)^2 in a high-Q branch
-        result = NodeB(table[:, 0], capacitance, table[:, 2] / (omega * capacitance) ** 2, mean)
-        self.node_b_cache[key] = result
-        return result
-
-    def gate_set(self, amp, frequency):
-        """Gate-port impedance at coil_a under sine drives at one frequency."""
-        key = (amp, round(frequency, -5))
-        if key in self.gate_sets:
-            return self.gate_sets[key]
-        base = DRIVE_BASE_A * (10 + amp) / 14
-        currents = [base * share for share in DRIVE_SHARES]
-        period_ns = 1e9 / frequency
-        # Read coil_a against vss, as node B is: the loop closes through vss on chip, while M1's
-        # current through the package moves vss by about 9 mV at the oscillation frequency.
-        body = self.fixture(5, amp, 0.9) + [
-            f".param idrive={currents[0]:.6g} fdrive={frequency:.6g}",
-            "LDC coil_a coil_b 1",
-            f"BDRIVE vss coil_a i = idrive*min(time/{DRIVE_RAMP_NS}n,1)*sin(2*pi*fdrive*time)",
-            ".save v(coil_a) v(vss) v(xdut.g) v(xdut.s)",
-            f".tran {period_ns / DRIVE_POINTS:.4f}n {DRIVE_NS}n",
-            ".control",
-            "set num_threads=1",
-        ]
-        for index, current in enumerate(currents):
-            body += [f"alterparam idrive = {current:.6g}", "reset", "run",
-                     f"wrdata model_{self.tag}_gate_{amp}_{index}.txt v(coil_a,vss) v(xdut.g) v(xdut.s)",
-                     "destroy all"]
-        self.run(f"gate port, amplitude code {amp}, {frequency / 1e9:.4f} GHz", body + [".endc"])
-        samples = []
-        for index, current in enumerate(currents):
-            path = self.folder / f"model_{self.tag}_gate_{amp}_{index}.txt"
-            try:
-                waves = measure.read_wrdata(path, ["a", "g", "s"])
-                voltage = measure.fundamental(waves["time"], waves["a"], frequency)
-                tail = waves["time"] >= waves["time"][-1] - 4 * period_ns * 1e-9
-            except measure.MeasureError as error:
-                raise ModelError(str(error)) from None
-            last = waves["time"][-1] - period_ns * 1e-9 * (1 - np.arange(PERIOD_POINTS) / PERIOD_POINTS)
-            period = np.interp(last, waves["time"], waves["s"])
-            samples.append(GateSample(current, voltage / current, float(np.ptp(waves["s"][tail])),
-                                      float(np.ptp(waves["g"][tail])), period))
-        self.gate_sets[key] = (frequency, samples)
-        return self.gate_sets[key]
-
-    def coil(self):
-        """The coil's impedance over frequency."""
-        if self.coil_table is None:
-            body = [f".include {self.root / 'cells' / 'coil.spice'}",
-                    "XCOIL ref 0 coil", "ICOIL 0 ref dc 0 ac 1",
-                    ".control", "set num_threads=1",
-                    f"ac lin {len(COIL_FREQUENCIES)} {COIL_FREQUENCIES[0]:.6g} {COIL_FREQUENCIES[-1]:.6g}",
-                    "let resistance = real(v(ref))", "let reactance = imag(v(ref))",
-                    f"wrdata model_{self.tag}_coil.txt resistance reactance",
-                    ".endc"]
-            self.run("coil impedance", body)
-            try:
-                table = measure.read_wrdata(self.folder / f"model_{self.tag}_coil.txt", ["r", "x"])
-            except measure.MeasureError as error:
-                raise ModelError(str(error)) from None
-            self.coil_table = (table["time"], table["r"] + 1j * table["x"])
-        return self.coil_table
-
-    def noise(self, band, amp, vctrl, frequency):
-        """Open-loop noise across the coil pins at the operating point, by group."""
-        body = self.fixture(band, amp, vctrl) + [
-            "LDC coil_a coil_b 1",
-            "IPORT coil_b coil_a dc 0 ac 1",
-            # ngspice refuses .noise under KLU, which the header may ask for
-            ".options sparse",
-            ".control",
-            "set num_threads=1",
-            f"noise v(coil_a,coil_b) iport lin 1 {frequency:.6g} {frequency:.6g} 1",
-            "setplot noise1",
-            f"print all > model_{self.tag}_noise.txt",
-            ".endc",
-        ]
-        name, _ = self.run(f"noise, band {band}, amplitude code {amp}, vctrl {vctrl:.4f} V", body)
-        return noise_groups(self.folder / f"model_{self.tag}_noise.txt")
-
-
-    def bias_block(self, amp, iref):
-        """The bias block alone on ideal supply, reference and codes, its sink left to the caller."""
-        bits = [self.vdd * ((amp >> k) & 1) for k in range(3)]
-        return [
-            "VSUPPLY vdd 0 {vdd}",
-            f"IREF 0 iref {iref}", "RIREF iref 0 1meg", "CIREF iref 0 1p",
-            "VEN en 0 {vdd}",
-            f"VAMP0 amp0 0 {bits[0]:g}", f"VAMP1 amp1 0 {bits[1]:g}", f"VAMP2 amp2 0 {bits[2]:g}",
-            "XBIAS vdd 0 iref en amp0 amp1 amp2 isink vg vb vw on kolclapp_bias",
-        ]
-
-    def detector(self, frequency, s_period, amp):
-        """amp_det - amp_ref in mV with node s repeating one period of the loop's waveform.
-
-        The bias block supplies iref's mirror gate and on, as in the macro; the
-        sink works into a fixed 0.6 V. Node s is driven through 30 ohm, near
-        the impedance that the core's source shows.
-        """
-        period = 1.0 / frequency
-        step = period / len(s_period)
-        values = list(s_period) + [s_period[0]]
-        points = [f"+ {index * step:.6e} {value:.6f}" for index, value in enumerate(values)]
-        body = self.bias_block(amp, "50u") + [
-            "VSINK isink 0 0.6",
-            "* one period of node s, repeated",
-            "VWAVE wave 0 pwl(", *points, "+ ) r=0",
-            "RWAVE wave s 30",
-            "XDET vdd 0 iref on s det ref kolclapp_det",
-            "CDET det 0 2p", "CREF ref 0 2p",
-            f".tran {step:.4e} {DETECTOR_NS}n",
-            ".control", "set num_threads=1", "run",
-            f"meas tran det_mean avg v(det) from={DETECTOR_NS - 2}n to={DETECTOR_NS}n",
-            f"meas tran ref_mean avg v(ref) from={DETECTOR_NS - 2}n to={DETECTOR_NS}n",
-            "let reading = 1000 * (det_mean - ref_mean)",
-            "echo \"detector_mv = $&reading\"",
-            ".endc",
-        ]
-        name, log = self.run(f"detector on the loop's node-s waveform, {frequency / 1e9:.4f} GHz", body)
-        return _figure(log, "detector_mv", name)
-
-    def bias_noise(self, amp, offset):
-        """Low-frequency noise of the sink current and of vb at one offset, bias block alone.
-
-        The sink drives a fixed 0.6 V, near node s, through a 0 V source whose
-        current a noiseless 1 ohm transresistance turns into the output.
-        """
-        body = self.bias_block(amp, "dc 50u ac 1") + [
-            "VSINK sinkdc isink 0", "VLEVEL sinkdc 0 0.6",
-            "HSENSE sense 0 VSINK 1",
-            ".options sparse",
-            ".control", "set num_threads=1",
-            "op", "let sink = i(vsink)", "echo \"sink_a = $&sink\"",
-            f"noise v(sense) iref lin 1 {offset:g} {offset:g}",
-            "setplot noise1", "let density = onoise_spectrum", "echo \"sink_noise = $&density\"",
-            f"noise v(vb) iref lin 1 {offset:g} {offset:g}",
-            "setplot noise2", "let density = onoise_spectrum", "echo \"vb_noise = $&density\"",
-            ".endc",
-        ]
-        name, log = self.run(f"bias noise at {offset:g} Hz, amplitude code {amp}", body)
-        return (abs(_figure(log, "sink_a", name)), _figure(log, "sink_noise", name) ** 2,
-                _figure(log, "vb_noise", name) ** 2)
-
-
-def _figure(log, key, name):
-    found = re.search(rf"^{key}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
-    if not found:
-        raise ModelError(f"{name}: no {key} in its log")
-    return float(found.group(1))
-
-
-# Noise groups: the device name's block, first match wins
-NOISE_GROUPS = (
-    ("M1", re.compile(r"xdut\.xcore\..*nfet")),
-    ("varactor", re.compile(r"xdut\.xcore\..*pfet")),
-    ("bank", re.compile(r"xdut\.xbank\.")),
-    ("sink and bias", re.compile(r"xdut\.xbias\.")),
-    ("buffer", re.compile(r"xdut\.xbuf\.")),
-    ("Rg", re.compile(r"xdut\.xrg")),
-    ("Rb", re.compile(r"xdut\.xrb")),
-)
-
-
-def noise_groups(path):
-    """Squared noise density (V^2/Hz) across the coil pins, by group and in total."""
-    if not path.is_file():
-        raise ModelError(f"{path}: not written")
-    values = {}
-    for line in path.read_text().splitlines():
-        found = re.match(r"^\s*(onoise\S*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if found:
-            values[found.group(1)] = float(found.group(2))
-    total = values.get("onoise_spectrum")
-    if total is None:
-        raise ModelError(f"{path}: no onoise_spectrum")
-    groups = {}
-    for key, value in values.items():
-        # whole-device entries only: onoise.m.NAME for transistors, onoise_r.NAME for resistors
-        if key.startswith("onoise.m."):
-            device = key[len("onoise.m."):]
-            if device.endswith(".1overf") or re.search(r"\.(id|igb|igd|igs|rb\w*|rd|rg|rs)$", device):
-                continue
-        elif key.startswith("onoise_r.") and not re.search(r"_(1overf|thermal)$", key):
-            device = key[len("onoise_r."):]
-        else:
-            continue
-        group = next((label for label, pattern in NOISE_GROUPS if pattern.search(device)), "other")
-        groups[group] = groups.get(group, 0.0) + value ** 2
-    if not groups:
-        raise ModelError(f"{path}: no device noise")
-    return groups, total ** 2
+def phase_noise_from_frequency_noise(frequency_noise, offset):
+    """Single-sideband phase noise (linear, 1/Hz) of a frequency noise density S_f (Hz^2/Hz)."""
+    return frequency_noise / (2 * offset ** 2)
 
 
 # The loop
@@ -494,12 +168,19 @@ class Model:
             raise ModelError(f"{frequency / 1e9:.3f} GHz is outside the coil table")
         return complex(np.interp(frequency, grid, values.real), np.interp(frequency, grid, values.imag))
 
-    def gate_samples(self, amp, frequency):
-        """Gate-port samples at this frequency, from the nearest sets or a new one."""
-        sets = sorted((abs(f / frequency - 1), f, samples) for (code, _), (f, samples)
-                      in self.blocks.gate_sets.items() if code == amp)
+    def gate_samples(self, amp, frequency, vg_shift=0.0, set_frequency=None):
+        """Gate-port samples at this frequency, from the nearest sets or a new one.
+
+        With set_frequency, only the set simulated at that frequency serves,
+        so that runs compared for a pushing figure share their gate-port data.
+        """
+        if set_frequency is not None:
+            _, samples = self.blocks.gate_set(amp, set_frequency, vg_shift)
+            return [(sample.current, sample.impedance, sample) for sample in samples]
+        sets = sorted((abs(f / frequency - 1), f, samples) for (code, shift, _), (f, samples)
+                      in self.blocks.gate_sets.items() if code == amp and shift == round(vg_shift, 6))
         if not sets or sets[0][0] > SET_REACH:
-            f, samples = self.blocks.gate_set(amp, frequency)
+            f, samples = self.blocks.gate_set(amp, frequency, vg_shift)
             return [(sample.current, sample.impedance, sample) for sample in samples]
         near = [entry for entry in sets if entry[0] <= 4 * SET_REACH]
         below = [entry for entry in near if entry[1] <= frequency]
@@ -519,14 +200,19 @@ class Model:
         values = np.array([entry[1] for entry in samples])
         return complex(np.interp(current, currents, values.real), np.interp(current, currents, values.imag))
 
-    def solve(self, band, amp, vctrl):
-        """Frequency and loop current where the loop's impedance vanishes."""
-        node_b = self.blocks.node_b(band, vctrl)
+    def solve(self, band, amp, vctrl, vg_shift=0.0, vw_shift=0.0, set_frequency=None):
+        """Frequency and loop current where the loop's impedance vanishes.
+
+        vg_shift and vw_shift move vg and vw by that much against the bias
+        block's own levels, for the pushing figures, and set_frequency pins the
+        gate-port data to one set.
+        """
+        node_b = self.blocks.node_b(band, vctrl, vw_shift)
         frequency = self.last_frequency
         current = DRIVE_BASE_A * (10 + amp) / 14
         for _ in range(SOLVE_TRIES):
             omega = 2 * math.pi * frequency
-            samples = self.gate_samples(amp, frequency)
+            samples = self.gate_samples(amp, frequency, vg_shift, set_frequency)
             currents = [entry[0] for entry in samples]
 
             # loss balance sets the loop current
@@ -601,8 +287,8 @@ class Model:
         slope = (reactance(omega + step) - reactance(omega - step)) / (2 * step)
         return omega * slope / (2 * (solution.r_coil + solution.r_node_b))
 
-    def vb_pushing(self, band, vctrl, solution, step=0.01):
-        """df/dvb at the solution's loop current: node B's mean moves with vb."""
+    def node_b_pushing(self, band, vctrl, solution, step=NODE_B_STEP_V):
+        """df/dV of node B against vctrl at the solution's loop current, the gate port held."""
         node_b = self.blocks.node_b(band, vctrl)
         omega = 2 * math.pi * solution.frequency
         frequencies = []
@@ -612,14 +298,42 @@ class Model:
             frequencies.append(series_tank_frequency(solution.l_coil, series(solution.c_gate, c_node_b)))
         return (frequencies[1] - frequencies[0]) / (2 * step)
 
+    def pushing(self, band, amp, vctrl, solution):
+        """The model's pushing figure at every port: Hz/V, and Hz per unit of relative sink current.
+
+        Each moves one port and holds the others: node B's mean against vctrl
+        (the gate port held), vw (node B's C-V with the well and the bank's
+        rail moved), g (the gate port with vg moved, node B held at vb) and the
+        sink current (one amplitude code, about the core's (10 + code) units).
+        """
+        # every solve below takes its gate port from sets at one frequency, because a solve that
+        # interpolates between sets moves by more than a 20 mV step does
+        pinned = round(solution.frequency, -5)
+
+        def frequency(**change):
+            self.last_frequency = solution.frequency
+            return self.solve(band, change.pop("amp", amp), vctrl, set_frequency=pinned, **change).frequency
+
+        base = frequency()
+        other = amp + 1 if amp < 7 else amp - 1
+        figures = {
+            "node_b": self.node_b_pushing(band, vctrl, solution),
+            "vw": (frequency(vw_shift=PORT_STEP_V) - base) / PORT_STEP_V,
+            "g": (frequency(vg_shift=PORT_STEP_V) - base) / PORT_STEP_V,
+            "sink": (frequency(amp=other) - base) / math.log((10 + other) / (10 + amp)),
+        }
+        self.last_frequency = solution.frequency
+        return figures
+
     def phase_noise(self, band, amp, vctrl, solution):
         """Leeson estimate at OFFSET_HZ.
 
         The white part takes the open-loop noise of .noise at the operating
         point over the thermal noise of the tank's loss as the noise factor.
-        The flicker corner is where the sink current's and vb's low-frequency
-        noise, turned into frequency noise by the model's pushing, equals the
-        white part.
+        The 1/f^3 part is the macro's frequency noise at the offset, from one
+        .noise of the whole macro on the ports weighted by their pushing. The
+        bench's loop filter and reference shunt belong to the PLL, so their
+        share is taken out of the macro's figure and reported apart.
         """
         groups, total = self.blocks.noise(band, amp, vctrl, solution.frequency)
         temp_k = self.blocks.temp + 273.15
@@ -630,18 +344,19 @@ class Model:
         white = 10 ** (leeson_dbc(OFFSET_HZ, solution.frequency, solution.q_loaded, noise_factor, power, 0.0,
                                   temp_k) / 10)
 
-        # pushing by one amplitude code, about the core's (10 + code) units
-        other = amp + 1 if amp < 7 else amp - 1
-        pushed = self.solve(band, other, vctrl)
-        self.last_frequency = solution.frequency
-        current_pushing = (pushed.frequency - solution.frequency) / math.log((10 + other) / (10 + amp))
-        sink, sink_noise, vb_noise = self.blocks.bias_noise(amp, OFFSET_HZ)
-        frequency_noise = current_pushing ** 2 * sink_noise / sink ** 2 + self.vb_pushing(band, vctrl, solution) ** 2 * vb_noise
-        upconverted = frequency_noise / (2 * OFFSET_HZ ** 2)
+        pushing = self.pushing(band, amp, vctrl, solution)
+        devices, ports, levels, sink = self.blocks.macro_noise(band, amp, vctrl, pushing)
+        by_device, total_fm = devices
+        bench = {name: value for name, value in by_device.items() if "xdut." not in name}
+        macro_fm = total_fm - sum(bench.values())
+        if macro_fm <= 0:
+            raise ModelError("the bench's own sources carry all of the frequency noise, which cannot be")
+        upconverted = phase_noise_from_frequency_noise(macro_fm, OFFSET_HZ)
         corner = OFFSET_HZ * upconverted / white
         estimate = leeson_dbc(OFFSET_HZ, solution.frequency, solution.q_loaded, noise_factor, power, corner, temp_k)
-        return PhaseNoise(estimate, noise_factor, power, corner, groups, total + coil_noise, current_pushing,
-                          sink_noise / sink ** 2, vb_noise)
+        devices_macro = {name: value for name, value in by_device.items() if name not in bench}
+        return PhaseNoise(estimate, noise_factor, power, corner, groups, total + coil_noise, white, pushing, sink,
+                          macro_fm, ports, levels, bench, devices_macro)
 
 
 @dataclass
@@ -652,27 +367,29 @@ class PhaseNoise:
     flicker_corner: float
     groups: dict
     loop_noise: float
-    current_pushing: float
-    sink_noise: float
-    vb_noise: float
+    white: float
+    pushing: dict
+    sink_current: float
+    frequency_noise: float
+    ports: dict
+    levels: dict
+    bench: dict
+    devices: dict
 
 
 # The model bench
 
-# Temperature and supply points of the trim on the model
-POINT_TEMPS = (-40.0, 125.0)
-POINT_SUPPLIES = (1.62, 1.98)
-
-
 def point_tag(temp, vdd):
-    return f"{'m' if temp < 0 else ''}{abs(temp):03.0f}c_{vdd:.2f}".replace(".", "v")
+    from kolclapp.trim import point_tag as tag
+
+    return tag(temp, vdd)
 
 
 def model_trim(trim_model):
-    """The production trim on the model at 27 C and 1.8 V.
+    """The production trim on the model at 27 C and 1.8 V, within the transistors' budget.
 
     Returns the trim, the last slope of 1/f^2 against control and the
-    evaluations used, which count against the same budget as on transistors.
+    evaluations used.
     """
     from kolclapp import trim as production
 
@@ -684,19 +401,14 @@ def model_trim(trim_model):
     return setting, slope, budget.used
 
 
-def model_point(point_model, setting, slope, used):
-    """The trim frozen at the point: drift, then the lock, within what is left of the budget."""
+def model_points(setting, slope, model_for, points):
+    """The model's trim frozen at each point, with the transistors' point budget."""
     from kolclapp import trim as production
 
-    budget = production.Budget()
-    budget.used = used
-    point_sim = production.Counted(
-        lambda vctrl: _result(point_model.solve(setting.band, setting.amp, vctrl), setting.amp), budget)
-    frozen = point_sim(setting.vctrl)
-    drift = 100.0 * (frozen.frequency / setting.frequency - 1)
-    lock, locked, slope = production.search_control(point_sim, setting.vctrl, frozen.frequency, slope=slope,
-                                                     tries=min(2, budget.left))
-    return drift, lock, locked is not None, slope, budget.used
+    def simulate(temp, vdd, vctrl):
+        return _result(model_for(temp, vdd).solve(setting.band, setting.amp, vctrl), setting.amp)
+
+    return production.freeze_points(simulate, setting, slope, points=points)
 
 
 def _result(solution, amp):
@@ -709,9 +421,47 @@ def _result(solution, amp):
     return result
 
 
-def main(argv=None):
-    import sys
+def noise_figures(noise):
+    """The phase-noise estimate's figures: pushing and share of every port, the bench's sources apart."""
+    figures = {}
+    for port in PORTS:
+        unit = "mhz" if port == "sink" else "mhz_per_v"
+        figures[f"push_{port}_{unit}"] = round(noise.pushing[port] / 1e6, 3)
+    for port in PORTS:
+        figures[f"share_{port}_pct"] = round(100 * noise.ports[port] / noise.frequency_noise, 2)
+    figures["noise_node_b_nv"] = round(noise.levels["node_b"] * 1e9, 3)
+    figures["noise_vw_nv"] = round(noise.levels["vw"] * 1e9, 3)
+    figures["noise_g_nv"] = round(noise.levels["g"] * 1e9, 3)
+    figures["noise_sink_ppb"] = round(noise.levels["sink"] / noise.sink_current * 1e9, 3)
+    figures["fm_noise_hz"] = round(math.sqrt(noise.frequency_noise), 3)
+    for label, device in (("loop_filter", LOOP_FILTER), ("reference", REFERENCE)):
+        value = noise.bench.get(device)
+        if value is None:
+            raise ModelError(f"the macro noise run lists no {device}")
+        figures[f"{label}_fm_hz"] = round(math.sqrt(value), 3)
+        figures[f"{label}_share_pct"] = round(100 * value / noise.frequency_noise, 2)
+    figures["white_dbc"] = round(10 * math.log10(noise.white), 3)
+    figures["noise_factor"] = round(noise.noise_factor, 3)
+    figures["signal_power_dbm"] = round(10 * math.log10(noise.signal_power / 1e-3), 3)
+    figures["flicker_corner_khz"] = round(noise.flicker_corner / 1e3, 2)
+    figures["pn_1mhz_dbc"] = round(noise.dbc, 3)
+    return figures
 
+
+def report_noise(noise):
+    """Print the open loop's noise by group and the frequency noise's largest devices."""
+    total_noise = noise.loop_noise
+    shares = dict(noise.groups, coil=total_noise - sum(noise.groups.values()))
+    for group, value in sorted(shares.items(), key=lambda item: -item[1]):
+        print(f"white noise share {group}: {100 * value / total_noise:.1f}%")
+    for device, value in sorted(noise.devices.items(), key=lambda item: -item[1])[:12]:
+        print(f"frequency noise share {device}: {100 * value / noise.frequency_noise:.1f}%")
+    print("port shares are each port's own weighted noise over the macro's sum; correlated ports need not add to 100%")
+    print("the loop filter's and the reference shunt's shares belong to the PLL and are left out of pn_1mhz_dbc")
+    print("phase noise is an estimate: Leeson's form with .noise at the operating point")
+
+
+def main(argv=None):
     from kolclapp.trim import TRIM_TEMP_C, TRIM_VDD_V, bench_environment
 
     argv = sys.argv[1:] if argv is None else argv
@@ -724,49 +474,46 @@ def main(argv=None):
     header, netlist, folder, temp, vdd = given
     root = Path(__file__).resolve().parent.parent
     header_text = header.read_text()
+    models = {}
 
-    def model_at(point_temp, point_vdd, tag):
-        return Model(Blocks(root, folder, header_text, netlist, point_temp, point_vdd, tag))
+    def model_for(point_temp, point_vdd):
+        key = (point_temp, point_vdd)
+        if key not in models:
+            tag = "trim" if key == (TRIM_TEMP_C, TRIM_VDD_V) else point_tag(point_temp, point_vdd)
+            models[key] = Model(Blocks(root, folder, header_text, netlist, point_temp, point_vdd, tag))
+        return models[key]
 
     try:
-        trim_model = model_at(TRIM_TEMP_C, TRIM_VDD_V, "trim")
+        trim_model = model_for(TRIM_TEMP_C, TRIM_VDD_V)
         if argv == ["points"]:
-            return trim_points(trim_model, model_at)
+            return trim_points(trim_model, model_for)
         print(f"model trim at {TRIM_TEMP_C:g} C and {TRIM_VDD_V:g} V, then {temp:g} C and {vdd:g} V", flush=True)
-        own = trim_model if (temp, vdd) == (TRIM_TEMP_C, TRIM_VDD_V) else model_at(temp, vdd, "point")
         setting, slope, used = model_trim(trim_model)
-        drift, lock, locked, slope, used = model_point(own, setting, slope, used)
         print(f"trimmed on the model: band {setting.band}, amp {setting.amp}, vctrl {setting.vctrl:.4f} V; "
               f"{used} model evaluations", flush=True)
+        (point,) = model_points(setting, slope, model_for, ((temp, vdd),))
+        own = model_for(temp, vdd)
 
         # operating point and phase noise at the locked control
-        solution = own.solve(setting.band, setting.amp, lock)
+        solution = own.solve(setting.band, setting.amp, point.lock)
         detector = own.detector_mv(solution, setting.amp)
-        noise = own.phase_noise(setting.band, setting.amp, lock, solution)
-        if slope is None:
-            # the trim locked at its first point, so take the slope from a step of its own
-            stepped = own.solve(setting.band, setting.amp, lock + 0.05).frequency
-            slope = (stepped ** -2 - solution.frequency ** -2) / 0.05
+        stepped = own.solve(setting.band, setting.amp, point.lock + 0.05).frequency
+        noise = own.phase_noise(setting.band, setting.amp, point.lock, solution)
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    if not locked:
+    if not point.locked:
         print("the lock at this point is the last secant estimate, not evaluated")
-    total_noise = noise.loop_noise
-    shares = dict(noise.groups, coil=total_noise - sum(noise.groups.values()))
-    for group, value in sorted(shares.items(), key=lambda item: -item[1]):
-        print(f"noise share {group}: {100 * value / total_noise:.1f}%")
-    print("phase noise is an estimate: Leeson's form with .noise at the operating point")
+    report_noise(noise)
     figures = {
         "band_code": setting.band,
         "amp_code": setting.amp,
         "trim_vctrl_v": round(setting.vctrl, 4),
-        "vctrl_lock_v": round(lock, 4),
-        "drift_pct": round(drift, 4),
+        "vctrl_lock_v": round(point.lock, 4),
+        "drift_pct": round(point.drift, 4),
         "freq_ghz": round(solution.frequency / 1e9, 5),
-        # the trim's last secant slope of 1/f^2 against control
-        "tuning_gain_mhz_per_v": round(-0.5 * solution.frequency ** 3 * slope / 1e6, 1),
+        "tuning_gain_mhz_per_v": round((stepped - solution.frequency) / 0.05 / 1e6, 1),
         "loop_current_ma": round(solution.current * 1e3, 3),
         "c_gate_pf": round(solution.c_gate * 1e12, 4),
         "c_node_b_pf": round(solution.c_node_b * 1e12, 4),
@@ -778,37 +525,28 @@ def main(argv=None):
         "detector_mv": round(detector, 2),
         "b_swing_v": round(solution.b_swing, 4),
         "q_loaded": round(solution.q_loaded, 3),
-        "noise_factor": round(noise.noise_factor, 3),
-        "signal_power_dbm": round(10 * math.log10(noise.signal_power / 1e-3), 3),
-        "flicker_corner_khz": round(noise.flicker_corner / 1e3, 2),
-        "current_pushing_mhz": round(noise.current_pushing / 1e6, 3),
-        "pn_1mhz_dbc": round(noise.dbc, 3),
+        **noise_figures(noise),
     }
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0
 
 
-def trim_points(trim_model, model_at):
+def trim_points(trim_model, model_for):
     """The trim on the model at 27 C and 1.8 V, then frozen at the four temperature and supply points."""
-    setting, slope, used = model_trim(trim_model)
+    from kolclapp.trim import POINTS
+
+    setting, slope, _ = model_trim(trim_model)
     print(f"trimmed on the model: band {setting.band}, amp {setting.amp}, vctrl {setting.vctrl:.4f} V", flush=True)
-    results = []
-    for point_temp in POINT_TEMPS:
-        for point_vdd in POINT_SUPPLIES:
-            tag = point_tag(point_temp, point_vdd)
-            print(f"model point {point_temp:g} C, {point_vdd:g} V", flush=True)
-            drift, lock, locked, _, _ = model_point(model_at(point_temp, point_vdd, tag), setting, slope, used)
-            if not locked:
-                print(f"the lock at {tag} is the last secant estimate, not evaluated")
-            results.append((tag, lock, drift))
-    for tag, lock, drift in results:
-        print(f"lock_{tag}_v = {lock:.4f}")
-        print(f"drift_{tag}_pct = {drift:.4f}")
+    results = model_points(setting, slope, model_for, POINTS)
+    for point in results:
+        tag = point_tag(point.temp, point.vdd)
+        if not point.locked:
+            print(f"the lock at {tag} is the last secant estimate, not evaluated")
+        print(f"lock_{tag}_v = {point.lock:.4f}")
+        print(f"drift_{tag}_pct = {point.drift:.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    import sys
-
     sys.exit(main())

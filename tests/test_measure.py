@@ -210,3 +210,31 @@ def test_held_swing_needs_whole_cycles():
         measure.held_swing(time, wave, VDD / 2, cycles=20)
     with pytest.raises(MeasureError):
         measure.held_swing(time, np.full_like(time, 0.9), VDD / 2)
+
+
+def test_tone_amplitude_finds_a_known_tone_with_its_phase():
+    time = np.unique(np.concatenate([np.linspace(0, 600e-9, 7001), np.linspace(1e-12, 599e-9, 313)]))
+    values = 0.3 + 2e3 * time + 2e-3 * np.cos(2 * np.pi * 2e6 * time - 0.7) + 1e-3 * np.sin(2 * np.pi * 2.5e9 * time)
+    amplitude = measure.tone_amplitude(time, values, 2e6, 40e-9)
+    assert abs(amplitude) == pytest.approx(2e-3, rel=0.01)
+    assert np.angle(amplitude) == pytest.approx(-0.7, abs=0.01)
+    flipped = measure.tone_amplitude(time, -values, 2e6, 40e-9)
+    assert abs(np.angle(flipped / amplitude)) == pytest.approx(np.pi, abs=0.01)
+
+
+def test_tone_amplitude_needs_a_whole_period():
+    time = np.linspace(0, 400e-9, 1001)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(time, np.sin(2 * np.pi * 2e6 * time), 2e6, 40e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(time, np.zeros(10), 2e6, 0.0)
+
+
+def test_cycle_frequencies_of_a_clock():
+    time = np.linspace(0, 20e-9, 40001)
+    clock = 0.9 + 0.9 * np.sin(2 * np.pi * 2.5e9 * time)
+    middles, frequencies = measure.cycle_frequencies(time, clock, 0.9)
+    assert np.allclose(frequencies, 2.5e9, rtol=1e-3)
+    assert np.all(np.diff(middles) > 0)
+    with pytest.raises(MeasureError):
+        measure.cycle_frequencies(time[:2000], clock[:2000], 0.9)
