@@ -40,8 +40,9 @@ from kolclapp.blocks import (DRIVE_BASE_A, LOOP_FILTER, OFFSET_HZ, PORTS, REFERE
 from kolclapp.trim import TrimError
 
 BOLTZMANN = 1.380649e-23
-# A gate-port set serves frequencies within this share of its own
-SET_REACH = 0.01
+# Gate-port sets sit on a grid of 1% steps about 2.5 GHz
+SET_GRID = 0.01
+SET_GRID_BASE_HZ = 2.5e9
 SOLVE_TRIES = 40
 # Port steps for the pushing figures, small against the bias levels and large against the solver's
 # 2e-5 tolerance
@@ -168,29 +169,20 @@ class Model:
             raise ModelError(f"{frequency / 1e9:.3f} GHz is outside the coil table")
         return complex(np.interp(frequency, grid, values.real), np.interp(frequency, grid, values.imag))
 
-    def gate_samples(self, amp, frequency, vg_shift=0.0, set_frequency=None):
-        """Gate-port samples at this frequency, from the nearest sets or a new one.
+    def gate_samples(self, amp, frequency, vg_shift=0.0):
+        """Gate-port samples at this frequency, interpolated between the sets of the two grid frequencies around it.
 
-        With set_frequency, only the set simulated at that frequency serves,
-        so that runs compared for a pushing figure share their gate-port data.
+        The sets sit on a fixed grid, so that a solve gives the same answer
+        whatever was solved before it.
         """
-        if set_frequency is not None:
-            _, samples = self.blocks.gate_set(amp, set_frequency, vg_shift)
-            return [(sample.current, sample.impedance, sample) for sample in samples]
-        sets = sorted((abs(f / frequency - 1), f, samples) for (code, shift, _), (f, samples)
-                      in self.blocks.gate_sets.items() if code == amp and shift == round(vg_shift, 6))
-        if not sets or sets[0][0] > SET_REACH:
-            f, samples = self.blocks.gate_set(amp, frequency, vg_shift)
-            return [(sample.current, sample.impedance, sample) for sample in samples]
-        near = [entry for entry in sets if entry[0] <= 4 * SET_REACH]
-        below = [entry for entry in near if entry[1] <= frequency]
-        above = [entry for entry in near if entry[1] > frequency]
-        if below and above:
-            (_, f0, first), (_, f1, second) = min(below), min(above)
-            share = (frequency - f0) / (f1 - f0)
-            return [(a.current, a.impedance + share * (b.impedance - a.impedance), a if share < 0.5 else b)
-                    for a, b in zip(first, second)]
-        return [(sample.current, sample.impedance, sample) for sample in sets[0][2]]
+        step = math.log1p(SET_GRID)
+        index = math.floor(math.log(frequency / SET_GRID_BASE_HZ) / step)
+        f0, f1 = (SET_GRID_BASE_HZ * math.exp(step * k) for k in (index, index + 1))
+        _, first = self.blocks.gate_set(amp, f0, vg_shift)
+        _, second = self.blocks.gate_set(amp, f1, vg_shift)
+        share = (frequency - f0) / (f1 - f0)
+        return [(a.current, a.impedance + share * (b.impedance - a.impedance), a if share < 0.5 else b)
+                for a, b in zip(first, second)]
 
     def gate_impedance(self, samples, current):
         currents = np.array([entry[0] for entry in samples])
@@ -200,19 +192,18 @@ class Model:
         values = np.array([entry[1] for entry in samples])
         return complex(np.interp(current, currents, values.real), np.interp(current, currents, values.imag))
 
-    def solve(self, band, amp, vctrl, vg_shift=0.0, vw_shift=0.0, set_frequency=None):
+    def solve(self, band, amp, vctrl, vg_shift=0.0, vw_shift=0.0):
         """Frequency and loop current where the loop's impedance vanishes.
 
         vg_shift and vw_shift move vg and vw by that much against the bias
-        block's own levels, for the pushing figures, and set_frequency pins the
-        gate-port data to one set.
+        block's own levels, for the pushing figures.
         """
         node_b = self.blocks.node_b(band, vctrl, vw_shift)
         frequency = self.last_frequency
         current = DRIVE_BASE_A * (10 + amp) / 14
         for _ in range(SOLVE_TRIES):
             omega = 2 * math.pi * frequency
-            samples = self.gate_samples(amp, frequency, vg_shift, set_frequency)
+            samples = self.gate_samples(amp, frequency, vg_shift)
             currents = [entry[0] for entry in samples]
 
             # loss balance sets the loop current
@@ -306,13 +297,9 @@ class Model:
         rail moved), g (the gate port with vg moved, node B held at vb) and the
         sink current (one amplitude code, about the core's (10 + code) units).
         """
-        # every solve below takes its gate port from sets at one frequency, because a solve that
-        # interpolates between sets moves by more than a 20 mV step does
-        pinned = round(solution.frequency, -5)
-
         def frequency(**change):
             self.last_frequency = solution.frequency
-            return self.solve(band, change.pop("amp", amp), vctrl, set_frequency=pinned, **change).frequency
+            return self.solve(band, change.pop("amp", amp), vctrl, **change).frequency
 
         base = frequency()
         other = amp + 1 if amp < 7 else amp - 1

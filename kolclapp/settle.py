@@ -4,7 +4,10 @@ As a command bench it runs the production trim at 27 C and 1.8 V on
 transistors, then long runs of the osc condition, the trim condition and the
 four frozen points of the trim box. Each long run gives the frequency over the
 20 cycles that a trim or bands run judges (ending at trim.RUN_NS) and over the
-last 20 cycles, and the error between them.
+last 20 cycles. The filters' slow modes (microseconds) do not show in a long
+run, so each condition runs a second time with the filtered nets started
+(.ic) at the levels that the first run ended at, and its last 20 cycles are
+taken as the settled frequency.
 """
 
 import sys
@@ -15,6 +18,11 @@ from kolclapp import measure, trim
 LONG_NS = 200
 OSC = (5, 4, 0.9)
 BOX = ((-40.0, 1.62), (-40.0, 1.98), (125.0, 1.62), (125.0, 1.98))
+# Nets behind the slow filters and decoupling, carried from the first run into the second
+SLOW_NETS = ("xdut.vb", "coil_b", "xdut.g", "xdut.vw", "xdut.xbias.nsinkf", "xdut.xbias.pbiasf",
+             "xdut.xbias.wpbf", "xdut.xbias.vbs")
+# Each net's level is its mean over the first run's last nanoseconds
+LEVEL_NS = 2.0
 
 
 def window_frequency(waves, vdd, stop):
@@ -42,14 +50,23 @@ def main():
         settled = {}
         worst = 0.0
         for name, case_temp, case_vdd, band, amp, vctrl in cases:
-            waves = sim.simulate(case_temp, case_vdd, band, amp, vctrl, run_ns=LONG_NS)
+            waves = sim.simulate(case_temp, case_vdd, band, amp, vctrl, run_ns=LONG_NS, probes=SLOW_NETS)
             judged = window_frequency(waves, case_vdd, trim.RUN_NS * 1e-9)
             last = window_frequency(waves, case_vdd, None)
-            error = 100.0 * (judged / last - 1)
-            settled[name] = (judged, last)
-            worst = max(worst, abs(error))
-            print(f"{name}: {judged / 1e9:.5f} GHz at {trim.RUN_NS} ns, {last / 1e9:.5f} GHz at {LONG_NS} ns", flush=True)
+            start = waves["time"][-1] - LEVEL_NS * 1e-9
+            levels = {net: measure.mean(waves["time"], waves[net], start=start) for net in SLOW_NETS}
+            again = sim.simulate(case_temp, case_vdd, band, amp, vctrl, run_ns=LONG_NS, initial=levels)
+            judged_again = window_frequency(again, case_vdd, trim.RUN_NS * 1e-9)
+            settled_value = window_frequency(again, case_vdd, None)
+            error = 100.0 * (judged / settled_value - 1)
+            settled[name] = (judged, settled_value)
+            worst = max(worst, abs(error), abs(100.0 * (judged_again / settled_value - 1)))
+            print(f"{name}: {judged / 1e9:.5f} GHz at {trim.RUN_NS} ns, {last / 1e9:.5f} GHz at {LONG_NS} ns; "
+                  f"started from those levels {judged_again / 1e9:.5f} GHz at {trim.RUN_NS} ns, "
+                  f"{settled_value / 1e9:.5f} GHz at {LONG_NS} ns", flush=True)
             print(f"{name}_error_pct = {error:.4f}")
+            print(f"{name}_long_error_pct = {100.0 * (last / settled_value - 1):.4f}")
+            print(f"{name}_restart_error_pct = {100.0 * (judged_again / settled_value - 1):.4f}")
     except (trim.TrimError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

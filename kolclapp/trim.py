@@ -302,8 +302,12 @@ class Transistors:
         self.netlist = Path(netlist)
         self.count = 0
 
-    def simulate(self, temp, vdd, band, amp, vctrl, run_ns=RUN_NS):
-        """One transient; returns its clk and node-s waveforms."""
+    def simulate(self, temp, vdd, band, amp, vctrl, run_ns=RUN_NS, probes=(), initial=None):
+        """One transient; returns its clk and node-s waveforms, and those of the probes.
+
+        initial maps nets to the voltages that the operating point holds them
+        at (.ic), for runs that start from another run's slow state.
+        """
         self.count += 1
         name = f"trim_{self.count:02d}"
         header = self.folder / f"{name}.header.spice"
@@ -315,12 +319,13 @@ class Transistors:
             f".param band={band} amp={amp} vc={vctrl:.6f} en0=1 ten=1n iref=50u kick=1m",
             f".include {self.root / 'benches' / 'fixture.spice'}",
             "XCOIL coil_a coil_b coil",
-            ".save v(clk) v(xdut.s) v(amp_det) v(amp_ref)",
+            *[f".ic v({net})={value:.6f}" for net, value in (initial or {}).items()],
+            f".save v(clk) v(xdut.s) v(amp_det) v(amp_ref) {' '.join(f'v({net})' for net in probes)}",
             f".tran 5p {run_ns:g}n",
             ".control",
             "set num_threads=1",
             "run",
-            f"wrdata {name}.txt v(clk) v(xdut.s) v(amp_det) v(amp_ref)",
+            f"wrdata {name}.txt v(clk) v(xdut.s) v(amp_det) v(amp_ref) {' '.join(f'v({net})' for net in probes)}",
             ".endc",
             ".end",
         ]
@@ -334,7 +339,7 @@ class Transistors:
         if done.returncode != 0 or re.search(r"^\s*error", done.stdout, re.M | re.I):
             raise TrimError(f"ngspice failed in {deck} (exit {done.returncode}); see {name}.log")
         try:
-            return measure.read_wrdata(self.folder / f"{name}.txt", ["clk", "s", "det", "ref"])
+            return measure.read_wrdata(self.folder / f"{name}.txt", ["clk", "s", "det", "ref", *probes])
         except measure.MeasureError as error:
             raise TrimError(f"{name}: {error}") from None
 
