@@ -23,12 +23,12 @@ def logical_lines(text):
     return lines
 
 
-def devices(path, subckt):
-    """(name, nets) of every device in one subcircuit, in file order.
+def instances(path, subckt):
+    """(name, nets, model) of every device in one subcircuit, in file order.
 
     A subcircuit instance's nets are its tokens before the model name, which
     is the last token without '='. Two-terminal R, C and L lines give their
-    first two tokens.
+    first two tokens and no model.
     """
     path = Path(path)
     if not path.is_file():
@@ -50,11 +50,11 @@ def devices(path, subckt):
         if head[0] == "x":
             if len(plain) < 2:
                 raise NetlistError(f"{path}: instance without nets or model: {line!r}")
-            result.append((words[0], plain[:-1]))
+            result.append((words[0], plain[:-1], plain[-1]))
         elif head[0] in "rcl":
             if len(plain) < 3:
                 raise NetlistError(f"{path}: two-terminal device without a value: {line!r}")
-            result.append((words[0], plain[:2]))
+            result.append((words[0], plain[:2], None))
         else:
             raise NetlistError(f"{path}: device kind {words[0][0]!r} is not read: {line!r}")
     if not found:
@@ -62,3 +62,8 @@ def devices(path, subckt):
     if not result:
         raise NetlistError(f"{path}: subcircuit {subckt} holds no devices")
     return result
+
+
+def devices(path, subckt):
+    """(name, nets) of every device in one subcircuit, in file order."""
+    return [(name, nets) for name, nets, _ in instances(path, subckt)]
