@@ -117,6 +117,59 @@ def bankstress(folder, vdd):
     show("stress_v", round(max(worst), 3), digits=4)
 
 
+CORE_CELL = ROOT / "cells" / "kolclapp_core.spice"
+CORE_BANDS = (0, 15)
+CORE_CONTROLS = (0.2, 1.6)
+CORE_KINDS = {
+    "sky130_fd_pr__nfet_01v8": "m1",
+    "sky130_fd_pr__pfet_01v8": "varactor",
+    "sky130_fd_pr__cap_mim_m3_1": "mim",
+}
+
+
+def core_kinds(cell):
+    """The core's devices from its schematic, grouped by kind."""
+    try:
+        found = netlist.instances(cell, "kolclapp_core")
+    except netlist.NetlistError as error:
+        raise measure.MeasureError(str(error)) from None
+    kinds = {kind: [] for kind in CORE_KINDS.values()}
+    for name, nets, model in found:
+        if model not in CORE_KINDS:
+            raise measure.MeasureError(f"{cell}: {name} is a {model}, which has no stress kind")
+        kinds[CORE_KINDS[model]].append((name, nets))
+    return {kind: devices for kind, devices in kinds.items() if devices}
+
+
+def corestress(folder, vdd, cell=CORE_CELL):
+    """Largest voltage across any two terminals of any core device over the four runs."""
+    kinds = core_kinds(cell)
+    worst = {}
+    for code in CORE_BANDS:
+        for control in CORE_CONTROLS:
+            run = f"band {code}, control {control:.1f} V"
+            named = measure.read_named(folder / f"corestress_{code}_{control:.1f}.txt")
+            waves = {name.removeprefix("net_"): values for name, values in named.items()}
+            highest = None
+            for kind, devices in kinds.items():
+                value, where = measure.terminal_stress(waves, devices, start=STRESS_START)
+                if kind not in worst or value > worst[kind][0]:
+                    worst[kind] = (value, where, run)
+                if highest is None or value > highest[0]:
+                    highest = (value, where)
+            value, (device, first, second) = highest
+            print(f"{run}: {value:.5f} V across {device} ({first} to {second})", flush=True)
+            show(f"stress_b{code}_{control:.1f}_v".replace(".", "p"), value)
+
+    # worst of each kind, then of all
+    for kind, (value, (device, first, second), run) in worst.items():
+        print(f"{kind}: {value:.5f} V across {device} ({first} to {second}) at {run}", flush=True)
+        show(f"stress_{kind}_v", value)
+    value, (device, first, second), run = max(worst.values(), key=lambda entry: entry[0])
+    print(f"worst: {value:.5f} V across {device} ({first} to {second}) at {run}", flush=True)
+    show("stress_v", value)
+
+
 # Node-B amplitude for the swing average: half the 0.65 Vpp b_swing_v that the
 # osc bench prints at typical on the extracted core and bank
 B_AMPLITUDE_V = 0.33
@@ -203,7 +256,7 @@ def cv(folder, vdd):
     show("lock_shift_mv", 1e3 * max(shifts, key=abs))
 
 
-BENCHES = {"bankstress": bankstress, "cv": cv, "osc": osc, "supply": supply, "startup": startup, "noiref": noiref, "bands": bands}
+BENCHES = {"bankstress": bankstress, "corestress": corestress, "cv": cv, "osc": osc, "supply": supply, "startup": startup, "noiref": noiref, "bands": bands}
 
 
 def main(argv):
