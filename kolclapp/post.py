@@ -161,7 +161,7 @@ def corestress(folder, vdd, cell=CORE_CELL):
             print(f"{run}: {value:.5f} V across {device} ({first} to {second})", flush=True)
             show(f"stress_b{code}_{control:.1f}_v".replace(".", "p"), value)
 
-    # worst of each kind, then of all
+    # report the worst of each kind, then of all
     for kind, (value, (device, first, second), run) in worst.items():
         print(f"{kind}: {value:.5f} V across {device} ({first} to {second}) at {run}", flush=True)
         show(f"stress_{kind}_v", value)
