@@ -193,3 +193,8 @@ Limitations
   the 150 mV target.
 - The bias, the buffer, the detector and the top cell are schematics with estimated wire loads,
   and wire resistance is not extracted.
+- M1's gate exceeds the 1.98 V limit against vss at band 15 and control 1.6 V. At code 7 it peaks
+  at 2.19 to 2.33 V over the five corners, and at code 4, the highest code that the trim takes, at
+  2.06 to 2.19 V (core stress bench, signoff sim on commit fdcec78, code 4 on a scratch copy of its
+  deck). At the 1.98 V corners the chip's supply peaks at 2.011 V on its ripple. The row
+  core_stress is open.

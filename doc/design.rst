@@ -102,6 +102,55 @@ The largest is the pin level itself, 1.98 V at the 1.98 V corners, which the inp
 between their gate and vss. The figure is given to the nearest mV, because node B couples up to
 0.15 mV into band0_n. The off plates reach 1.85 V at ss, 125 C.
 
+Core stress
+-----------
+
+The core stress bench runs amplitude code 7 at bands 0 and 15, each at control 0.2 and 1.6 V, and
+reads the core's devices and their nets from the core's schematic, as the bank stress bench does.
+It reports the largest voltage between any two terminals of any device after the first 10 ns of
+the four runs, with the device, its terminals and the run, and the largest of each kind.
+
+.. list-table:: Core stress at code 7, signoff sim on commit fdcec78 (extracted core and bank)
+   :header-rows: 1
+
+   * - Corner
+     - Largest, V
+     - M1, V
+     - Varactor, V
+     - MIM, V
+   * - tt_027C_1v80
+     - 2.269
+     - 2.269
+     - 1.664
+     - 1.534
+   * - ss_n40C_1v62
+     - 2.264
+     - 2.264
+     - 1.826
+     - 1.541
+   * - ss_125C_1v62
+     - 2.329
+     - 2.329
+     - 1.437
+     - 1.550
+   * - ff_n40C_1v98
+     - 2.189
+     - 2.189
+     - 1.772
+     - 1.496
+   * - ff_125C_1v98
+     - 2.230
+     - 2.230
+     - 1.365
+     - 1.512
+
+At every corner the largest is M1's gate against its body (vss) at band 15 and 1.6 V, where node
+B's capacitance is largest and the gate port takes its largest share of the loop voltage. The
+varactor's largest is node B's trough under the well at band 0 and 0.2 V, and the MIMs' is the well
+decoupling. At the 1.98 V corners M1's drain and body also see the chip's supply, which peaks at
+2.010 and 2.011 V. The row core_stress (at most 1.98 V) is open. The design notes give the cause and
+three attempts.
+
 Bias, buffer and enable
 -----------------------
 

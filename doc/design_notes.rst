@@ -236,3 +236,99 @@ Detector read too early on the model
    174 to 201 mV, and the trim on the model took code 2 where the transistors take code 3. Under
    a swing that starts at full size the detector settles from above. Fix: the model reads the
    detector at 40 ns, as the trim's transistor runs do.
+
+M1's gate over 1.98 V at amplitude code 7
+   The core stress bench (code 7, bands 0 and 15, control 0.2 and 1.6 V) read 2.19 to 2.33 V
+   between M1's gate and its body at band 15 and 1.6 V, over the five corners (signoff sim on
+   commit fdcec78). The gate's mean is vg, M1's Vgs above node s's level, which the replica's
+   resistors put 0.49 V above vss so that the sink keeps its current in node s's troughs. That is
+   1.26 V at ff, -40 C and 1.39 V at ss, 125 C (operating point, scratch deck). The gate swings
+   1.7 to 2.35 times as far as node s, through the divider of Cgs and Ce, and the most at band 15
+   and 1.6 V, where node B's capacitance is largest. Near the detector's target swing the gate is
+   already at the limit. The osc bench (code 4, band 5, 0.9 V, node s at 0.54 to 0.62 Vpp) gives
+   gate peaks of 1.80 to 1.98 V, 1.98 V at ss, 125 C, and the stress bench run at code 4 (a
+   scratch copy of its deck) gives 2.06 to 2.19 V. The three units from code 4 to code 7 add 0.13
+   to 0.17 V.
+
+   At the 1.98 V corners M1's drain and body also see the chip's supply, whose mean is 1.975 V and
+   which carries 20 to 36 mV of ripple at the oscillation frequency, so that it peaks at 1.996 to
+   2.011 V whatever the gate does. With 100 pF of supply decoupling in place of 20 pF it peaked at
+   1.981 V (scratch run at both ff corners).
+
+   Three attempts were run on scratch copies of the cells of commit fdcec78, each with signoff sim
+   at all five corners, and the circuit as drawn was run the same way on an unchanged copy. The
+   trim was run at 27 C and 1.8 V at tt, ss and ff. As drawn, node s's least trough in the stress
+   bench is 0.22 V, the supply bench's node-s swing 0.65 to 0.74 Vpp, start-up 6.5 to 14.5 ns, the
+   osc bench's swing 97.3 to 99.4%, and the trim takes codes 3, 4 and 3.
+
+   .. list-table:: Core stress at code 7, largest voltage (V)
+      :header-rows: 1
+
+      * - Circuit
+        - tt, 27 C
+        - ss, -40 C
+        - ss, 125 C
+        - ff, -40 C
+        - ff, 125 C
+      * - as drawn
+        - 2.269
+        - 2.264
+        - 2.329
+        - 2.189
+        - 2.230
+      * - as drawn, code 4
+        - 2.129
+        - 2.136
+        - 2.190
+        - 2.056
+        - 2.063
+      * - 1: vg 0.2 V lower
+        - 2.002
+        - 2.033
+        - 2.034
+        - 2.009 (gate 1.938)
+        - 2.010 (gate 1.879)
+      * - 1: vg 0.1 V lower
+        - 2.158
+        - 2.162
+        - 2.217
+        - 2.085
+        - 2.084
+      * - 2: code 7 of 14.5 units
+        - 2.188
+        - 2.186
+        - 2.254
+        - 2.108
+        - 2.154
+      * - 3: both, vg 0.1 V lower
+        - 2.079
+        - 2.084
+        - 2.143
+        - 2.006
+        - 2.015
+
+   1. vg 0.2 V lower (the four resistors under the replica 13 um long in place of 20.5 um). The
+      gate fell by 0.23 to 0.35 V, more than vg, because node s's troughs reached the sink's
+      compliance and clipped the swing. At 0.2 V the sink keeps 92 to 95% of its current at 0.6 V,
+      and at 0.1 V 69 to 82% (scratch deck of the bias cell). The clipping takes the most from
+      small swings. Node s's least trough fell from 0.22 to 0.12 V, the supply bench's node-s
+      swing from 0.65 to 0.74 Vpp to 0.48 to 0.61 Vpp, and the trim took code 7 at tt and ff and
+      code 6 at ss. At ff code 7 read only 148.4 mV, under the 150 mV target. Start-up at code 0
+      failed at both 125 C corners (four clock cycles in 150 ns). With vg 0.1 V lower the trough
+      fell to 0.17 V and the gate only to 2.08 to 2.22 V.
+   2. Eleven base units and steps of half a unit, so that codes 0 to 7 give 11 to 14.5 units in
+      place of 10 to 17. The gate fell by only 0.08 V, because the swing per unit rose, most
+      likely with the sink's smaller output capacitance (435 um of cascode on node s in place of
+      510 um). The same gain let the trim take codes 2, 4 and 2 (tt, ss, ff). Start-up took 6.4 to
+      10.9 ns, the osc bench's swing was 97.4 to 99.4%, and the supply bench's node-s swing 0.59 to
+      0.67 Vpp.
+   3. Both, with vg 0.1 V lower, because 0.2 V lower had cost the trim its target. The gate
+      still reached 2.01 to 2.14 V. The trim took codes 4, 5 and 5 with readings of 156.0 to
+      159.5 mV, start-up took 6.5 to 12.9 ns, the osc bench's swing was 97.4 to 99.4%, node s's
+      least trough was 0.19 V and the supply bench's node-s swing 0.57 to 0.64 Vpp.
+
+   This is not fixed. Node s must swing 0.54 Vpp at the trim condition above the sink's
+   compliance, so the gate's mean cannot fall much, and the gate's swing follows node s's by the
+   feedback divider. Meeting 1.98 V needs a gate swing smaller against node s's (more Cgs against
+   Ce), or a swing held at the target at every band and control, with a sink of lower compliance
+   for a lower vg, and at the 1.98 V corners about 100 pF of supply decoupling as well.

@@ -73,6 +73,11 @@ ss, -40 C. signoff/kolclapp_core.toml and signoff/kolclapp_bank.toml pass DRC in
 Magic, LVS and extraction, and the core's planted layout fault (the vctrl spine too close to Ce's
 MIM) is caught by DRC. The core is 5587 um2 and the bank 4994 um2.
 
+The own row core_stress (at most 1.98 V across any two terminals of any core device at amplitude
+code 7, bands 0 and 15, control 0.2 and 1.6 V) came after that run and is open. M1's gate reaches
+2.19 to 2.33 V against vss, and the chip's supply 2.011 V at the 1.98 V corners (signoff sim on
+commit fdcec78). signoff/pending lists it, and the design notes record three attempts.
+
 ## Use
 
 | Command | What it does |
