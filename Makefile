@@ -18,7 +18,7 @@ SIMDIR := build/signoff/kolclapp.sim
 # Ce of the design, all parts: MIM 0.52, M1's source junction about 0.1, sink 0.37, buffer 0.02, wiring 0.04
 DESIGN_CE_PF := 1.05
 
-.PHONY: all env sim test pytest signoff lock layout pex layout-plots datasheet-plots model-tables settle tones crossings mismatch cv tuning-ratio sizing clean
+.PHONY: all env sim test pytest signoff lock layout pex layout-plots datasheet-plots model-tables settle tones bandstep crossings mismatch cv tuning-ratio sizing clean
 
 all: test
 
@@ -96,6 +96,10 @@ settle: $(ENV_STAMP) pex
 # Pushing figures against a tone on each port's feed at typical, outside CI
 tones: $(ENV_STAMP) pex
 	$(SIGNOFF) sim signoff/kolclapp.toml tones --corner $(TYPICAL) --samples 0
+
+# Frequency settling after a band change from 7 to 8 at typical, outside CI
+bandstep: $(ENV_STAMP) pex
+	$(SIGNOFF) sim signoff/kolclapp.toml bandstep --corner $(TYPICAL) --samples 0
 
 # Crossings of the corners, outside CI: the shortest benches at each, then one trim at each passive crossing
 CROSS := build/crossings

@@ -11,7 +11,7 @@ CIREF iref 0 1p
 VEN en 0 {vdd}
 
 * bias block for vb, core for its varactor
-XBIAS vdd 0 iref en 0 0 0 s vg vb vw on kolclapp_bias
+XBIAS vdd 0 iref en 0 0 0 s vg vb vw on 0 0 0 0 kolclapp_bias
 * sink load, 2 mA at amplitude code 0 leaves node s near 1.2 V
 RSINK vdd s 300
 XCORE vdd 0 0 0 b vctrl vw kolclapp_core

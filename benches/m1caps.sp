@@ -9,7 +9,7 @@ RIREF iref 0 1meg
 CIREF iref 0 1p
 VEN en 0 {vdd}
 VAMP2 amp2 0 {vdd}
-XBIAS vdd 0 iref en 0 0 amp2 s vg vb vw on kolclapp_bias
+XBIAS vdd 0 iref en 0 0 amp2 s vg vb vw on 0 0 0 0 kolclapp_bias
 XBUF vdd 0 s on clk kolclapp_buf
 
 * M1 in the core, its drain apart from the varactor's well

@@ -4,7 +4,7 @@
 * blocks
 XCORE vdd vss g s coil_b vctrl vw kolclapp_core
 XBANK vw vss coil_b band0 band1 band2 band3 kolclapp_bank
-XBIAS vdd vss iref en amp0 amp1 amp2 s vg vb vw on kolclapp_bias
+XBIAS vdd vss iref en amp0 amp1 amp2 s vg vb vw on band0 band1 band2 band3 kolclapp_bias
 XBUF vdd vss s on clk kolclapp_buf
 XDET vdd vss iref on s amp_det amp_ref kolclapp_det
 

@@ -1,5 +1,5 @@
 * kolclapp bias and core sink
-.subckt kolclapp_bias vdd vss iref en amp0 amp1 amp2 isink vg vb vw on
+.subckt kolclapp_bias vdd vss iref en amp0 amp1 amp2 isink vg vb vw on band0 band1 band2 band3
 
 * take iref into a diode, 1.25 uA/um at L = 2
 * The reference has no cascode on purpose. A cascode gate biased from this reference deadlocks at
@@ -371,6 +371,55 @@ Xwbs wpb pre wpbf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 * 8 um hands the bottoms' turn-on charge back to the sink line's diode within about 0.1 us
 Xsbs nsink pre nsinkf vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 Xbbs vbs pre vb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* restart the precharge on every band change
+* A band change swings the bank's plates by about 1.5 V and moves node B's mean, which the vb filter's
+* slow mode would hand back over about 10 us. Each pin's edge discharges tmr, so that the filters are
+* bypassed for the precharge time and node B returns within about 0.1 us.
+* band0: 300 kohm and 0.1 pF delay, then a rising-edge and a falling-edge path to vss
+Xbd0r band0 bd0 vss sky130_fd_pr__res_high_po w=0.35 l=315
+Xbd0c bd0 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xbd0in bn0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbd0ip bn0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd0dn bdn0 bd0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbd0dp bdn0 bd0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd0r1 tmr band0 bdr0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd0r2 bdr0 bdn0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd0f1 tmr bn0 bdf0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd0f2 bdf0 bd0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* band1: 300 kohm and 0.1 pF delay, then a rising-edge and a falling-edge path to vss
+Xbd1r band1 bd1 vss sky130_fd_pr__res_high_po w=0.35 l=315
+Xbd1c bd1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xbd1in bn1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbd1ip bn1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd1dn bdn1 bd1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbd1dp bdn1 bd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd1r1 tmr band1 bdr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd1r2 bdr1 bdn1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd1f1 tmr bn1 bdf1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd1f2 bdf1 bd1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* band2: 300 kohm and 0.1 pF delay, then a rising-edge and a falling-edge path to vss
+Xbd2r band2 bd2 vss sky130_fd_pr__res_high_po w=0.35 l=315
+Xbd2c bd2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xbd2in bn2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbd2ip bn2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd2dn bdn2 bd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbd2dp bdn2 bd2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd2r1 tmr band2 bdr2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd2r2 bdr2 bdn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd2f1 tmr bn2 bdf2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd2f2 bdf2 bd2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* band3: 300 kohm and 0.1 pF delay, then a rising-edge and a falling-edge path to vss
+Xbd3r band3 bd3 vss sky130_fd_pr__res_high_po w=0.35 l=315
+Xbd3c bd3 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xbd3in bn3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbd3ip bn3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd3dn bdn3 bd3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbd3dp bdn3 bd3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd3r1 tmr band3 bdr3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd3r2 bdr3 bdn3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd3f1 tmr bn3 bdf3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbd3f2 bdf3 bd3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate each amp bit with sinkon
 Xa0gn0 a0b sinkon a0gm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

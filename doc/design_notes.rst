@@ -332,3 +332,41 @@ M1's gate over 1.98 V at amplitude code 7
    feedback divider. Meeting 1.98 V needs a gate swing smaller against node s's (more Cgs against
    Ce), or a swing held at the target at every band and control, with a sink of lower compliance
    for a lower vg, and at the 1.98 V corners about 100 pF of supply decoupling as well.
+
+Start-up lost after the sink's bottoms grew
+   To cut the sink current's flicker noise the bottoms went from L = 0.25 um to 0.5 um at twice
+   the width, four times the gate area. The startup bench (en from a long low state) then failed
+   at tt, ss, 125 C and ff, -40 C: the clock never reached full swing in 150 ns. With the enable
+   switches at the bottoms' sources, the sources float up while en is low and the channel charge
+   vanishes, so at turn-on the bottoms drew their whole channel charge from the filtered gate
+   line, whose 1 Mohm hands it back over about 10 us. The line fell 48 mV at tt (scratch deck of
+   the extracted core and bank), which halved the sink current at band 0, code 0. Fix: the
+   switches sit between the cascodes and the bottoms, so the bottoms' sources never leave vss and
+   their gate charge changes by a third, and a timer bypasses every filter resistor while en is
+   low and for about 1.6 us after it rises. The startup bench then gave 5.8 to 9.5 ns at the
+   five corners (signoff sim on the tree of commit eb8f18c).
+
+Model frequency that depended on the solves before it
+   The first weighted-port noise gave vw and g the same pushing figure, 88.63 MHz/V, to four
+   digits, and the trim on the model at ff, -40 C stopped with its lock unsettled (the last
+   secant step 0.06% from 2.50 GHz against the 0.02% tolerance). A solve interpolated the gate
+   port between whatever sets earlier solves had made, so the same condition moved by about
+   0.07% once a new set was added nearby, more than a 20 mV port step moves it. Fix: the
+   gate-port sets sit on a fixed grid of 1% steps and every solve interpolates between the two
+   grid sets around it, so a solve gives the same answer whatever ran before it. The model bench
+   then locked at both corners and gave 91 and 88 MHz/V for vw and g at typical (signoff sim on
+   the tree of commit 7d3b055 with the grid).
+
+Well bias 40 mV low with the longer multiplier nmos
+   The multiplier's nmos went from one 1.8 um at L = 2 um to four 3.6 um at L = 4 um for a
+   sixteenth of the flicker noise. Its threshold is higher at the longer length, and vw fell
+   from 1.499 to 1.460 V at tt and to 1.414 V at ff, -40 C, which would leave the varactor's p+
+   junctions about 0.19 V forward at vctrl = 1.6 V. Fix: the top resistor grew from 30 to 38 um,
+   a ratio of 14.9/9, which put vw back at 1.497 V at tt, 1.451 V at ff, -40 C and 1.518 V at
+   ss, 125 C (operating points of a scratch deck).
+
+Tone check read the sink's tone as nothing
+   The first tone run put its 14 uA tone from node s to vss beside the sink, so the sense in the
+   sink's line did not carry it, and the weighted sum predicted 3.45 kHz against a measured
+   280 kHz. The run was also too short to hold one tone period after the first 40 ns. Fix: the
+   tone is drawn through the sense, and the run lasts 580 ns.

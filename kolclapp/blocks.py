@@ -33,7 +33,7 @@ PERIOD_POINTS = 48
 DETECTOR_NS = 40.0
 # Ports of the low-frequency noise: each moves the tank's frequency, and the model weights each by
 # its own pushing figure
-PORTS = ("node_b", "vw", "g", "sink")
+PORTS = ("node_b", "vctrl", "vw", "g", "sink")
 # Devices of the bench, not of the macro: the loop filter's resistor, the reference's shunt, and the
 # package, pin and code resistors
 LOOP_FILTER = "rctrl"
@@ -96,9 +96,9 @@ class Blocks:
             raise ModelError(f"ngspice failed in {deck} (exit {done.returncode}); see {name}.log")
         return name, done.stdout
 
-    def fixture(self, band, amp, vctrl, vg_shift=0.0, vw_shift=0.0):
+    def fixture(self, band, amp, vctrl, vg_shift=0.0, vw_shift=0.0, sink_shift=0.0):
         return [f".param band={band} amp={amp} vc={vctrl:.6f} en0=1 ten=1n iref=50u kick=0",
-                f".param vg_shift={vg_shift:.6f} vw_shift={vw_shift:.6f}",
+                f".param vg_shift={vg_shift:.6f} vw_shift={vw_shift:.6f} sink_shift={sink_shift:.6e}",
                 ".param tone_hz=1e6 vctrl_tone=0 vg_tone=0 vw_tone=0 sink_tone=0",
                 f".include {self.block_fixture()}"]
 
@@ -179,9 +179,9 @@ class Blocks:
         self.node_b_cache[key] = result
         return result
 
-    def gate_set(self, amp, frequency, vg_shift=0.0):
+    def gate_set(self, amp, frequency, vg_shift=0.0, sink_shift=0.0):
         """Gate-port impedance at coil_a under sine drives at one frequency."""
-        key = (amp, round(vg_shift, 6), round(frequency, -5))
+        key = (amp, round(vg_shift, 6), round(sink_shift, 9), round(frequency, -5))
         if key in self.gate_sets:
             return self.gate_sets[key]
         base = DRIVE_BASE_A * (10 + amp) / 14
@@ -190,7 +190,7 @@ class Blocks:
         stem = f"model_{self.tag}_gate_{self.count + 1:03d}"
         # Read coil_a against vss, as node B is: the loop closes through vss on chip, while M1's
         # current through the package moves vss by about 9 mV at the oscillation frequency.
-        body = self.fixture(5, amp, 0.9, vg_shift=vg_shift) + [
+        body = self.fixture(5, amp, 0.9, vg_shift=vg_shift, sink_shift=sink_shift) + [
             f".param idrive={currents[0]:.6g} fdrive={frequency:.6g}",
             "LDC coil_a coil_b 1",
             f"BDRIVE vss coil_a i = idrive*min(time/{DRIVE_RAMP_NS}n,1)*sin(2*pi*fdrive*time)",
@@ -203,7 +203,8 @@ class Blocks:
             body += [f"alterparam idrive = {current:.6g}", "reset", "run",
                      f"wrdata {stem}_{index}.txt v(coil_a,vss) v(xdut.g) v(xdut.s)",
                      "destroy all"]
-        self.run(f"gate port, amplitude code {amp}, {frequency / 1e9:.4f} GHz, vg shifted {vg_shift * 1e3:g} mV",
+        self.run(f"gate port, amplitude code {amp}, {frequency / 1e9:.4f} GHz, vg shifted {vg_shift * 1e3:g} mV, "
+                 f"sink {sink_shift * 1e6:g} uA more",
                  body + [".endc"])
         samples = []
         for index, current in enumerate(currents):
@@ -265,7 +266,7 @@ class Blocks:
             f"IREF 0 iref {iref}", "RIREF iref 0 1meg", "CIREF iref 0 1p",
             "VEN en 0 {vdd}",
             f"VAMP0 amp0 0 {bits[0]:g}", f"VAMP1 amp1 0 {bits[1]:g}", f"VAMP2 amp2 0 {bits[2]:g}",
-            "XBIAS vdd 0 iref en amp0 amp1 amp2 isink vg vb vw on kolclapp_bias",
+            "XBIAS vdd 0 iref en amp0 amp1 amp2 isink vg vb vw on 0 0 0 0 kolclapp_bias",
         ]
 
     def detector(self, frequency, s_period, amp):
@@ -297,18 +298,29 @@ class Blocks:
         name, log = self.run(f"detector on the loop's node-s waveform, {frequency / 1e9:.4f} GHz", body)
         return _figure(log, "detector_mv", name)
 
+    def sink_current(self, band, amp, vctrl):
+        """The sink's current at the operating point."""
+        body = self.fixture(band, amp, vctrl) + [
+            "LDC coil_a coil_b 1",
+            ".control", "set num_threads=1", "op",
+            "let sink = i(v.xdut.vsinkprobe)", "echo \"sink_a = $&sink\"", ".endc"]
+        name, log = self.run(f"sink current, band {band}, amplitude code {amp}, vctrl {vctrl:.4f} V", body)
+        return abs(_figure(log, "sink_a", name))
+
     def macro_noise(self, band, amp, vctrl, weights, offset=OFFSET_HZ):
         """Frequency noise of the whole macro at the operating point, one .noise on the weighted ports.
 
         weights maps each port to its pushing figure: Hz/V for node B against
-        vctrl, vw and g, Hz per unit of relative sink current, which the deck
-        divides by the sink's own current at the operating point. Behavioural sources
+        vctrl, vctrl itself (its action through the varactor's well, node B
+        held), vw and g, and Hz per unit of relative sink current, which the
+        deck divides by the sink's own current at the operating point. Behavioural sources
         of the bench form the sum, so correlated paths add as voltages. Returns
         the sum's density by device (Hz^2/Hz), each port's own density, the
         ports' low-frequency densities and the sink current.
         """
         sums = {
             "node_b": f"{weights['node_b']:.6e}*(v(coil_b)-v(vctrl))",
+            "vctrl": f"{weights['vctrl']:.6e}*v(vctrl)",
             "vw": f"{weights['vw']:.6e}*v(xdut.vw)",
             "g": f"{weights['g']:.6e}*v(xdut.g)",
             "sink": "{sink_weight}*v(sinksense)",
@@ -338,7 +350,7 @@ class Blocks:
             f"print all > model_{self.tag}_macro_noise.txt",
         ]
         outputs = [(f"fm_{port}", f"port_{port}") for port in PORTS] + [
-            ("coil_b,vctrl", "level_node_b"), ("xdut.vw", "level_vw"), ("xdut.g", "level_g"), ("sinksense", "level_sink")]
+            ("coil_b,vctrl", "level_node_b"), ("vctrl", "level_vctrl"), ("xdut.vw", "level_vw"), ("xdut.g", "level_g"), ("sinksense", "level_sink")]
         for node, label in outputs:
             # each noise run leaves its own spectrum as the current plot
             body += [f"noise v({node}) vnoisein lin 1 {offset:g} {offset:g}",
@@ -434,8 +446,9 @@ def probe_cell(top_text, bias_text):
     A 0 V source carries the sink current into a sense, and DC sources of
     vg_shift and vw_shift sit between the bias block's vg and vw and the nets
     that the tank uses, so that the model can move one port and hold the rest.
-    Each also takes a tone (vg_tone, vw_tone, and sink_tone into node s) for
-    the check of the pushing figures.
+    A current source beside the sink, drawn through the sense, adds sink_shift
+    to the sink current. Each also takes a tone (vg_tone, vw_tone and
+    sink_tone) for the check of the pushing figures.
     """
     found = re.search(r"^\.subckt\s+kolclapp_bias\s+(.*)$", bias_text, re.M)
     if not found:
@@ -457,7 +470,7 @@ def probe_cell(top_text, bias_text):
             nets[pins.index("vg")] = "vg_probe"
             nets[pins.index("vw")] = "vw_probe"
             lines += [f"VSINKPROBE {outer['isink']} sink_probe 0",
-                      f"ISINKTONE {outer['isink']} vss dc 0 sin(0 {{sink_tone}} {{tone_hz}})",
+                      "ISINKTONE sink_probe vss dc {sink_shift} sin({sink_shift} {sink_tone} {tone_hz})",
                       f"VGPROBE {outer['vg']} vg_probe dc {{vg_shift}} sin({{vg_shift}} {{vg_tone}} {{tone_hz}})",
                       f"VWPROBE {outer['vw']} vw_probe dc {{vw_shift}} sin({{vw_shift}} {{vw_tone}} {{tone_hz}})"]
             line = " ".join(["XBIAS"] + nets + ["kolclapp_bias"])

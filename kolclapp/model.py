@@ -47,6 +47,7 @@ SOLVE_TRIES = 40
 # Port steps for the pushing figures, small against the bias levels and large against the solver's
 # 2e-5 tolerance
 PORT_STEP_V = 0.02
+SINK_STEP = 0.01
 NODE_B_STEP_V = 0.01
 
 __all__ = ["Blocks", "Model", "ModelError", "noise_groups"]
@@ -169,7 +170,7 @@ class Model:
             raise ModelError(f"{frequency / 1e9:.3f} GHz is outside the coil table")
         return complex(np.interp(frequency, grid, values.real), np.interp(frequency, grid, values.imag))
 
-    def gate_samples(self, amp, frequency, vg_shift=0.0):
+    def gate_samples(self, amp, frequency, vg_shift=0.0, sink_shift=0.0):
         """Gate-port samples at this frequency, interpolated between the sets of the two grid frequencies around it.
 
         The sets sit on a fixed grid, so that a solve gives the same answer
@@ -178,8 +179,8 @@ class Model:
         step = math.log1p(SET_GRID)
         index = math.floor(math.log(frequency / SET_GRID_BASE_HZ) / step)
         f0, f1 = (SET_GRID_BASE_HZ * math.exp(step * k) for k in (index, index + 1))
-        _, first = self.blocks.gate_set(amp, f0, vg_shift)
-        _, second = self.blocks.gate_set(amp, f1, vg_shift)
+        _, first = self.blocks.gate_set(amp, f0, vg_shift, sink_shift)
+        _, second = self.blocks.gate_set(amp, f1, vg_shift, sink_shift)
         share = (frequency - f0) / (f1 - f0)
         return [(a.current, a.impedance + share * (b.impedance - a.impedance), a if share < 0.5 else b)
                 for a, b in zip(first, second)]
@@ -192,18 +193,19 @@ class Model:
         values = np.array([entry[1] for entry in samples])
         return complex(np.interp(current, currents, values.real), np.interp(current, currents, values.imag))
 
-    def solve(self, band, amp, vctrl, vg_shift=0.0, vw_shift=0.0):
+    def solve(self, band, amp, vctrl, vg_shift=0.0, vw_shift=0.0, sink_shift=0.0):
         """Frequency and loop current where the loop's impedance vanishes.
 
         vg_shift and vw_shift move vg and vw by that much against the bias
-        block's own levels, for the pushing figures.
+        block's own levels, and sink_shift adds that much current to the
+        sink, for the pushing figures.
         """
         node_b = self.blocks.node_b(band, vctrl, vw_shift)
         frequency = self.last_frequency
         current = DRIVE_BASE_A * (10 + amp) / 14
         for _ in range(SOLVE_TRIES):
             omega = 2 * math.pi * frequency
-            samples = self.gate_samples(amp, frequency, vg_shift)
+            samples = self.gate_samples(amp, frequency, vg_shift, sink_shift)
             currents = [entry[0] for entry in samples]
 
             # loss balance sets the loop current
@@ -293,21 +295,25 @@ class Model:
         """The model's pushing figure at every port: Hz/V, and Hz per unit of relative sink current.
 
         Each moves one port and holds the others: node B's mean against vctrl
-        (the gate port held), vw (node B's C-V with the well and the bank's
-        rail moved), g (the gate port with vg moved, node B held at vb) and the
-        sink current (one amplitude code, about the core's (10 + code) units).
+        (the gate port held), vctrl with node B held (its action through the
+        varactor's well, the tuning gain less node B's share), vw (node B's C-V
+        with the well and the bank's rail moved), g (the gate port with vg
+        moved, node B held at vb) and the sink current (the gate port with 1%
+        more sink current).
         """
         def frequency(**change):
             self.last_frequency = solution.frequency
-            return self.solve(band, change.pop("amp", amp), vctrl, **change).frequency
+            return self.solve(band, amp, change.pop("vctrl", vctrl), **change).frequency
 
+        node_b = self.node_b_pushing(band, vctrl, solution)
+        sink_step = SINK_STEP * self.blocks.sink_current(band, amp, vctrl)
         base = frequency()
-        other = amp + 1 if amp < 7 else amp - 1
         figures = {
-            "node_b": self.node_b_pushing(band, vctrl, solution),
+            "node_b": node_b,
+            "vctrl": (frequency(vctrl=vctrl + PORT_STEP_V) - base) / PORT_STEP_V + node_b,
             "vw": (frequency(vw_shift=PORT_STEP_V) - base) / PORT_STEP_V,
             "g": (frequency(vg_shift=PORT_STEP_V) - base) / PORT_STEP_V,
-            "sink": (frequency(amp=other) - base) / math.log((10 + other) / (10 + amp)),
+            "sink": (frequency(sink_shift=sink_step) - base) / SINK_STEP,
         }
         self.last_frequency = solution.frequency
         return figures
@@ -417,6 +423,7 @@ def noise_figures(noise):
     for port in PORTS:
         figures[f"share_{port}_pct"] = round(100 * noise.ports[port] / noise.frequency_noise, 2)
     figures["noise_node_b_nv"] = round(noise.levels["node_b"] * 1e9, 3)
+    figures["noise_vctrl_nv"] = round(noise.levels["vctrl"] * 1e9, 3)
     figures["noise_vw_nv"] = round(noise.levels["vw"] * 1e9, 3)
     figures["noise_g_nv"] = round(noise.levels["g"] * 1e9, 3)
     figures["noise_sink_ppb"] = round(noise.levels["sink"] / noise.sink_current * 1e9, 3)

@@ -25,7 +25,7 @@ BAND = 5
 AMP_CODE = 4
 CONTROL_V = 0.9
 TONE_HZ = 2e6
-RUN_NS = 540
+RUN_NS = 580
 # The fit skips the start-up and the first relaxation of the bias
 FIT_FROM_NS = 40
 STEP_PS = 5
@@ -87,7 +87,7 @@ def compare(reference, toned, weights, vdd):
     deviation = freq[keep] - np.interp(mid[keep], mid_ref, freq_ref)
     measured = measure.tone_amplitude(mid[keep], deviation, TONE_HZ, start)
     ports = {}
-    for port, column in (("node_b", "b"), ("vw", "vw"), ("g", "g"), ("sink", "sink")):
+    for port, column in (("node_b", "b"), ("vctrl", "vctrl"), ("vw", "vw"), ("g", "g"), ("sink", "sink")):
         difference = toned[column] - np.interp(toned["time"], reference["time"], reference[column])
         ports[port] = measure.tone_amplitude(toned["time"], difference, TONE_HZ, start)
     sink_current = abs(float(np.mean(reference["sink"][reference["time"] >= start])))

@@ -238,3 +238,23 @@ def test_cycle_frequencies_of_a_clock():
     assert np.all(np.diff(middles) > 0)
     with pytest.raises(MeasureError):
         measure.cycle_frequencies(time[:2000], clock[:2000], 0.9)
+
+
+def test_band_settling_time_and_fixture():
+    from kolclapp import bandstep
+    middles = np.linspace(0, 2e-6, 2001)
+    frequencies = 2.45e9 * (1 + 0.01 * np.exp(-(middles - 40e-9).clip(0) / 100e-9))
+    frequencies[middles < 40e-9] = 2.465e9
+    settle, final = bandstep.settling_time(middles, frequencies, 40e-9, 1.9e-6)
+    # 1% decaying with 100 ns is within 0.1% after 100 ns * ln(10)
+    assert settle == pytest.approx(230e-9, abs=3e-9)
+    assert final == pytest.approx(2.45e9, rel=1e-6)
+    with pytest.raises(MeasureError):
+        bandstep.settling_time(middles, np.where(middles > 1.95e-6, 2.5e9, 2.45e9), 40e-9, 1.9e-6)
+    text = "VBAND0 band0_src vss {vdd*1}\nVBAND1 a vss {x}\nVBAND2 a vss {x}\nVBAND3 b vss {y}\n"
+    stepped = bandstep.band_fixture(text, 7, 8, 40)
+    assert "VBAND3 b vss pwl(0 {0*vdd} 40n {0*vdd} 40.05n {1*vdd})" in stepped
+    assert "VBAND0 band0_src vss pwl(0 {1*vdd} 40n {1*vdd} 40.05n {0*vdd})" in stepped
+    from kolclapp.trim import TrimError
+    with pytest.raises(TrimError):
+        bandstep.band_fixture("VBAND0 a b {x}\n", 7, 8, 40)
