@@ -58,10 +58,11 @@ n-well is vw. With the well on vctrl, the device would pass through flat band at
 frequency would rise with control there (design review, case C1). On vw, well above node B, the
 device never reaches accumulation.
 
-vw comes from a gate-source multiplier of its own, an nmos of 1.8 um at L = 2 um near its zero
-temperature coefficient density with a 14.5/9 divider, fed at 0.1 uA/um so that the feed stays in
-saturation with 0.12 V across it. vw lies near 1.42 V at ff and 1.50 V at ss and moves 20 to
-40 mV from 1.62 to 1.98 V. It must stay within 0.2 V of vctrl's 1.6 V top, or the varactor's p+
+vw comes from a gate-source multiplier of its own, four nmos of 3.6 um at L = 4 um near their zero
+temperature coefficient density with a 14.9/9 divider, fed at 0.1 uA/um so that the feed stays in
+saturation with 0.1 V across it. vw lies near 1.45 V at ff, -40 C, 1.50 V at typical and 1.52 V at
+ss, 125 C (operating points of the macro at band 5, 0.9 V, scratch decks on the tree of commit
+7d3b055). It must stay within 0.2 V of vctrl's 1.6 V top, or the varactor's p+
 junctions conduct into the well (case S5), and it must not follow vdd, because the varactor's body
 effect would turn that into supply pushing (4.5%/V of frequency per volt of vw at band 5).
 
@@ -156,22 +157,52 @@ Bias, buffer and enable
 
 The bias takes iref into a plain diode and mirrors it through a pmos line at L = 2 um. The sink has
 17 cascoded units of 0.2 mA (ten always on, then 1, 2 and 4 for amp[2:0]), each with an nmos switch
-in series at its foot. vg is four units of an M1 replica, each 10.7 um at 50 uA on a 10.2 kohm
-resistor. en gates only the sink and the buffer: vg, vb and Cb's charge stay while en is low. An
-iref detector holds the buffer's enable low when the reference current is missing, so clk is held
-low.
+between its cascode and its bottom, so that the bottoms' sources never leave vss. vg is four units
+of an M1 replica, each 10.7 um at 50 uA on a 10.2 kohm resistor. en gates only the sink and the
+buffer: vg, vb and Cb's charge stay while en is low. An iref detector holds the buffer's enable low
+when the reference current is missing, so clk is held low.
 
-Two filters keep the bias's low-frequency noise out of the tank (case S9). The sink legs take their
-gate through 1 Mohm and 10 pF (corner near 16 kHz), because the sink line's diode, its pmos feed
-and the reference carry flicker noise that the mirror scales up by about 28. vb reaches Rb through
-200 kohm and 10 pF (corner near 80 kHz), because the replica, its pull-down and the pbias line gave
-vb about 70 nV/rtHz at 1 MHz, which the varactor turns into frequency noise (model block runs on
-scratch decks at typical, before the filters, folders not kept). Both capacitors are
-stacked MIM pairs. en switches only the sink's legs, so the filtered gate line never recharges at
-start-up. Node B draws no DC, so the vb filter drops nothing, but it holds the charge that the
-start-up rectifies into node B, and node B's mean sits about 4 mV above vb for the 2 us that the
-filter takes to hand it back. vb pushes the tank about as hard as vctrl does, 0.3 to 0.4 GHz/V at
-typical, so that is 0.05 to 0.06% of frequency, inside the 0.1% of case S1.
+Every bias line that can move the tank's frequency at low frequency is filtered, because its noise
+at the offset becomes frequency noise (section Noise paths into the tank):
+
+.. list-table:: Filters of the bias
+   :header-rows: 1
+
+   * - Line
+     - Filter
+     - Corner
+     - What it keeps out
+   * - pbias, the gates of every pmos feed
+     - 2 Mohm, 10 pF to vdd
+     - 8 kHz
+     - the reference diode's, the pbias mirror's and the pmos diode's thermal noise, which vg's
+       feed scaled up by eight
+   * - wpb, the gates of vw's feed
+     - 2 Mohm, 6 pF to vdd
+     - 13 kHz
+     - the same for vw's own mirror from iref
+   * - nsinkf, the sink's gate line
+     - 1 Mohm, 10 pF (and the bottoms' 5.7 pF of gate)
+     - 10 kHz
+     - the sink line's diode and feed, scaled up by the mirror's ratio of 28
+   * - vb, node B's bias through Rb
+     - 200 kohm, 40 pF
+     - 20 kHz
+     - the varactor replica's and its pull-down's noise; the capacitor also holds node B against
+       g's low-frequency voltage, which Cb couples in
+
+The filters' resistors would hold the lines for microseconds after power-up and after any charge
+that the sink or the tank's start-up kicks into them, so a timer (1 uA from pbias into 2 pF)
+bypasses all four with nmos switches while en is low and for about 1.6 us after on rises, and
+again for 1.6 us after any band pin changes. The switches carry no current when open, since both
+ends of a filter resistor then sit at the same level. The bottoms of the sink are 80 um at
+L = 0.5 um a unit, four times the first cut's area, for a quarter of their flicker noise; their
+larger turn-on charge is handed back to the sink line's diode while the filter is bypassed.
+
+vw comes from a gate-source multiplier at four times the first cut's current (80 uA from a
+filtered feed) with an nmos of sixteen times the area, and 10 pF across its top resistors, so that
+above about 0.6 MHz it acts as a diode and neither the resistors' noise nor the ratio's gain reaches
+vw. The cascode bias's diode is 6 um at L = 4 um for a twelfth of the first cut's flicker noise.
 
 The buffer couples node s through 0.2 pF into a self-biased inverter with a pfet bleeder (without
 it the stage has no gain at ss, -40 C, 1.62 V), then through a second coupling into a second

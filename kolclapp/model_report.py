@@ -17,6 +17,8 @@ POINT_CORNERS = ("tt_027C_1v80", "ss_125C_1v62", "ff_n40C_1v98")
 POINTS = (("-40", "1.62", "m040c_1v62"), ("-40", "1.98", "m040c_1v98"),
           ("125", "1.62", "125c_1v62"), ("125", "1.98", "125c_1v98"))
 AGREEMENT_BANDS = (0, 7, 8, 15)
+PORT_FIGURES = (("node_b", "mhz_per_v"), ("vctrl", "mhz_per_v"), ("vw", "mhz_per_v"), ("g", "mhz_per_v"),
+                ("sink", "mhz"))
 
 
 def commit():
@@ -52,7 +54,7 @@ def main(argv=None):
     spec = Path(args.run) / "spec"
 
     try:
-        model_rows = []
+        model_rows, port_rows = [], []
         for corner in CORNERS:
             path = spec / "model" / corner / "command.log"
             values = read_figures(path)
@@ -69,6 +71,13 @@ def main(argv=None):
                 f"{need(values, 'signal_power_dbm', path):.1f}",
                 f"{need(values, 'flicker_corner_khz', path) / 1e3:.2f}",
                 f"{need(values, 'pn_1mhz_dbc', path):.1f}",
+            ])
+            port_rows.append([corner] + [
+                f"{need(values, f'push_{port}_{unit}', path):.0f} / {need(values, f'share_{port}_pct', path):.0f}%"
+                for port, unit in PORT_FIGURES] + [
+                f"{need(values, 'fm_noise_hz', path):.2f}",
+                f"{need(values, 'loop_filter_fm_hz', path):.2f}",
+                f"{need(values, 'white_dbc', path):.1f}",
             ])
 
         trim_rows = []
@@ -109,6 +118,11 @@ def main(argv=None):
                    ["Corner", "Band / code", "Lock (V)", "Drift (%)", "Gain (MHz/V)", "Node s (Vpp)",
                     "Detector (mV)", "QL", "F", "Ps (dBm)", "1/f^3 corner (MHz)", "L(1 MHz) (dBc/Hz)"],
                    model_rows)
+    lines += table("Pushing figure and share of the macro's frequency noise at 1 MHz for every port, at each corner's "
+                   "lock (model, estimate). Node B, vctrl, vw and g in MHz/V, the sink in MHz per unit of relative "
+                   "current; correlated ports need not add to 100%",
+                   ["Corner", "Node B against vctrl", "vctrl, node B held", "vw", "g", "Sink current",
+                    "Macro (Hz/rtHz)", "Loop filter, apart (Hz/rtHz)", "White part (dBc/Hz)"], port_rows)
     lines += table("Trim on transistors (band / code from the transistors) and on the model at the twelve points",
                    ["Point", "Band / code", "Lock, transistors (V)", "Lock, model (V)", "Drift, transistors (%)",
                     "Drift, model (%)"], trim_rows)
