@@ -546,7 +546,7 @@ drift stays within 0.8%.
 Model
 -----
 
-``kolclapp/model.py`` solves the tank as one series loop at its first harmonic. The coil filters
+``kolclapp/model.py`` holds the equations and ``kolclapp/blocks.py`` the block simulations. The model solves the tank as one series loop at its first harmonic. The coil filters
 the loop current, so each side of the coil is described by its impedance to vss under a sinusoidal
 current I:
 
@@ -576,7 +576,15 @@ without the divider.
 - Detector: the detector with the bias block, its node s driven with the loop's own node-s
   waveform, one period repeated.
 - Noise: ``.noise`` of the open loop across the coil pins at the loop's frequency, at the operating
-  point, and ``.noise`` of the sink current and of vb at 1 MHz.
+  point, and one ``.noise`` of the whole macro at 1 MHz on the weighted sum of its low-frequency
+  ports (section Noise paths into the tank).
+
+The model's decks take the top cell with measurement sources on the bias block's outputs (a 0 V
+sense in the sink's line, a current source beside it, and DC sources between the bias block and vg
+and vw), all zero unless a pushing figure or a tone sets them. They are part of the bench, not of
+the macro. The gate-port sets sit on a fixed grid of 1% steps in frequency, and every solve
+interpolates between the two grid sets around its frequency, so that a solve does not depend on
+the solves before it (design notes).
 
 Phase noise is an estimate in Leeson's form,
 
@@ -587,14 +595,154 @@ reactance over the tank's loss, and F the open loop's noise (all devices and the
 thermal noise of the tank's loss. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the device noise is that of the DC operating point. That overstates M1's
 channel noise, because M1 conducts for only part of each cycle, so F (7 to 8) and the estimate are
-pessimistic. The 1/f^3 corner fc is where the frequency noise from the sink current's and vb's
-noise at 1 MHz, through the model's pushing by one amplitude code and its vb pushing, equals the
-white part. M1's own flicker noise, vg's and vw's noise and the loop filter's noise on vctrl are
-not counted; the last is the PLL's to budget.
+pessimistic. The 1/f^3 corner fc is where the macro's frequency noise, L = S_f / (2 df^2), equals the
+white part.
+
+Noise paths into the tank
+-------------------------
+
+Every node whose low-frequency voltage moves the frequency is a noise port of the oscillator. The
+model takes five: node B against vctrl, vctrl itself with node B held (its action through the
+varactor's well, which the tuning gain holds besides node B's share), vw (the varactor's well and
+the bank's off plates), g (M1's bias, with node B held) and the sink current. Each port's weight is
+the model's own pushing figure, a re-solve of the loop with that port moved and the others held
+(20 mV, or 1% more sink current), and one ``.noise`` of the whole macro at the locked condition and
+1 MHz forms the weighted sum in a behavioural source of the bench, so that correlated paths add as
+voltages. In the macro, vg's noise reaches node B through Cb (20 pF), which works against vb's
+40 pF; a tone on vg moved node B by 0.40 mV for 1.03 mV at g (tone run below). The bench's loop
+filter (1 kohm on vctrl) and iref's 1 Mohm belong to the PLL, so their share is printed apart and
+left out of pn_1mhz_dbc.
+
+.. list-table:: Ports at each corner's lock, model bench (signoff sim at the five corners on commit 50d22b5)
+   :header-rows: 1
+
+   * - Corner
+     - Node B (MHz/V, nV/rtHz)
+     - vctrl (MHz/V)
+     - vw (MHz/V, nV/rtHz)
+     - g (MHz/V, nV/rtHz)
+     - Sink (MHz, ppb/rtHz)
+     - Macro (Hz/rtHz)
+     - Loop filter, apart (Hz/rtHz)
+     - L(1 MHz), estimate (dBc/Hz)
+   * - tt_027C_1v80
+     - 297, 8.4
+     - -55
+     - 91, 22.2
+     - 88, 18.9
+     - 76, 39
+     - 5.32
+     - 1.42
+     - -107.6
+   * - ss_n40C_1v62
+     - 353, 7.2
+     - -32
+     - 97, 14.8
+     - 78, 15.2
+     - 121, 41
+     - 6.17
+     - 1.37
+     - -106.6
+   * - ss_125C_1v62
+     - 106, 8.7
+     - -63
+     - 78, 13.8
+     - 92, 16.3
+     - 66, 35
+     - 3.38
+     - 0.78
+     - -110.0
+   * - ff_n40C_1v98
+     - 436, 7.5
+     - -18
+     - 99, 21.4
+     - 131, 17.8
+     - 103, 43
+     - 7.30
+     - 1.61
+     - -105.4
+   * - ff_125C_1v98
+     - 183, 9.4
+     - -77
+     - 86, 28.5
+     - 256, 21.4
+     - 26, 37
+     - 7.47
+     - 1.20
+     - -104.9
+
+Without the pbias and vw filters, the same count gave about -93 dBc/Hz at typical and
+-88 dBc/Hz at ff, -40 C (design review, case S10), where the model then printed -112.1 and -104.8
+from the bias block alone. The largest terms were the reference's, the pbias mirror's and the pmos
+diode's thermal noise, which vg's feed scales up by eight and Cb carries to node B, and vw's mirror
+and multiplier. Every corner now meets the design aim of -103 dBc/Hz, 3 dB inside the
+specification's -100 dBc/Hz. The worst corner is ff, 125 C, where g's port takes about half of the
+macro's frequency noise; of it, Rg's own thermal noise (11%) and vg's pmos feed (45%) are the
+largest. The white part lies between -113.3 and -116.5 dBc/Hz.
+
+.. list-table:: Budget by port at 1 MHz, worst corner of each, model bench on commit 50d22b5
+   :header-rows: 1
+
+   * - Part
+     - Budget
+     - Now
+   * - Total
+     - -103 dBc/Hz
+     - -104.9 dBc/Hz (ff, 125 C)
+   * - White part
+     - -111 dBc/Hz
+     - -113.3 dBc/Hz (ff, 125 C)
+   * - Node B against vctrl
+     - 7 nV/rtHz at 739 MHz/V
+     - 7.5 nV/rtHz at 436 MHz/V (ff, -40 C)
+   * - vw
+     - 20 nV/rtHz at up to 200 MHz/V
+     - 28.5 nV/rtHz at 86 MHz/V (ff, 125 C)
+   * - Sink current and everything else
+     - 4 Hz/rtHz
+     - sink 43 ppb/rtHz at 103 MHz, 4.5 Hz/rtHz (ff, -40 C)
+
+The weights were checked once by tones (``make tones``, signoff sim at tt on commit ef1c8a1): at
+band 5, amplitude code 4 and 0.9 V, a 2 MHz tone of 2 mV in series with vctrl's source, vg's feed
+and vw's feed in turn, and 14 uA (0.5% of the sink current) drawn through the sink's sense, each in
+a 580 ns transient that records every port, against the same run without a tone. The measured
+frequency modulation is compared with the weighted sum over all five ports, because a tone on one
+port moves the others too.
+
+.. list-table:: Tone check at typical, make tones on commit ef1c8a1
+   :header-rows: 1
+
+   * - Tone on
+     - Measured (kHz)
+     - Weighted sum (kHz)
+     - Error (dB)
+   * - vctrl
+     - 554.0
+     - 571.0
+     - +0.26
+   * - vg
+     - 184.3
+     - 187.4
+     - +0.15
+   * - vw
+     - 144.2
+     - 145.6
+     - +0.09
+   * - sink current
+     - 280.4
+     - 397.5
+     - +3.03
+
+Three ports agree within 0.3 dB. The sink's weight misses the 2 dB aim: the static figure (1% more
+current, 79 MHz at this condition) is 3 dB above what the 2 MHz tone shows (56 MHz), and a step of
+one amplitude code, 7% more current, gave 41 MHz (the first tone run, with the model of commit
+7d3b055 and its gate-port grid). The pushing by the sink current is therefore not linear in the current,
+and the model's small-signal figure overstates the sink's share, so the estimate errs on the
+pessimistic side. It is not corrected, because a fitted factor would not be the model's physics.
 
 The agreement bench runs the transistors (extracted core and bank) as the trim does and the model
 at bands 0, 7, 8 and 15 at 0.9 V and code 4 at typical. In the tables below, generated from the CI
-run of commit 8b9093e, the model's frequency error grows from band 0 to band 15 and its
+run named in the README, the model's frequency error grows from band 0 to band 15 and its
 node-s swing is 3 to 7% high, so a band whose frequency at 0.9 V lies within about 0.3% of
 2.50 GHz can trim to the neighbouring band on the model. The model bench runs the production trim
 on the model at every corner and prints the lock, the drift and the phase noise at the locked
