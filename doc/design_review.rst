@@ -6,7 +6,7 @@ calculation against the kit's model cards. A second reading of the plan added ca
 D2 came out of the first simulations of the tank and changed the architecture, so they are listed
 here with the same treatment (their figures come from design-time port-impedance runs of the
 schematic, whose folders were not kept). The circuit as built was then reviewed again, by reading its cells,
-benches and documents and the waveforms of a clean CI run, and cases S1 to S8 follow. Case S9 came out of the model's first phase-noise estimate. The table gives each
+benches and documents and the waveforms of a clean CI run, and cases S1 to S8 follow. Case S9 came out of the model's first phase-noise estimate. The drawn core and the model were reviewed once more (cases S10 to S20), and the plan's next step was reviewed by reading (cases N1 to N5). The table gives each
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
@@ -195,3 +195,82 @@ failing case, its severity, the fix or the reason for none, and the test or run 
        its own pushing figures.
      - model bench (phase_noise at every corner), planted fault vb_filter_bypassed, which must
        fail phase_noise.
+   * - S10
+     - The phase-noise estimate left out the noise that vg puts on node B through Cb, the largest
+       term: about -93 dBc/Hz at 1 MHz at typical and -88 dBc/Hz at ff, -40 C with every path
+       counted, where the model printed -112.1 and -104.8.
+     - high
+     - Every pmos feed takes its gate from pbias through 2 Mohm and 10 pF to vdd, vb's filter
+       capacitor grew from 10 to 40 pF, so node B follows g at 0.4 and not 0.55, and the model takes
+       its frequency noise from one .noise of the whole macro on five weighted ports. The estimate
+       lies between -104.9 and -110.0 dBc/Hz at the five corners (design document, section Noise
+       paths into the tank).
+     - model bench (phase_noise at every corner, the ports' pushing and shares printed), make tones,
+       planted fault vb_filter_bypassed, which must fail phase_noise.
+   * - S11
+     - vw's noise, 64 to 115 nV/rtHz at 1 MHz, was not counted either.
+     - high
+     - vw's feed takes its gate through 2 Mohm and 6 pF, the multiplier runs at four times the
+       current with an nmos of sixteen times the area, and 10 pF across its top resistors. vw
+       carries 14 to 29 nV/rtHz at 1 MHz, and its own pushing (78 to 99 MHz/V) is a port of the
+       model.
+     - model bench; make tones (vw's weight within 0.1 dB at typical).
+   * - S16
+     - make sim failed on a fresh clone, because it did not build the extraction that it
+       simulates.
+     - high
+     - make sim, and every make target that runs signoff sim, depend on make pex.
+     - a fresh clone with an empty HOME, make sim then make test, in the CI run named in the
+       README.
+   * - S17
+     - M1's gate peaks above 1.98 V against its body at amplitude code 7.
+     - medium
+     - Not fixed. The own row core_stress judges every core device at code 7, bands 0 and 15,
+       control 0.2 and 1.6 V; three attempts (vg lower, fewer units at the top codes, both) are
+       in the design notes, and the row stays open in signoff/pending with its best figure. The
+       gate swings hardest at high control and high band, where node B's capacitance is largest.
+     - corestress bench (own row core_stress, open).
+   * - S18
+     - A band change disturbed the tank for microseconds, through the vb filter's slow mode.
+     - medium
+     - Every band pin's edge restarts the precharge, so the filters are bypassed for about
+       1.6 us and node B returns with the bias generators' own time constants.
+     - make bandstep, recorded in the design document and the datasheet.
+   * - S20
+     - After power-up the filtered lines took tens of microseconds to charge, the tank did not
+       start, and clk sat at mid-rail.
+     - high
+     - A timer bypasses the four filter resistors while en is low and for about 1.6 us after on
+       rises. The buffer holds clk low until the tank runs.
+     - powerup benches (own rows at the slowest corner), make powerup at every corner.
+   * - N1
+     - vw's pushing was read from a 5 MHz tone against its feed and had no budget line.
+     - high
+     - vw is a port of the model with its own pushing figure and budget line, and is quieted at
+       its source.
+     - model bench; make tones with a 2 MHz tone on vw's feed.
+   * - N2
+     - A filter on vg itself would hold the start-up charge for microseconds.
+     - high
+     - vg is not filtered; its feed's gate line is. The slow modes of the other filters are shown by
+       make settle, whose second run starts the filtered nets at the levels the first run ended at.
+     - make settle, recorded in the design document.
+   * - N3
+     - Halving CI's core-minutes was not reachable without easing a check.
+     - high
+     - The trim runs once a corner (N4). No gate was eased; CI's time stays listed in
+       signoff/pending.
+     - the time that .ci/run prints, in the CI run named in the README.
+   * - N4
+     - One trim a corner broke the trim's 12-simulation budget, and lock_tracking still ran twelve
+       trims.
+     - medium
+     - The search keeps 12 simulations and every point has 3 of its own. lock_tracking became four
+       rows of the same run, and no row sweeps the trim with at.
+     - trim bench, which prints the simulations it used.
+   * - N5
+     - A tone on one port could not check that port's weight alone.
+     - medium
+     - Every tone run records all five ports, and the measured modulation is compared with the
+       weighted sum over all of them.
+     - make tones.
