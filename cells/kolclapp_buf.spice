@@ -38,15 +38,39 @@ XMS2 n2 on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 * minimum keeper, holds b high when off
 XMQ2 b on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* square up in a NAND2 copy of the second stage
+
+* square up in a NAND copy of the second stage
 * same sizes as stage 2, so its trip point tracks the mean of b
 XMP3 c b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * same as MN2
 XMN3 c b n3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* same as MS2
-XMS3 n3 on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8 um, in series with MS3A as strong as MS2
+XMS3 n3 on n3a vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* same as MS3, holds the pull-down open until arm rises
+XMS3A n3a arm vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * same as MQ2, holds c high when off
 XMQ3 c on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* same as MQ3, holds c high until arm rises
+XMQ3A c arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* arm the NAND copy about 30 ns after on rises
+* The self-biased stages start from their keepers' high levels, and while they recover b swings
+* from rail to rail for up to about 25 ns (ss, 125 C). The delay is the coupling stages' own
+* resistor and MIM, so it follows their time constants over the corners.
+* 200 kohm and 0.2 pF, 21 to 41 ns to the inverter's trip point over the corners
+XRA0 on ta vss sky130_fd_pr__res_high_po w=0.35 l=105
+XRA1 ta t vss sky130_fd_pr__res_high_po w=0.35 l=105
+XCA t vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 1 um, empties the delay within about 1 ns when on falls
+XMA t onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L = 0.5 limits the current while t ramps
+XMPA armb t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* half the pfet, trip point near mid-supply
+XMNA armb t vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 2 um, twice the nfet, drives the two 8 um and 0.42 um gates of arm
+XMPB arm armb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 um
+XMNB arm armb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * drive clk
 * 12 um in two fingers, three times the nfet, sets the clk duty near 50%
@@ -54,8 +78,38 @@ XMP4 clk c vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=1
 * 4 um, gives 15 to 35 ps edges into the divider
 XMN4 clk c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* invert on for the bleeder gate
-* 0.84 um, twice the nfet, only drives the MB1 gate
+* hold c above its trip point while clk is low
+* With en high and no swing, b and c rest at their trip points and clk would sit near mid-rail. The
+* keepers make the NAND copy and the output inverter a Schmitt trigger on b whose window holds b's
+* idle level, so clk keeps the low that arm forced until the tank's swing crosses the window.
+* 1.2 um in two series puts the window's top 35 to 161 mV above b's idle level, the least at ff,
+* -40 C and the most at ss, -40 C, where 0.175 Vpp at node s still starts the clock
+XMKE k run vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* same as MKE
+XMKP c clk k vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* minimum keeper in two series, left on while the clock runs, brings the duty at ss, -40 C
+* and the least input back near 50%
+XMWP c clk kw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* same as MWP
+XMWS kw vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* drop the strong keeper at the first clk edge after arm
+* Left on, it would cost the least input at ss, -40 C. run stays high until on falls.
+* 1 um, sets rn high while arm is low
+XMRP rn arm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um, pulls rn low on clk's first high, against the L = 0.5 feedback below
+XMRD rn clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum inverter, twice the nfet
+XMIP run rn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* minimum width
+XMIN run rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak feedback at L = 0.5, holds rn and lets MRP and MRD flip it
+XMFP rn run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* same as MFP
+XMFN rn run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* invert on for the bleeder gate and the delay's reset
+* 0.84 um, twice the nfet
 XMPE onb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * minimum width
 XMNE onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
