@@ -5,11 +5,14 @@ kolclapp buffer_input: least node-s swing for a full-swing clock with 45 to 55% 
 * supplies, the divider on its own as in the fixture
 VDD vdd 0 {vdd}
 VDIV vdd_div 0 {vdd}
-VON on 0 {vdd}
+
+* enable at 1 ns, so that the clock starts from the low that the buffer holds until the swing comes
+VON on 0 pwl(0 0 1n 0 1.05n {vdd})
 
 * node s stand-in, a sine through 50 ohm
-* The swing rises over the first 1 ns, so that the buffer's coupling caps start from the operating point.
-BSRC src 0 v = {level} + {swing/2}*min(time/1n, 1)*sin(2*pi*{fosc}*time)
+* The swing rises over 1 ns from 60 ns, after the buffer's stages have settled and its NAND copy is
+* armed (21 to 41 ns after enable over the corners).
+BSRC src 0 v = {level} + {swing/2}*min(max((time-60n)/1n, 0), 1)*sin(2*pi*{fosc}*time)
 RSRC src in 50
 
 XBUF vdd 0 in on clk kolclapp_buf
@@ -17,7 +20,7 @@ XDIV vdd_div 0 clk q tspc_div2
 
 .save v(in) v(clk)
 * linearize resamples on the 1 ps output step below, while the solver's step is held to 5 ps
-.tran 1p 40n 0 5p
+.tran 1p 100n 0 5p
 
 .control
 set num_threads=1
@@ -37,11 +40,11 @@ foreach amplitude 0.6 0.575 0.55 0.525 0.5 0.475 0.45 0.425 0.4 0.375 0.35 0.325
     let clock = v(clk)
     let input = v(in)
 
-    * check every cycle from 20 ns to 40 ns
+    * check every cycle from 80 ns to 100 ns
     let ok = 1
     let cycle = 0
     while cycle < 50
-      let first = 20000 + 400*cycle
+      let first = 80000 + 400*cycle
       let last = first + 399
       let part = clock[first,last]
       if vecmax(part) < 0.9*vsup
@@ -54,10 +57,10 @@ foreach amplitude 0.6 0.575 0.55 0.525 0.5 0.475 0.45 0.425 0.4 0.375 0.35 0.325
     end
 
     * duty from the share of samples above mid-supply
-    let window = clock[20000,39999]
+    let window = clock[80000,99999]
     let above = window gt 0.5*vsup
     let dutypct = 100*mean(above)
-    let settled = input[20000,39999]
+    let settled = input[80000,99999]
     let inpp = vecmax(settled) - vecmin(settled)
     if dutypct < 45
       let ok = 0
