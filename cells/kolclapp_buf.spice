@@ -78,6 +78,12 @@ XMP4 clk c vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=1
 * 4 um, gives 15 to 35 ps edges into the divider
 XMN4 clk c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* pull clk low while the supply ramps through the devices' thresholds
+* Below about 0.55 V every stage leaks alike and clk would follow half the supply. 200 kohm outweighs
+* that leakage and costs under 10 uA while the clock runs.
+XRL0 clk clkr vss sky130_fd_pr__res_high_po w=0.35 l=105
+XRL1 clkr vss vss sky130_fd_pr__res_high_po w=0.35 l=105
+
 * hold c above its trip point while clk is low
 * With en high and no swing, b and c rest at their trip points and clk would sit near mid-rail. The
 * keepers make the NAND copy and the output inverter a Schmitt trigger on b whose window holds b's
