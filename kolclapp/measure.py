@@ -248,6 +248,25 @@ def mean(time, values, start=None, stop=None):
 
 # Start-up
 
+def cycle_extremes(time, values, rises):
+    """Highest and lowest sample of each cycle between consecutive rising crossings."""
+    time = check_time(time)
+    values = np.asarray(values, dtype=float)
+    if values.shape != time.shape:
+        raise MeasureError("time and values differ in length")
+    if rises.size < 2:
+        raise MeasureError("a cycle needs two rising crossings")
+    bounds = np.searchsorted(time, rises)
+    if np.any(np.diff(bounds) < 1):
+        raise MeasureError("a cycle holds no sample")
+    highs = np.maximum.reduceat(values, bounds[:-1])
+    lows = np.minimum.reduceat(values, bounds[:-1])
+    # reduceat runs its last slice to the end of the array, so cut that one at the last rise
+    last = slice(bounds[-2], bounds[-1])
+    highs[-1], lows[-1] = values[last].max(), values[last].min()
+    return highs, lows
+
+
 def full_swing_start(time, values, vdd, min_cycles=10, period_margin=1.25):
     """Start of the first cycle from which every cycle crosses 10% and 90% of vdd.
 
@@ -263,19 +282,14 @@ def full_swing_start(time, values, vdd, min_cycles=10, period_margin=1.25):
     if rises.size < min_cycles + 1:
         raise MeasureError(f"only {max(rises.size - 1, 0)} clock cycles, {min_cycles} needed")
     longest = period_margin * float(np.median(np.diff(rises[-(min_cycles + 1):])))
-    good = []
-    for start, stop in zip(rises[:-1], rises[1:]):
-        inside = (time >= start) & (time <= stop)
-        segment = values[inside]
-        good.append(segment.size > 0 and stop - start <= longest
-                    and segment.max() >= 0.9 * vdd and segment.min() <= 0.1 * vdd)
-    if not good or not good[-1]:
+    highs, lows = cycle_extremes(time, values, rises)
+    good = (np.diff(rises) <= longest) & (highs >= 0.9 * vdd) & (lows <= 0.1 * vdd)
+    if not good[-1]:
         raise MeasureError("the clock does not reach full swing by the end of the run")
-    first = len(good)
-    while first > 0 and good[first - 1]:
-        first -= 1
-    if len(good) - first < min_cycles:
-        raise MeasureError(f"only {len(good) - first} full-swing cycles at the end, {min_cycles} needed")
+    bad = np.nonzero(~good)[0]
+    first = int(bad[-1]) + 1 if bad.size else 0
+    if good.size - first < min_cycles:
+        raise MeasureError(f"only {good.size - first} full-swing cycles at the end, {min_cycles} needed")
     return float(rises[first])
 
 
@@ -288,6 +302,114 @@ def startup_time(time, clock, enable, vdd, min_cycles=10):
     if start < enable_rises[0]:
         raise MeasureError("the clock ran at full swing before enable rose")
     return start - float(enable_rises[0])
+
+
+# Power-up
+
+def longest_between(time, values, low, high):
+    """Longest time that values stay strictly between low and high, and when that stay begins.
+
+    The ends of each stay are interpolated where values cross low or high. A stay
+    that runs into either end of the waveform is cut there.
+    """
+    if not low < high:
+        raise MeasureError(f"the band {low} to {high} is empty")
+    time = check_time(time)
+    values = np.asarray(values, dtype=float)
+    if values.shape != time.shape:
+        raise MeasureError("time and values differ in length")
+    inside = (values > low) & (values < high)
+    if not inside.any():
+        return 0.0, float(time[0])
+    step = np.diff(inside.astype(int))
+    starts = np.nonzero(step == 1)[0] + 1
+    stops = np.nonzero(step == -1)[0]
+    if inside[0]:
+        starts = np.insert(starts, 0, 0)
+    if inside[-1]:
+        stops = np.append(stops, time.size - 1)
+
+    def edge(outer, inner):
+        # time at which the segment from sample outer to sample inner crosses the band's edge
+        level = np.where(values[outer] <= low, low, high)
+        return time[outer] + (level - values[outer]) * (time[inner] - time[outer]) / (values[inner] - values[outer])
+
+    enter = time[starts].astype(float)
+    interior = starts > 0
+    enter[interior] = edge(starts[interior] - 1, starts[interior])
+    leave = time[stops].astype(float)
+    interior = stops < time.size - 1
+    leave[interior] = edge(stops[interior] + 1, stops[interior])
+    lengths = leave - enter
+    worst = int(np.argmax(lengths))
+    return float(lengths[worst]), float(enter[worst])
+
+
+def frequency_windows(rises, cycles=20):
+    """Frequencies of consecutive windows of whole cycles, counted back from the last rise.
+
+    Returns the end time and the frequency of each window, oldest first, so the
+    last window is the run's last cycles.
+    """
+    rises = np.asarray(rises, dtype=float)
+    if cycles < 1:
+        raise MeasureError("a window needs at least one cycle")
+    count = (rises.size - 1) // cycles
+    if count < 1:
+        raise MeasureError(f"only {max(rises.size - 1, 0)} whole cycles, {cycles} needed")
+    ends = rises[rises.size - 1 - cycles * np.arange(count)[::-1]]
+    starts = rises[rises.size - 1 - cycles * (np.arange(count)[::-1] + 1)]
+    return ends, cycles / (ends - starts)
+
+
+def settling_time(rises, tolerance, cycles=20, min_windows=5):
+    """Time after which every window's frequency stays within tolerance of the last window's.
+
+    tolerance is a fraction (0.001 for 0.1%). Returns the time and the settled
+    frequency. The time is the end of the last window outside the tolerance, or
+    the first rise when none is. At least min_windows windows must lie within
+    it at the end, or the frequency is taken as not settled within the run.
+    """
+    if tolerance <= 0:
+        raise MeasureError("the tolerance must be positive")
+    ends, frequencies = frequency_windows(rises, cycles)
+    settled = float(frequencies[-1])
+    outside = np.nonzero(np.abs(frequencies / settled - 1) > tolerance)[0]
+    if outside.size:
+        last = int(outside[-1])
+        if frequencies.size - 1 - last < min_windows:
+            raise MeasureError(f"the frequency leaves {100 * tolerance:g}% of its last value "
+                               f"{frequencies.size - 1 - last} windows before the end, {min_windows} needed")
+        return float(ends[last]), settled
+    if frequencies.size < min_windows:
+        raise MeasureError(f"only {frequencies.size} windows of {cycles} cycles, {min_windows} needed")
+    return float(np.asarray(rises, dtype=float)[0]), settled
+
+
+def tail_drift(rises, span, cycles=20):
+    """Change of frequency over the run's last span, in percent of the earlier value.
+
+    Compares the last cycles with the same number of cycles that end span
+    earlier, so a run too short for its bias to settle shows a drift here.
+    """
+    rises = np.asarray(rises, dtype=float)
+    last = cycles / (rises[-1] - rises[-1 - cycles]) if rises.size > cycles else None
+    end = int(np.searchsorted(rises, rises[-1] - span, side="right")) - 1
+    if last is None or end - cycles < 0:
+        raise MeasureError(f"the run holds fewer than {cycles} cycles before its last {span:g} s")
+    earlier = cycles / (rises[end] - rises[end - cycles])
+    return 100.0 * (last / earlier - 1)
+
+
+def analysis_time(path):
+    """CPU seconds of the transient from the 'Total analysis time' line that ngspice's rusage prints."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such log")
+    found = re.findall(r"^Total analysis time \(seconds\) = ([-+0-9.eE]+)\s*$", path.read_text(), re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} analysis time lines, one expected")
+    return float(found[0])
 
 
 # Tuning
