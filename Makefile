@@ -18,7 +18,7 @@ SIMDIR := build/signoff/kolclapp.sim
 # Ce of the design, all parts: MIM 0.52, M1's source junction about 0.1, sink 0.37, buffer 0.02, wiring 0.04
 DESIGN_CE_PF := 1.05
 
-.PHONY: all env sim test pytest signoff lock layout pex layout-plots datasheet-plots model-tables settle crossings mismatch cv tuning-ratio sizing clean
+.PHONY: all env sim test pytest signoff lock layout pex layout-plots datasheet-plots model-tables settle powerup crossings mismatch cv tuning-ratio sizing clean
 
 all: test
 
@@ -92,6 +92,12 @@ model-tables: $(ENV_STAMP)
 # Settling of the tank's bias over ten time constants, outside CI
 settle: $(ENV_STAMP)
 	$(SIGNOFF) sim signoff/kolclapp.toml settle --corner $(CV_CORNERS)
+
+# Power-up from zero supply, both cases at every corner, three runs at a time, outside CI
+POWERUP_CORNERS := tt_027C_1v80,ss_n40C_1v62,ss_125C_1v62,ff_n40C_1v98,ff_125C_1v98
+powerup: $(ENV_STAMP)
+	$(SIGNOFF) sim -j 3 --out build/signoff/kolclapp.powerup signoff/kolclapp.toml powerup powerup_late \
+	  --corner $(POWERUP_CORNERS) --samples 0
 
 # Crossings of the corners, outside CI: the shortest benches at each, then the trim at the passive crossings
 CROSS := build/crossings
