@@ -1,9 +1,11 @@
 """Tests of the clock measurements on signals with known answers."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from kolclapp import measure
+from kolclapp import measure, post
 from kolclapp.measure import MeasureError
 
 VDD = 1.8
@@ -210,3 +212,121 @@ def test_held_swing_needs_whole_cycles():
         measure.held_swing(time, wave, VDD / 2, cycles=20)
     with pytest.raises(MeasureError):
         measure.held_swing(time, np.full_like(time, 0.9), VDD / 2)
+
+
+# Power-up
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def drifting_clock(time, f0, shift, tau, start=0.0, vdd=VDD):
+    """A clock from start whose frequency is f0 (1 + shift exp(-(t - start)/tau)), low before start."""
+    since = np.clip(time - start, 0.0, None)
+    phase = f0 * (since + shift * tau * (1 - np.exp(-since / tau)))
+    wave = 0.5 * vdd * (1 + np.clip(-4 * np.cos(2 * np.pi * phase), -1, 1))
+    return np.where(time > start, wave, 0.0)
+
+
+def test_longest_between_reads_an_edge():
+    # linear edges of 100 ps from rail to rail spend 80 ps between 10 and 90%
+    time, wave = square(1e9, 0.5, 10, points=20000, edge=100e-12)
+    stay, _ = measure.longest_between(time, wave, 0.1 * VDD, 0.9 * VDD)
+    assert stay == pytest.approx(80e-12, abs=0.5e-12)
+
+
+def test_longest_between_picks_the_longer_stay_in_either_order():
+    time = np.linspace(0, 100e-9, 100001)
+    for first, second in ((5e-9, 20e-9), (20e-9, 5e-9)):
+        wave = np.zeros_like(time)
+        wave[(time >= 10e-9) & (time < 10e-9 + first)] = 0.9
+        wave[(time >= 50e-9) & (time < 50e-9 + second)] = 0.9
+        stay, begin = measure.longest_between(time, wave, 0.1 * VDD, 0.9 * VDD)
+        assert stay == pytest.approx(20e-9, abs=0.01e-9)
+        assert begin == pytest.approx(10e-9 if first > second else 50e-9, abs=0.01e-9)
+
+
+def test_a_clock_held_at_mid_rail():
+    time = np.linspace(0, 100e-9, 200001)
+    wave = np.full_like(time, 0.5 * VDD)
+    running = time > 50e-9
+    wave[running] = np.clip(VDD / 2 + VDD * np.sin(2 * np.pi * 2.5e9 * (time[running] - 50e-9)), 0, VDD)
+    stay, begin = measure.longest_between(time, wave, 0.1 * VDD, 0.9 * VDD)
+    assert begin == 0.0
+    assert stay == pytest.approx(50e-9, abs=0.05e-9)
+    with pytest.raises(MeasureError, match="full swing"):
+        measure.full_swing_start(time, np.full_like(time, 0.5 * VDD) + 0.3 * np.sin(2 * np.pi * 2.5e9 * time), VDD)
+
+
+def test_settling_time_of_a_frequency_that_decays_from_either_side():
+    time = np.arange(0, 2e-6, 5e-12)
+    for shift in (0.01, -0.01):
+        wave = drifting_clock(time, 2.5e9, shift, 100e-9)
+        rises = measure.crossings(time, wave, VDD / 2, "rise")
+        settle, settled = measure.settling_time(rises, 0.001, cycles=20)
+        # 1% falls to 0.1% after tau ln 10 = 230 ns; a window of 8 ns reads its middle
+        assert 230e-9 <= settle <= 245e-9
+        assert settled == pytest.approx(2.5e9, rel=1e-6)
+
+
+def test_settling_time_needs_settled_windows_at_the_end():
+    time = np.arange(0, 1e-6, 5e-12)
+    wave = drifting_clock(time, 2.5e9, 0.0, 100e-9)
+    # a step of 0.5% in the last 20 ns
+    late = time > 0.98e-6
+    phase = 2.5e9 * time + 2.5e9 * 0.005 * np.clip(time - 0.98e-6, 0, None)
+    wave[late] = 0.5 * VDD * (1 + np.clip(-4 * np.cos(2 * np.pi * phase[late]), -1, 1))
+    rises = measure.crossings(time, wave, VDD / 2, "rise")
+    with pytest.raises(MeasureError, match="before the end"):
+        measure.settling_time(rises, 0.001, cycles=20)
+
+
+def test_tail_drift_has_the_sign_of_the_drift():
+    rises_up = np.cumsum(1 / (2.5e9 * (1 + 1e-4 * np.arange(7500) / 7500)))
+    rises_down = np.cumsum(1 / (2.5e9 * (1 - 1e-4 * np.arange(7500) / 7500)))
+    # 0.01% over 3 us, so 0.0033% over the last 1 us
+    assert measure.tail_drift(rises_up, 1e-6) == pytest.approx(1e-2 / 3, rel=0.02)
+    assert measure.tail_drift(rises_down, 1e-6) == pytest.approx(-1e-2 / 3, rel=0.02)
+    with pytest.raises(MeasureError):
+        measure.tail_drift(rises_up[:100], 1e-6)
+
+
+def test_analysis_time_from_the_log(tmp_path):
+    assert measure.analysis_time(CASES / "powerup_run.log") == pytest.approx(1512.34)
+    with pytest.raises(MeasureError, match="one expected"):
+        measure.analysis_time(CASES / "powerup_run_garbled.log")
+    with pytest.raises(MeasureError, match="no such log"):
+        measure.analysis_time(tmp_path / "missing.log")
+
+
+def write_powerup(folder, name, time, clk, en):
+    np.savetxt(folder / f"{name}.txt", np.column_stack([time, clk, time, en]), fmt="%.12e")
+    (folder / "run.log").write_text((CASES / "powerup_run.log").read_text())
+
+
+def test_powerup_figures_from_enable(tmp_path, capsys):
+    time = np.arange(0, 1.5e-6, 5e-12)
+    en = np.where(time > 100e-9, VDD, 0.0)
+    clk = drifting_clock(time, 2.5e9, 0.01, 100e-9, start=300e-9)
+    write_powerup(tmp_path, "powerup_late", time, clk, en)
+    post.powerup_late(tmp_path, VDD)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["full_swing_us"]) == pytest.approx(0.2, abs=0.001)
+    assert 0.2 + 0.230 <= float(figures["settle_us"]) <= 0.2 + 0.245
+    assert float(figures["settled_ghz"]) == pytest.approx(2.5, rel=1e-5)
+    # the window that ends 1 us before the end reads the drift 0.196 us after the start
+    assert float(figures["tail_drift_pct"]) == pytest.approx(-1.0 * np.exp(-1.96), rel=0.03)
+    # the clipped cosine crosses 10 to 90% of the rail while |cos| < 0.2, in 2 asin(0.2) / 2 pi of a period
+    assert float(figures["mid_stay_ps"]) == pytest.approx(400 * np.arcsin(0.2) / np.pi, rel=0.02)
+    assert float(figures["cpu_s"]) == pytest.approx(1512.34, rel=1e-4)
+
+
+def test_powerup_fails_on_missing_or_garbled_waves(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        post.powerup(tmp_path, VDD)
+    (tmp_path / "powerup.txt").write_text("0 0 0 0\n1e-12 nan 1e-12 0\n")
+    with pytest.raises(MeasureError):
+        post.powerup(tmp_path, VDD)
+    time = np.arange(0, 200e-9, 5e-12)
+    write_powerup(tmp_path, "powerup", time, np.full_like(time, 0.5 * VDD), np.full_like(time, VDD))
+    with pytest.raises(MeasureError):
+        post.powerup(tmp_path, VDD)
