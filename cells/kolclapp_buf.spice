@@ -50,10 +50,10 @@ XMS3 n3 on n3a vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 p
 XMS3A n3a arm vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * same as MQ2, holds c high when off
 XMQ3 c on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* same as MQ3, holds c high until arm rises
-XMQ3A c arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1 um, holds c high until arm rises and lifts it quickly when arm falls with b high
+XMQ3A c arm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* arm the NAND copy about 30 ns after on rises
+* arm the NAND copy 21 to 41 ns after on rises
 * The self-biased stages start from their keepers' high levels, and while they recover b swings
 * from rail to rail for up to about 25 ns (ss, 125 C). The delay is the coupling stages' own
 * resistor and MIM, so it follows their time constants over the corners.
@@ -63,13 +63,15 @@ XRA1 ta t vss sky130_fd_pr__res_high_po w=0.35 l=105
 XCA t vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 1 um, empties the delay within about 1 ns when on falls
 XMA t onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um, empties the delay as well while clk has stayed high for a few ns
+XMH t h vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * L = 0.5 limits the current while t ramps
 XMPA armb t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * half the pfet, trip point near mid-supply
 XMNA armb t vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 2 um, twice the nfet, drives the two 8 um and 0.42 um gates of arm
+* 2 um, twice the nfet, drives the 8 um gate of MS3A and two 1 um gates
 XMPB arm armb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1 um
+* 1 um, half the pfet
 XMNB arm armb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * drive clk
@@ -100,7 +102,7 @@ XMWP c clk kw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XMWS kw vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * drop the strong keeper at the first clk edge after arm
-* Left on, it would cost the least input at ss, -40 C. run stays high until on falls.
+* Left on, it would cost the least input at ss, -40 C. run stays high until arm falls.
 * 1 um, sets rn high while arm is low
 XMRP rn arm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1 um, pulls rn low on clk's first high, against the L = 0.5 feedback below
@@ -113,6 +115,28 @@ XMIN run rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMFP rn run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * same as MFP
 XMFN rn run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* disarm while clk stays high
+* A slope change at node s while the bias comes up (the sink turning on during a supply ramp with
+* en high) can move b past the window with no swing, and clk then stays high. m charges while clk
+* is high and is emptied while it is low, so a running clock keeps it near zero.
+* 51 kohm and 0.1 pF, about 3.5 ns of high clk to the inverter's trip point
+XRM clk m vss sky130_fd_pr__res_high_po w=0.35 l=50
+XCM m vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* minimum width, empties m within the low half cycle
+XMMD m clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum inverter on clk, twice the nfet
+XMPC clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* minimum width
+XMNC clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum inverter, twice the nfet
+XMPH hb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* minimum width
+XMNH hb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum inverter, twice the nfet
+XMPI h hb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* minimum width
+XMNI h hb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * invert on for the bleeder gate and the delay's reset
 * 0.84 um, twice the nfet
