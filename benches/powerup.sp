@@ -5,7 +5,7 @@ kolclapp powerup: vdd, iref and en ramped from zero in 1 us, band 5, amplitude c
 .include fixture.spice
 XCOIL coil_a coil_b coil
 
-.save v(clk) v(en)
+.save v(clk) v(en) v(xdut.xbias.pre)
 * 10 ps, because a 5 ps step takes about 50 minutes for 6 us. The step reads frequencies low by
 * nearly the same share all through the run, and the figures are taken against the run's own end.
 .tran 10p 6u
@@ -46,6 +46,6 @@ alter @vamp2[pwl] = [ 0 0 1e-6 $&level ]
 
 run
 rusage time
-wrdata powerup.txt v(clk) v(en)
+wrdata powerup.txt v(clk) v(en) v(xdut.xbias.pre)
 .endc
 .end

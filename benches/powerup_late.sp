@@ -5,7 +5,7 @@ kolclapp powerup_late: vdd and iref ramped from zero in 1 us, en raised at 3 us,
 .include fixture.spice
 XCOIL coil_a coil_b coil
 
-.save v(clk) v(en)
+.save v(clk) v(en) v(xdut.xbias.pre)
 * 10 ps, because a 5 ps step takes about an hour for 7 us. The step reads frequencies low by
 * nearly the same share all through the run, and the figures are taken against the run's own end.
 .tran 10p 7u
@@ -45,6 +45,6 @@ alter @vamp2[pwl] = [ 0 0 1e-6 $&level ]
 
 run
 rusage time
-wrdata powerup_late.txt v(clk) v(en)
+wrdata powerup_late.txt v(clk) v(en) v(xdut.xbias.pre)
 .endc
 .end

@@ -84,7 +84,7 @@ POWERUP_TAIL_S = 1e-6
 
 def powerup_figures(folder, vdd, name, from_enable):
     """Times to a full-swing clock and to a settled frequency, and the clock's longest stay between levels."""
-    waves = measure.read_wrdata(folder / f"{name}.txt", ["clk", "en"])
+    waves = measure.read_wrdata(folder / f"{name}.txt", ["clk", "en", "pre"])
     time, clk = waves["time"], waves["clk"]
     if from_enable:
         enable_rises = measure.crossings(time, waves["en"], 0.5 * vdd, "rise")
@@ -102,6 +102,10 @@ def powerup_figures(folder, vdd, name, from_enable):
     stay, begin = measure.longest_between(time, clk, 0.1 * vdd, 0.9 * vdd)
     print(f"clock at full swing from {start * 1e6:.4f} us, within 0.1% of {settled / 1e9:.5f} GHz "
           f"from {settle * 1e6:.4f} us, longest stay between 10 and 90% from {begin * 1e6:.4f} us", flush=True)
+    precharge_ends = measure.crossings(time, waves["pre"], 0.5 * vdd, "fall")
+    if precharge_ends.size != 1:
+        raise measure.MeasureError(f"the precharge ends {precharge_ends.size} times, once expected")
+    show("precharge_end_us", (precharge_ends[0] - origin) * 1e6)
     show("full_swing_us", (start - origin) * 1e6)
     show("settle_us", (settle - origin) * 1e6)
     show("settled_ghz", settled / 1e9, digits=6)

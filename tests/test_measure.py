@@ -298,8 +298,8 @@ def test_analysis_time_from_the_log(tmp_path):
         measure.analysis_time(tmp_path / "missing.log")
 
 
-def write_powerup(folder, name, time, clk, en):
-    np.savetxt(folder / f"{name}.txt", np.column_stack([time, clk, time, en]), fmt="%.12e")
+def write_powerup(folder, name, time, clk, en, pre):
+    np.savetxt(folder / f"{name}.txt", np.column_stack([time, clk, time, en, time, pre]), fmt="%.12e")
     (folder / "run.log").write_text((CASES / "powerup_run.log").read_text())
 
 
@@ -307,9 +307,11 @@ def test_powerup_figures_from_enable(tmp_path, capsys):
     time = np.arange(0, 1.5e-6, 5e-12)
     en = np.where(time > 100e-9, VDD, 0.0)
     clk = drifting_clock(time, 2.5e9, 0.01, 100e-9, start=300e-9)
-    write_powerup(tmp_path, "powerup_late", time, clk, en)
+    pre = np.where(time < 1.2e-6, VDD, 0.0)
+    write_powerup(tmp_path, "powerup_late", time, clk, en, pre)
     post.powerup_late(tmp_path, VDD)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["precharge_end_us"]) == pytest.approx(1.1, abs=0.001)
     assert float(figures["full_swing_us"]) == pytest.approx(0.2, abs=0.001)
     assert 0.2 + 0.230 <= float(figures["settle_us"]) <= 0.2 + 0.245
     assert float(figures["settled_ghz"]) == pytest.approx(2.5, rel=1e-5)
@@ -323,10 +325,10 @@ def test_powerup_figures_from_enable(tmp_path, capsys):
 def test_powerup_fails_on_missing_or_garbled_waves(tmp_path):
     with pytest.raises(MeasureError, match="no such"):
         post.powerup(tmp_path, VDD)
-    (tmp_path / "powerup.txt").write_text("0 0 0 0\n1e-12 nan 1e-12 0\n")
+    (tmp_path / "powerup.txt").write_text("0 0 0 0 0 0\n1e-12 nan 1e-12 0 1e-12 0\n")
     with pytest.raises(MeasureError):
         post.powerup(tmp_path, VDD)
     time = np.arange(0, 200e-9, 5e-12)
-    write_powerup(tmp_path, "powerup", time, np.full_like(time, 0.5 * VDD), np.full_like(time, VDD))
+    write_powerup(tmp_path, "powerup", time, np.full_like(time, 0.5 * VDD), np.full_like(time, VDD), np.zeros_like(time))
     with pytest.raises(MeasureError):
         post.powerup(tmp_path, VDD)
