@@ -105,15 +105,15 @@ XMWS kw vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * Left on, it would cost the least input at ss, -40 C. run stays high until arm falls.
 * 1 um, sets rn high while arm is low
 XMRP rn arm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 um, pulls rn low on clk's first high, against the L = 0.5 feedback below
+* 1 um, pulls rn low on clk's first high, against the minimum feedback pfet below
 XMRD rn clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum inverter, twice the nfet
 XMIP run rn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * minimum width
 XMIN run rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak feedback at L = 0.5, holds rn and lets MRP and MRD flip it
-XMFP rn run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* same as MFP
+* minimum feedback, holds rn high against MRD's leakage while the supply ramps at ff, 125 C
+XMFP rn run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak feedback at L = 0.5, holds rn low and lets MRP flip it
 XMFN rn run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * disarm while clk stays high
