@@ -93,10 +93,11 @@ model-tables: $(ENV_STAMP)
 settle: $(ENV_STAMP)
 	$(SIGNOFF) sim signoff/kolclapp.toml settle --corner $(CV_CORNERS)
 
-# Power-up from zero supply, both cases at every corner, three runs at a time, outside CI
+# Power-up from zero supply, both cases at every corner, at most three runs at a time, outside CI
 POWERUP_CORNERS := tt_027C_1v80,ss_n40C_1v62,ss_125C_1v62,ff_n40C_1v98,ff_125C_1v98
+POWERUP_JOBS ?= 3
 powerup: $(ENV_STAMP)
-	$(SIGNOFF) sim -j 3 --out build/signoff/kolclapp.powerup signoff/kolclapp.toml powerup powerup_late \
+	$(SIGNOFF) sim -j $(POWERUP_JOBS) --out build/signoff/kolclapp.powerup signoff/kolclapp.toml powerup powerup_late \
 	  --corner $(POWERUP_CORNERS) --samples 0
 
 # Crossings of the corners, outside CI: the shortest benches at each, then the trim at the passive crossings
