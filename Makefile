@@ -18,7 +18,7 @@ SIMDIR := build/signoff/kolclapp.sim
 # Ce of the design, all parts: MIM 0.52, M1's source junction about 0.1, sink 0.37, buffer 0.02, wiring 0.04
 DESIGN_CE_PF := 1.05
 
-.PHONY: all env sim test pytest signoff lock layout pex layout-plots datasheet-plots model-tables settle tones bandstep crossings mismatch cv tuning-ratio sizing clean
+.PHONY: all env sim test pytest signoff lock layout pex layout-plots datasheet-plots model-tables settle tones bandstep powerup crossings mismatch cv tuning-ratio sizing clean
 
 all: test
 
@@ -100,6 +100,13 @@ tones: $(ENV_STAMP) pex
 # Frequency settling after a band change from 7 to 8 at typical, outside CI
 bandstep: $(ENV_STAMP) pex
 	$(SIGNOFF) sim signoff/kolclapp.toml bandstep --corner $(TYPICAL) --samples 0
+
+# Power-up from zero supply, both cases at every corner, at most three runs at a time, outside CI
+POWERUP_CORNERS := tt_027C_1v80,ss_n40C_1v62,ss_125C_1v62,ff_n40C_1v98,ff_125C_1v98
+POWERUP_JOBS ?= 3
+powerup: $(ENV_STAMP) pex
+	$(SIGNOFF) sim -j $(POWERUP_JOBS) --out build/signoff/kolclapp.powerup signoff/kolclapp.toml powerup powerup_late \
+	  --corner $(POWERUP_CORNERS) --samples 0
 
 # Crossings of the corners, outside CI: the shortest benches at each, then one trim at each passive crossing
 CROSS := build/crossings
