@@ -212,6 +212,30 @@ couples its fast input edge into clk. A run with a 10 fF capacitor in place of t
 overshoot. The osc bench's swing figure reads the levels that clk holds in the middle half of each
 phase, so overshoot cannot count.
 
+With en high and no swing, the self-biased stages rest at their trip points, and the output inverter
+would hold clk near mid-rail, an undefined level for the divider. The buffer therefore holds clk low
+until the tank runs:
+
+- For 21 to 41 ns after on rises (arm, an RC delay built from the coupling stages' own resistor and
+  MIM), the NAND copy's pull-down is held open and c is held high. While the stages recover from
+  their keepers' high levels, b swings from rail to rail for up to about 25 ns (ss, 125 C).
+- After that, a pfet keeper driven by clk holds c up while clk is low, so the NAND copy and the output
+  inverter form a Schmitt trigger on b. The window's top lies 35 mV (ff, -40 C) to 161 mV (ss, -40 C)
+  above b's idle level. The first clk edge latches this keeper off, because at ss, -40 C it would
+  cost the least input, and a minimum keeper stays on.
+- If clk stays high for about 3.5 ns, the buffer is disarmed and armed again after the delay. A
+  slope change at node s while the bias comes up can push b past the window with no swing, and in a
+  first cut clk then stayed high and drifted through mid-rail for 40 ns (section Power-up).
+- 200 kohm from clk to vss holds clk low while the supply ramps through the thresholds, where every
+  stage leaks alike.
+
+The arm delay adds to the start-up time, which the startup bench now gives as 19.4 ns (ff, -40 C) to
+39.7 ns (ss, 125 C) against the specification's 100 ns, with a duty of 47.5 to 49.1%. The least
+node-s swing for a full-swing clock, now started from enable, is 0.173 Vpp at ss, -40 C as before,
+and the osc bench's swing is 95.4% (ss, 125 C) or more.
+Supply current at typical is 5.11 mA. These runs were made by signoff sim on commit 2867d68 (supply
+current on commit a85645e, the same circuit).
+
 Amplitude detector
 ------------------
 

@@ -87,7 +87,10 @@ commit fdcec78). signoff/pending lists it, and the design notes record three att
 | `make layout` | draws the core and the bank into build/gds |
 | `make pex` | extracts them and folds their fingers onto the schematic's slices, into build/pex |
 | `make layout-plots` | plots of both layouts, into doc/img |
-| `make settle` | the trim's conditions run for 200 ns against the judged 40 ns, at three corners |
+| `make settle` | the trim's conditions run for 200 ns against the judged 40 ns, twice (the second from the first run's slow levels), at three corners |
+| `make tones` | a 2 MHz tone on each noise port's feed in turn at typical, against the model's weighted sum of the ports |
+| `make bandstep` | the frequency's settling after a band change from 7 to 8 at typical |
+| `make powerup` | power-up from zero supply with en high, and with en raised later, at every corner |
 | `make crossings` | the shortest benches at the corner crossings, and one trim at each passive crossing |
 | `make mismatch` | the trim over ten mismatch samples, read at its worst point (125 C, 1.62 V) |
 | `make cv` | varactor C-V at -40, 27 and 125 C for tt, ss and ff, into doc/cv_table.rst and doc/img/varactor_cv.png |
