@@ -376,6 +376,15 @@ Xbbs vbs pre vb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 * A band change swings the bank's plates by about 1.5 V and moves node B's mean, which the vb filter's
 * slow mode would hand back over about 10 us. Each pin's edge discharges tmr, so that the filters are
 * bypassed for the precharge time and node B returns within about 0.1 us.
+* hold each band pin to vss with 0.5 pF at the pin
+* The edge detectors' pfet gates couple vdd's 2.5 GHz ripple onto the pins, which the register file
+* drives at the supply level through about 1 kohm. Without it the bank's input devices saw 1.9805 V at
+* ff, -40 C, 1.98 V; 0.5 pF is about 130 ohm at 2.5 GHz and takes that to 1.9802 V, within the 1 mV
+* that the stress bench prints, while its 0.5 ns with 1 kohm is small against the 30 ns edge delay below.
+Xbdk0 band0 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xbdk1 band1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xbdk2 band2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xbdk3 band3 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * band0: 300 kohm and 0.1 pF delay, then a rising-edge and a falling-edge path to vss
 Xbd0r band0 bd0 vss sky130_fd_pr__res_high_po w=0.35 l=315
 Xbd0c bd0 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
