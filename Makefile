@@ -119,13 +119,19 @@ crossings: $(ENV_STAMP) pex
 	for block in $(BLOCKS); do \
 	  cat signoff/$$block.toml benches/crossings.corners.toml > $(CROSS)/$${block}_cross.toml || exit 1; \
 	done
-	$(SIGNOFF) sim $(CROSS)/kolclapp_cross.toml osc --corner $(CROSS_CORNERS) --samples 0
-	$(SIGNOFF) sim $(CROSS)/kolclapp_cross.toml startup --corner $(CROSS_CORNERS) --samples 0
-	$(SIGNOFF) sim $(CROSS)/kolclapp_cross.toml bankstress --corner $(CROSS_CORNERS) --samples 0
-	$(SIGNOFF) sim $(CROSS)/kolclapp_cross.toml wellbias --corner $(CROSS_CORNERS) --samples 0
-	$(SIGNOFF) sim $(CROSS)/kolclapp_core_cross.toml core_cv --corner $(CROSS_CORNERS)
-	$(SIGNOFF) sim $(CROSS)/kolclapp_bank_cross.toml bank_steps --corner $(CROSS_CORNERS)
-	$(SIGNOFF) sim $(CROSS)/kolclapp_cross.toml trim --corner $(CROSS_TRIM) --samples 0
+	@# every bench runs even when an earlier one misses a row; the target fails at the end and names them
+	@missed=""; \
+	for bench in osc startup bankstress wellbias; do \
+	  echo "$(SIGNOFF) sim $(CROSS)/kolclapp_cross.toml $$bench --corner $(CROSS_CORNERS) --samples 0"; \
+	  $(SIGNOFF) sim $(CROSS)/kolclapp_cross.toml $$bench --corner $(CROSS_CORNERS) --samples 0 || missed="$$missed $$bench"; \
+	done; \
+	echo "$(SIGNOFF) sim $(CROSS)/kolclapp_core_cross.toml core_cv --corner $(CROSS_CORNERS)"; \
+	$(SIGNOFF) sim $(CROSS)/kolclapp_core_cross.toml core_cv --corner $(CROSS_CORNERS) || missed="$$missed core_cv"; \
+	echo "$(SIGNOFF) sim $(CROSS)/kolclapp_bank_cross.toml bank_steps --corner $(CROSS_CORNERS)"; \
+	$(SIGNOFF) sim $(CROSS)/kolclapp_bank_cross.toml bank_steps --corner $(CROSS_CORNERS) || missed="$$missed bank_steps"; \
+	echo "$(SIGNOFF) sim $(CROSS)/kolclapp_cross.toml trim --corner $(CROSS_TRIM) --samples 0"; \
+	$(SIGNOFF) sim $(CROSS)/kolclapp_cross.toml trim --corner $(CROSS_TRIM) --samples 0 || missed="$$missed trim"; \
+	if [ -n "$$missed" ]; then echo "crossings: a row missed or a run failed in:$$missed"; exit 1; fi
 
 # Mismatch of the trim, ten fixed seeds, outside CI: each sample's run read at its worst point, 125 C and 1.62 V
 MISMATCH_POINT := 125c_1v62
