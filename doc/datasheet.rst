@@ -92,8 +92,21 @@ Operating conditions and absolute limits
 Using the macro
 ---------------
 
-Apply vdd and iref, then raise en. The tank starts by itself within 100 ns at band 0 and code 0,
-the slowest case. Trim once at 27 C and 1.8 V, with vctrl held at 0.9 V:
+Apply vdd and iref, with en high or raised later. The macro precharges its filtered bias lines
+for about 1.6 us after the enable path comes up (on rises once en is high and iref is present), and
+holds clk low until the tank runs, so clk never rests between the rails. From a supply and iref
+ramped from zero in 1 us with en high, clk reaches full swing 1.6 to 1.95 us after the ramp starts
+and the frequency lies within 0.1% of its settled value 2.4 to 3.15 us after it (powerup bench at
+the five corners, make powerup, signoff sim on commit 7004d23). With en raised after the bias is up,
+clk reaches full swing within 40 ns and the frequency lies within 0.1% within 0.14 us. From en
+alone, the tank starts within 100 ns at band 0 and code 0, the slowest case (the startup row).
+
+A change of any band pin restarts the precharge for about 1.2 us. After a step from band 7 to
+band 8 at typical the frequency lies within 0.1% of its settled value 0.33 us after the pin changes
+(make bandstep, signoff sim on the tree of commit 13f2936), so a band search waits about 0.35 us a
+step.
+
+Trim once at 27 C and 1.8 V, with vctrl held at 0.9 V:
 
 1. Find the highest band code whose frequency at 0.9 V is above 2.50 GHz.
 2. Find the lowest amplitude code at which amp_det - amp_ref reaches 150 mV.
@@ -135,9 +148,12 @@ Area
      - 4994
      - signoff/kolclapp_bank.toml, drawn, DRC and LVS clean
 
-The bias, the buffer, the detector, Cb and the decoupling are not drawn yet; their MIM capacitors
-alone (Cb's 20 pF stacked, 10 pF on vctrl, 20 pF on vdd, the two stacked 10 pF filters and the
-bias's own decoupling) take about 29,000 um2 of MIM footprint, counted from the schematics.
+The bias, the buffer, the detector, Cb and the decoupling are not drawn yet. Their MIM capacitors
+alone take about 45,000 um2 of footprint with every metal 3_2 capacitor stacked on a metal 3_1 one,
+counted from the schematics: in the top cell Cb's 20 pF stacked, 10 pF on vctrl and 20 pF on vdd
+(about 20,100 um2), and in the bias the filters (10 pF on pbias, 6 pF on wpb, 10 pF on the sink's
+line, 40 pF stacked on vb, 10 pF across vw's top resistors), the 2 pF timer, the band edge
+detectors' delays, the 0.5 pF on each band pin and the bias's own decoupling (about 24,300 um2).
 
 Curves
 ------
@@ -184,17 +200,27 @@ transistors at bands 0, 7, 8 and 15.
 Limitations
 -----------
 
-- Phase noise is an estimate. The device noise is that of the DC operating point, which overstates
-  M1's noise, and the 1/f^3 part counts only the sink current's and vb's low-frequency noise.
-  M1's own flicker noise, vg's and vw's noise and the loop filter's noise on vctrl are not counted.
+- Phase noise is an estimate. ngspice has no periodic noise analysis, so the device noise is that
+  of the DC operating point, which overstates M1's noise. The frequency-noise term comes from one
+  ``.noise`` of the whole macro on the ports that move the frequency (node B against vctrl, vw, g
+  and the sink current), each weighted by the model's pushing figure; the loop filter's 1 kohm and
+  iref's 1 Mohm belong to the PLL and are printed apart. A tone on each port's feed at typical
+  agreed with the weighted sum within 0.3 dB for vctrl, vg and vw, and read 3.0 dB above it for
+  the sink, outside the 2 dB aim (design document, section Noise paths into the tank).
 - The model's node-s swing runs a few percent above the transistors', so a band whose frequency at
   0.9 V lies within about 0.3% of 2.50 GHz can trim to the neighbouring band on the model.
 - The detector's mismatch was not simulated. Its offset sigma is estimated at about 6 mV against
   the 150 mV target.
 - The bias, the buffer, the detector and the top cell are schematics with estimated wire loads,
   and wire resistance is not extracted.
-- M1's gate exceeds the 1.98 V limit against vss at band 15 and control 1.6 V. At code 7 it peaks
-  at 2.19 to 2.33 V over the five corners, and at code 4, the highest code that the trim takes, at
-  2.06 to 2.19 V (core stress bench, signoff sim on commit fdcec78, code 4 on a scratch copy of its
-  deck). At the 1.98 V corners the chip's supply peaks at 2.011 V on its ripple. The row
-  core_stress is open.
+- M1's gate exceeds the specification's 1.98 V against vss at band 15 and control 1.6 V. At code 7
+  it peaks at CORE_STRESS_RANGE over the five corners (core_stress row, CI_RUN). The trim takes
+  codes 4 and 5 at the locked corners and code 7 at ss with low passives (make crossings); at code
+  4 the gate peaked at 2.06 to 2.19 V on commit fdcec78, before the bias filters, and was not run
+  again. At the 1.98 V corners the chip's supply peaks at about 2.01 V on its ripple. The row
+  core_stress is open, with three attempts recorded.
+- The trim rows are judged at the locked corners. At the crossing of ss with low resistance and
+  capacitance, which no locked corner holds, the trim takes code 7, the frozen frequency falls
+  1.44% at 125 C and 1.62 V, and the lock there is an estimated 0.711 V, inside the specification's
+  1.5% and 0.7 V by small margins, while the lock shift of -217 mV misses the own row's 150 mV
+  (make crossings on commit 2623a83).

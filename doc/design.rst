@@ -327,9 +327,14 @@ near 14 ns.
 ``make settle`` runs the production trim at each corner, then the osc condition (band 5, code 4,
 0.9 V), the trim condition and the four frozen points of the trim box for 200 ns, and compares
 the frequency over the 20 cycles that end at 40 ns, which the benches judge, with the last 20
-cycles.
+cycles. The bias filters' slow modes last microseconds (the vb filter's about 6.4 us with Cb
+counted, design review, case N2), which a 200 ns run cannot show. So each condition runs a second
+time with the filtered nets (vb, node B, g, vw, the sink's filtered gate line, pbiasf, wpbf and vbs)
+started by .ic at the mean that the first run ended at, and the last 20 cycles of that second run
+are taken as the settled frequency. The error columns compare the judged frequency of the first
+run with it; the worst also counts the second run's own judged window.
 
-.. list-table:: Judged against settled frequency, make settle on commit a59c700 (extracted core and bank)
+.. list-table:: Judged against settled frequency, make settle (signoff sim on the tree of commit 13f2936, extracted core and bank)
    :header-rows: 1
 
    * - Corner
@@ -337,33 +342,123 @@ cycles.
      - osc
      - trim condition
      - Frozen points, worst
+     - Worst of all, either run
      - Drift at 125 C, 1.62 V, judged / settled
    * - tt_027C_1v80
-     - band 5, code 3, 0.888 V
-     - +0.030%
-     - +0.025%
+     - band 4, code 4, 0.9072 V
+     - +0.009%
+     - +0.011%
      - +0.024%
-     - -0.725% / -0.723%
+     - 0.042%
+     - -0.919% / -0.922%
    * - ss_125C_1v62
-     - band 4, code 4, 0.877 V
-     - +0.030%
-     - +0.024%
-     - +0.027%
-     - -0.923% / -0.926%
+     - band 3, code 5, 0.9186 V
+     - +0.018%
+     - +0.004%
+     - +0.014%
+     - 0.049%
+     - -0.941% / -0.942%
    * - ff_n40C_1v98
-     - band 7, code 3, 0.886 V
-     - +0.028%
-     - +0.024%
-     - +0.035%
-     - -0.764% / -0.773%
+     - band 5, code 5, 0.9062 V
+     - +0.029%
+     - +0.030%
+     - +0.038%
+     - 0.051%
+     - -1.141% / -1.129%
 
-Every judged frequency lies within 0.035% of its settled value, and the judged drift within
-0.011% of the settled drift. The run used the nearest-band trim, which the trim has since left for
-the band above the target; the settling does not depend on the band.
+Every judged frequency lies within 0.051% of its settled value, against the 0.1% that case S1 asks,
+and the judged drift within 0.016% of the settled drift (tt, -40 C, 1.98 V: 0.552% against
+0.566%). The precharge bypasses the filters for about 1.6 us after on rises, so the runs start
+with the lines at their levels. The circuit changed after this run only by the 0.5 pF on each band
+pin (section Bias, buffer and enable), which does not touch the tank's bias; the run was not
+repeated.
 
-make settle has not been run again since the bias filters and the detector were added. The vb
-filter holds part of the start-up charge for about 2 us (section Bias, buffer and enable), which a
-200 ns run cannot show; it is 0.05 to 0.06% of frequency at typical.
+A band change swings the bank's plates and moves node B's mean, which the vb filter would hand back
+over its slow mode. Each band pin's edge therefore restarts the precharge. ``make bandstep`` runs
+typical from band 7 to band 8 at 0.9 V and reads the frequency in 20-cycle windows: band 7 settles
+at 2.46271 GHz, band 8 at 2.44883 GHz, and the frequency stays within 0.1% of band 8's settled value
+from 331.5 ns after the edge; the precharge ends 1.212 us after the edge (signoff sim on the tree
+of commit 13f2936). A band search on silicon waits about 0.35 us a step. Without the restart, the vb filter's slow
+mode would hand the step back over about 10 us, an estimate from its time constant that was not
+simulated.
+
+Power-up
+--------
+
+The power-up benches ramp vdd, the divider's supply, the codes and iref from zero in 1 us, with
+en ramped with them (powerup) or raised at 3 us (powerup_late), at band 5, code 4 and 0.9 V, and run
+6 us (7 us for powerup_late) at a 10 ps step. They print the time to a clock that crosses 10 and 90%
+of vdd in every cycle, the time after which every 20 cycles lie within 0.1% of the run's last 20,
+the frequency change over the last 1 us, which tells whether the last cycles stand for the settled
+frequency, and the longest time that clk spends between 10 and 90% of vdd. In the first cut the
+sink's filtered gate line took about 35 us to charge, node B and vb started 0.6 V high and fell
+through the vb filter's slow mode, the tank did not start in the first 4 us, and clk sat at
+mid-rail meanwhile (design review, case S20). The precharge (section Bias, buffer and enable) and
+the buffer's clock hold are the cure.
+
+.. list-table:: Power-up, make powerup (signoff sim on commit 7004d23); times from the start of the ramp, or from en rising for powerup_late
+   :header-rows: 1
+
+   * - Corner
+     - Full swing (us)
+     - Within 0.1% (us)
+     - Precharge ends (us)
+     - Last 1 us drift
+     - Longest mid-rail stay (ps)
+     - en late: full swing / within 0.1% (us)
+     - en late: mid-rail stay (ps)
+   * - tt_027C_1v80
+     - 1.71
+     - 2.73
+     - 2.58
+     - -0.009%
+     - 184
+     - 0.027 / 0.027
+     - 46
+   * - ss_n40C_1v62
+     - 1.95
+     - 3.15
+     - 2.86
+     - -0.014%
+     - 182
+     - 0.038 / 0.135
+     - 48
+   * - ss_125C_1v62
+     - 1.92
+     - 2.89
+     - 2.72
+     - +0.002%
+     - 197
+     - 0.040 / 0.040
+     - 54
+   * - ff_n40C_1v98
+     - 1.61
+     - 2.52
+     - 2.44
+     - -0.022%
+     - 225
+     - 0.020 / 0.020
+     - 28
+   * - ff_125C_1v98
+     - 1.66
+     - 2.44
+     - 2.39
+     - +0.003%
+     - 179
+     - 0.023 / 0.080
+     - 37
+
+Every corner meets the aims of case S20: a full-swing clock within 5 us, within 0.1% by 20 us, and
+no stay at mid-rail longer than an edge of the ramp (at most 225 ps). ss, -40 C, 1.62 V is the
+slowest to a full swing and to 0.1%, so CI runs both benches there (own rows powerup_* and
+powerup_late_*). The frequency change over the last 1 us is at most 0.014% in magnitude except at
+ff, -40 C, 1.98 V, where it is -0.022%, outside the ±0.02% that the own row tail_drift asks and
+which CI judges at ss, -40 C only. There the last cycles still carry a slow mode of about 0.02%,
+a fifth of the 0.1% window, so the time to 0.1% stands. With en raised late, the bias lines are
+up and only the sink and the buffer start, and a full-swing clock follows within 40 ns. Each run
+takes about 25 to 31 CPU-minutes. The circuit changed after this run only by the 0.5 pF on each
+band pin, which the ramp charges through the codes' 1 kohm in nanoseconds; the run was not
+repeated.
 
 Drift by cause
 --------------
@@ -467,25 +562,35 @@ steep side.
 The trim at the passive crossings that the locked corners never pair (ss with low passives, ff
 with high passives) is run by ``make crossings`` from 27 C and 1.8 V to the four box points.
 
-.. list-table:: Trim at the passive crossings, make crossings on commit 796f655 (extracted core and bank)
+.. list-table:: Trim at the passive crossings, make crossings on commit 2623a83 (extracted core and bank)
    :header-rows: 1
 
    * - Corner at the trim
      - Trimmed
      - Lock, V (-40 C 1.62 V / 1.98 V / 125 C 1.62 V / 1.98 V)
      - Drift, %
+     - Lock shift, mV
    * - ss, low res and cap
-     - band 6, code 4
-     - 0.941 / 0.968 / 0.798 / 0.857
-     - +0.21 / +0.63 / -0.98 / -0.57
+     - band 5, code 7, 0.928 V
+     - 0.954 / 0.983* / 0.711* / 0.802*
+     - +0.40 / +0.86 / -1.44 / -0.96
+     - +26 / +55 / -217 / -126
    * - ff, high res and cap
-     - band 3, code 3
-     - 0.923 / 0.948 / 0.870 / 0.905
-     - +0.03 / +0.49 / -0.58 / -0.18
+     - band 2, code 4, 0.942 V
+     - 0.938 / 0.964 / 0.901 / 0.939
+     - -0.08 / +0.42 / -0.56 / -0.06
+     - -5 / +21 / -41 / -3
 
-Both crossings meet the trim rows. ss with low passives is the hardest case of the whole box, with
--0.98% of drift and a lock of 0.798 V at 125 C, 1.62 V, just inside this step's aims of 1.0% and
-0.75 V.
+\* the last secant estimate of the point's three simulations, not simulated.
+
+ss with low passives is the hardest case of the whole box. It trims to code 7, the top amplitude
+code, because the detector reading of 150 mV needs it there, and at 125 C, 1.62 V the frozen
+frequency falls 1.44%, inside the specification's 1.5% by 0.06%, with the lock at an estimated
+0.711 V against the specification's 0.7 V. The lock shift of -217 mV there misses the own row
+lock_tracking's 150 mV, which CI judges at the locked corners only, and signoff/pending lists it.
+On commit 796f655, before the bias filters and the detector's trim criterion of this circuit, the
+same crossing trimmed to band 6, code 4 and drifted -0.98%. The ff crossing with high passives
+meets every trim row.
 
 Crossings
 ---------
@@ -494,7 +599,7 @@ Crossings
 crossings of process, passives, temperature and supply that the ranges allow and the locked
 corners do not hold.
 
-.. list-table:: Shortest benches at the crossings, make crossings on commit 796f655 (extracted core and bank)
+.. list-table:: Shortest benches at the crossings, make crossings on commit 2623a83 (extracted core and bank)
    :header-rows: 1
 
    * - Crossing
@@ -505,38 +610,42 @@ corners do not hold.
      - core C-V ratio
      - bank step error (%)
    * - ss, -40 C, 1.62 V, low res and cap
-     - 2.5266, 97.7
-     - 20.5, 49.9
-     - 1.757
-     - 0.125
+     - 2.5136, 95.4
+     - 23.3, 48.6
+     - 1.725
+     - 0.137
      - 3.86
      - 7.9
    * - ff, 125 C, 1.62 V, low res and cap
-     - 2.5025, 98.2
-     - 40.2, 51.1
-     - 1.716
-     - 0.156
+     - 2.4736, 96.5
+     - 23.7, 49.5
+     - 1.665
+     - 0.151
      - 4.04
      - 7.8
    * - ff, 125 C, 1.62 V, high res and cap
-     - 2.4596, 98.3
-     - 19.0, 50.6
-     - 1.829
-     - 0.131
+     - 2.4458, 96.9
+     - 39.5, 49.5
+     - 1.811
+     - 0.123
      - 4.04
      - 6.5
    * - ff, -40 C, 1.98 V, high res and cap
-     - 2.4954, 99.4
-     - 9.4, 47.9
+     - 2.4833, 98.7
+     - 32.3, 47.6
      - 1.980
-     - 0.150
+     - 0.156
      - 3.89
      - 6.5
 
-Every block works at every crossing, and every row that these benches carry is met. The longest
-start-up is 40.2 ns, at ff, 125 C, 1.62 V with low passives, and the largest current into vctrl at
-1.6 V is 248 nA, at the same crossing. The osc bench is untrimmed, so its frequency is only a
-record here.
+Every block works at every crossing, and every row that these benches carry is met except the
+untrimmed frequency. The osc bench is untrimmed, and at ff, 125 C, 1.62 V with high passives it
+gives 2.4458 GHz, below the 2.45 GHz that the specification states at the typical corner only; make
+crossings reports it as a miss of osc_typical, and it is a record here, since the trim moves the
+band. The longest start-up is 39.5 ns, at ff, 125 C, 1.62 V with high passives, and the largest
+current into vctrl at 1.6 V is 224 nA, at ff, 125 C, 1.62 V with low passives. M1's gate peaks at
+2.02 V above vss at ff, -40 C, 1.98 V with high passives in the untrimmed osc bench (band 5,
+code 4), over the 1.98 V of the open core stress item (section Core stress).
 
 Mismatch
 --------
