@@ -654,27 +654,36 @@ The duty row runs ten fixed-seed mismatch samples at typical in CI. ``make misma
 trim at typical over ten fixed seeds, which vary the varactor against its replica, the bank's
 units and the sink, and lists each run's figures at its worst point (125 C, 1.62 V).
 
-.. list-table:: Trim at typical, 125 C, 1.62 V over ten mismatch samples, make mismatch on commit 796f655
+.. list-table:: Trim at typical over ten mismatch samples, make mismatch on commit 2623a83 (extracted core and bank)
    :header-rows: 1
 
    * - Figure
      - Without mismatch
      - Over the ten samples
    * - band, amplitude code
-     - 5, 3
-     - 4 to 5, 3 to 4
-   * - lock (V)
-     - 0.789
-     - 0.787 to 0.879 (sigma 0.036)
-   * - lock shift from the trim (mV)
-     - -100
-     - -103 to -54 (sigma 19)
-   * - drift (%)
-     - -0.72
-     - -0.77 to -0.59 (sigma 0.06)
+     - 4, 4
+     - 4, 4 to 5
+   * - trim's lock at 27 C, 1.8 V (V)
+     - 0.907
+     - 0.904 to 0.916 (sigma 0.004)
+   * - lock at 125 C, 1.62 V (V)
+     - 0.801
+     - 0.797 to 0.807 (sigma 0.004)
+   * - lock shift at 125 C, 1.62 V (mV)
+     - -106
+     - -115 to -106 (sigma 3)
+   * - drift at 125 C, 1.62 V (%)
+     - -0.92
+     - -0.98 to -0.91 (sigma 0.025)
+   * - drift at -40 C, 1.98 V (%)
+     - +0.55
+     - +0.53 to +0.58 (sigma 0.018)
 
-Mismatch moves the trimmed band, and with it the lock, but no sample leaves the rows, and the
-drift stays within 0.8%.
+Every sample trims to band 4, and three of the ten take amplitude code 5, whose larger swing shifts
+the lock at 125 C, 1.62 V by about 5 mV more. No sample leaves the trim rows, and the drift stays
+within 1.0%. The lock at 125 C, 1.62 V is, in every sample, the last secant estimate of the
+point's three simulations. On commit 796f655, before the bias filters and with the nearest-band
+trim, the samples spread over bands 4 and 5 and the lock over 0.787 to 0.879 V.
 
 Model
 -----
