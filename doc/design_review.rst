@@ -193,8 +193,9 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - The sink legs take their gate through 1 Mohm and 10 pF, and vb reaches Rb through 200 kohm
        and 10 pF. The model's estimate counts the sink current's and vb's noise at 1 MHz through
        its own pushing figures.
-     - model bench (phase_noise at every corner), planted fault vb_filter_bypassed, which must
-       fail phase_noise.
+     - model bench (phase_noise at every corner). The planted fault vb_filter_bypassed, written to
+       fail phase_noise, moved it to -96.7 dBc/Hz at ss, -40 C on the first filters; on the final
+       circuit it reaches only -100.08 dBc/Hz (ff, 125 C) and is a listed miss in signoff/pending.
    * - S10
      - The phase-noise estimate left out the noise that vg puts on node B through Cb, the largest
        term: about -93 dBc/Hz at 1 MHz at typical and -88 dBc/Hz at ff, -40 C with every path
@@ -206,7 +207,8 @@ failing case, its severity, the fix or the reason for none, and the test or run 
        lies between -104.9 and -110.0 dBc/Hz at the five corners (design document, section Noise
        paths into the tank).
      - model bench (phase_noise at every corner, the ports' pushing and shares printed), make tones,
-       planted fault vb_filter_bypassed, which must fail phase_noise.
+       planted fault precharge_polarity (the filters' bypass switches closed for good after the
+       precharge), which must fail phase_noise; vb_filter_bypassed no longer fails it (row S9).
    * - S11
      - vw's noise, 64 to 115 nV/rtHz at 1 MHz, was not counted either.
      - high

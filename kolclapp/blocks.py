@@ -382,38 +382,13 @@ NOISE_GROUPS = (
 )
 
 
-def noise_groups(path):
-    """Squared noise density (V^2/Hz) across the coil pins, by group and in total."""
-    if not path.is_file():
-        raise ModelError(f"{path}: not written")
-    values = {}
-    for line in path.read_text().splitlines():
-        found = re.match(r"^\s*(onoise\S*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if found:
-            values[found.group(1)] = float(found.group(2))
-    total = values.get("onoise_spectrum")
-    if total is None:
-        raise ModelError(f"{path}: no onoise_spectrum")
-    groups = {}
-    for key, value in values.items():
-        # whole-device entries only: onoise.m.NAME for transistors, onoise_r.NAME for resistors
-        if key.startswith("onoise.m."):
-            device = key[len("onoise.m."):]
-            if device.endswith(".1overf") or re.search(r"\.(id|igb|igd|igs|rb\w*|rd|rg|rs)$", device):
-                continue
-        elif key.startswith("onoise_r.") and not re.search(r"_(1overf|thermal)$", key):
-            device = key[len("onoise_r."):]
-        else:
-            continue
-        group = next((label for label, pattern in NOISE_GROUPS if pattern.search(device)), "other")
-        groups[group] = groups.get(group, 0.0) + value ** 2
-    if not groups:
-        raise ModelError(f"{path}: no device noise")
-    return groups, total ** 2
+def noise_densities(path, others):
+    """Each whole device's output noise density (V/rtHz) in a .noise print, and the total.
 
-
-def device_noise(path):
-    """Squared noise density of the output by device, bench devices included, and in total."""
+    Transistors are read from onoise.m.NAME; every other device from the keys
+    that start with others (onoise_r. for the resistors, onoise_ for every
+    device and bench source).
+    """
     if not path.is_file():
         raise ModelError(f"{path}: not written")
     values = {}
@@ -426,18 +401,35 @@ def device_noise(path):
         raise ModelError(f"{path}: no onoise_spectrum")
     devices = {}
     for key, value in values.items():
+        # whole-device entries only, not their flicker, thermal or terminal parts
         if key.startswith("onoise.m."):
             device = key[len("onoise.m."):]
             if device.endswith(".1overf") or re.search(r"\.(id|igb|igd|igs|rb\w*|rd|rg|rs)$", device):
                 continue
-        elif key.startswith("onoise_") and key != "onoise_spectrum" and not re.search(r"_(1overf|thermal)$", key):
-            device = key[len("onoise_"):]
+        elif key.startswith(others) and key != "onoise_spectrum" and not re.search(r"_(1overf|thermal)$", key):
+            device = key[len(others):]
         else:
             continue
-        devices[device] = value ** 2
+        devices[device] = value
     if not devices:
         raise ModelError(f"{path}: no device noise")
-    return devices, total ** 2
+    return devices, total
+
+
+def noise_groups(path):
+    """Squared noise density (V^2/Hz) across the coil pins, by group and in total."""
+    devices, total = noise_densities(path, "onoise_r.")
+    groups = {}
+    for device, value in devices.items():
+        group = next((label for label, pattern in NOISE_GROUPS if pattern.search(device)), "other")
+        groups[group] = groups.get(group, 0.0) + value ** 2
+    return groups, total ** 2
+
+
+def device_noise(path):
+    """Squared noise density of the output by device, bench devices included, and in total."""
+    devices, total = noise_densities(path, "onoise_")
+    return {device: value ** 2 for device, value in devices.items()}, total ** 2
 
 
 def probe_cell(top_text, bias_text):
