@@ -400,3 +400,14 @@ Bank stress 1.981 V after the band-edge detectors
    fault. Fix: 0.5 pF MIM from each band pin to vss in the bias block; the bankstress bench then
    read 1.9802 V (printed 1.980 V, the bench's 1 mV step) at that corner (signoff sim on the tree
    of the fix).
+
+Planted vb fault no longer caught
+   The CI run of commit 7004d23 found that the planted fault vb_filter_bypassed (the varactor
+   replica driving vb ahead of its 200 kohm and 40 pF filter) no longer fails phase_noise. Since
+   pbias and wpb are filtered, the replica's own noise is smaller, and on a scratch copy of commit
+   2623a83 with the patch the model bench gave -100.08 dBc/Hz at ff, 125 C, 1.98 V, 4.8 dB worse
+   than without it and 0.08 dB inside the specification's -100 dBc/Hz. The fault stays in as a
+   listed miss in signoff/pending. The model-moving fault that phase_noise catches is now
+   precharge_polarity, the filters' bypass switches driven from preb instead of pre, which closes
+   them for good once the precharge ends; on a scratch copy the model bench gave -90.5 dBc/Hz at
+   typical.
