@@ -28,55 +28,61 @@ production trim runs on it as well as on the transistors. doc/datasheet.rst is t
 
 ## Results
 
-Figures from the CI run of commit 8b9093e (`.ci/run` on a fresh clone with an empty HOME and
-../shared beside it, `signoff run` on every configuration). Transistor rows simulate the extracted
-core and bank, with the bias, the buffer, the detector and the top cell as schematics ("extracted"
-below). Model rows come from the Python model, built from block simulations at the same corner.
-The worst value is over the row's corners, its trim points or its ten mismatch samples. The
-datasheet (doc/datasheet.rst) gives every row with its range.
+Figures from the CI run of commit 6f28b49 (`.ci/run` on a fresh clone with an empty HOME and
+../shared beside it, `signoff run` on every configuration). Later commits change only documents
+and signoff/pending. Transistor rows simulate the extracted core and bank, with the bias, the
+buffer, the detector and the top cell as schematics ("extracted" below). Model rows come from the
+Python model, built from block simulations at the same corner. The worst value is over the row's
+corners, its trim points or its ten mismatch samples. The datasheet (doc/datasheet.rst) gives every
+row with its range.
 
 | Row | Specification's limit | Result, worst over its corners | Source |
 |---|---|---|---|
-| osc_typical | 2.45 to 2.55 GHz at typical | 2.498 GHz | extracted |
-| osc_swing | at least 90% of vdd, held levels | 97.3% (ss, 125 C) | extracted |
-| trim_lock_* | 0.7 to 1.1 V after trim | 0.812 to 0.976 V over 12 points | extracted, trim on transistors |
-| drift_* | within 1.5% | -0.87% to +0.64% over 12 points | extracted, trim on transistors |
-| tune_band0 | at least 4% | 12.0% (ss, 125 C) | extracted |
-| tune_band7 | at least 4% | 7.3% (ss, 125 C) | extracted |
-| tune_band8 | at least 4% | 6.8% (ss, 125 C) | extracted |
+| osc_typical | 2.45 to 2.55 GHz at typical | 2.488 GHz | extracted |
+| osc_swing | at least 90% of vdd, held levels | 95.5% (ss, 125 C) | extracted |
+| trim_lock_* | 0.7 to 1.1 V after trim | 0.787 to 0.959 V over 12 points | extracted, trim on transistors |
+| drift_* | within 1.5% | -1.14% to +0.70% over 12 points | extracted, trim on transistors |
+| tune_band0 | at least 4% | 12.2% (ss, -40 C) | extracted |
+| tune_band7 | at least 4% | 7.4% (ss, 125 C) | extracted |
+| tune_band8 | at least 4% | 6.9% (ss, 125 C) | extracted |
 | tune_band15 | at least 4% | 4.7% (ss, 125 C) | extracted |
 | band_overlap | at least 30% | 97.1% (ss, 125 C) | extracted |
-| startup | at most 100 ns | 14.5 ns (ss, 125 C) | extracted |
-| duty | 45 to 55% | 47.9% to 50.5% | extracted |
-| duty_mismatch | 45 to 55% over 10 samples | 48.8% to 49.2% | extracted, mismatch |
-| supply_current | at most 8 mA at typical, code 7 | 4.96 mA | extracted core and bank, schematic bias and buffer |
-| phase_noise | at most -100 dBc/Hz at 1 MHz | -104.8 dBc/Hz (ff, -40 C) | model, estimate |
-| phase_noise_typical (stretch) | at most -106 dBc/Hz at 1 MHz | -112.1 dBc/Hz | model, estimate |
-| model_agreement | within 1% | 0.43% (band 15) | model against transistors |
-| model_trim_lock, model_lock_* (own) | 0.7 to 1.1 V | 0.793 to 0.987 V over 5 corners and 12 points | model |
-| model_drift, model_drift_* (own) | within 1.5% | -0.91% to +0.94% | model |
+| startup | at most 100 ns | 39.7 ns (ss, 125 C) | extracted |
+| duty | 45 to 55% | 47.5% to 49.1% | extracted |
+| duty_mismatch | 45 to 55% over 10 samples | 47.9% to 48.5% | extracted, mismatch |
+| supply_current | at most 8 mA at typical, code 7 | 5.11 mA | extracted core and bank, schematic bias and buffer |
+| phase_noise | at most -100 dBc/Hz at 1 MHz | -104.8 dBc/Hz (ff, 125 C) | model, estimate, every port counted |
+| phase_noise_typical (stretch) | at most -106 dBc/Hz at 1 MHz | -107.6 dBc/Hz | model, estimate |
+| model_agreement | within 1% | 0.55% | model against transistors |
+| model_trim_lock, model_lock_* (own) | 0.7 to 1.1 V | 0.826 to 0.962 V over 5 corners and 12 points | model |
+| model_drift, model_drift_* (own) | within 1.5% | -1.02% to +0.63% | model |
 | clk_low_without_iref (own) | clk within 10% of vss | 0.02% (ff, 125 C) | extracted |
 | tune_monotonic (own) | no rising 0.1 V step | 0 rising steps | extracted |
-| lock_tracking_* (own) | lock shift within 150 mV | -101 to +41 mV over 12 points | extracted, trim on transistors |
-| bank_stress (own) | at most 1.98 V across any bank device | 1.980 V, the pin level at 1.98 V (ff) | extracted |
-| well_forward_bias (own) | at most 0.2 V at vctrl 1.6 V, 1.62 V | 0.173 V (ff, -40 C) | extracted |
+| lock_tracking_* (own) | lock shift within 150 mV | -122 to +42 mV over 12 points | extracted, trim on transistors |
+| bank_stress (own) | at most 1.98 V across any bank device | 1.980 V, the pin level at 1.98 V (ff, -40 C) | extracted |
+| core_stress (own) | at most 1.98 V across any core device | 2.08 to 2.28 V, open | extracted |
+| well_forward_bias (own) | at most 0.2 V at vctrl 1.6 V, 1.62 V | 0.181 V (ff, -40 C) | extracted |
+| powerup_* (own) | full swing within 5 us, within 0.1% by 20 us, no stay at mid-rail over 300 ps | 1.95 us, 3.15 us, 182 ps (ss, -40 C) | extracted |
+| powerup_late_* (own) | the same from en raised at 3 us | 0.038 us, 0.135 us, 48 ps (ss, -40 C) | extracted |
 | detector_monotonic (own) | reading never falls with swing | 0 falling steps | detector schematic |
 | detector_settle (own) | at most 20 ns | 14.4 ns (ss, 125 C) | detector schematic |
 | buffer_least_input (own) | at most 0.18 Vpp | 0.173 Vpp (ss, -40 C) | buffer schematic |
-| core_cv_ratio (core's own) | at least 3.5 | 3.89 to 4.02 | extracted core |
-| bank_step_error (bank's own) | at most 25% | 6.5% to 7.9% | extracted bank |
+| core_cv_ratio (core's own) | at least 3.5 | CORE_CV | extracted core |
+| bank_step_error (bank's own) | at most 25% | BANK_STEP | extracted bank |
 
-All three configurations end SIGNOFF PASS. In signoff/kolclapp.toml both planted circuit faults
-are caught: the bank's logic rail tied to vdd by bank_stress, and the vb filter bypassed (the
-varactor replica driving vb ahead of its filter) by phase_noise, which it moves to -96.7 dBc/Hz at
-ss, -40 C. signoff/kolclapp_core.toml and signoff/kolclapp_bank.toml pass DRC in KLayout and
-Magic, LVS and extraction, and the core's planted layout fault (the vctrl spine too close to Ce's
-MIM) is caught by DRC. The core is 5587 um2 and the bank 4994 um2.
+signoff/kolclapp.toml ends SIGNOFF_KOLCLAPP. The planted circuit faults bank_rail_on_vdd (the
+bank's logic rail tied to vdd) and precharge_polarity (the filters' bypass switches closed for good
+after the precharge) are caught by bank_stress and phase_noise. The planted fault
+vb_filter_bypassed (the varactor replica driving vb ahead of its filter) moves phase_noise to
+-100.08 dBc/Hz at ff, 125 C, 1.98 V, 0.08 dB inside the limit, and is no longer caught; signoff/pending
+lists it. signoff/kolclapp_core.toml and signoff/kolclapp_bank.toml pass DRC in KLayout and Magic,
+LVS and extraction, and the core's planted layout fault (the vctrl spine too close to Ce's MIM) is
+caught by DRC. The core is 5587 um2 and the bank 4994 um2.
 
 The own row core_stress (at most 1.98 V across any two terminals of any core device at amplitude
-code 7, bands 0 and 15, control 0.2 and 1.6 V) came after that run and is open. M1's gate reaches
-2.19 to 2.33 V against vss, and the chip's supply 2.011 V at the 1.98 V corners (signoff sim on
-commit fdcec78). signoff/pending lists it, and the design notes record three attempts.
+code 7, bands 0 and 15, control 0.2 and 1.6 V) is open. M1's gate reaches 2.08 to 2.28 V against
+vss over the five corners in this run. signoff/pending lists it, and the design notes record three
+attempts.
 
 ## Use
 
