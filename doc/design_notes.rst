@@ -407,7 +407,11 @@ Planted vb fault no longer caught
    pbias and wpb are filtered, the replica's own noise is smaller, and on a scratch copy of commit
    2623a83 with the patch the model bench gave -100.08 dBc/Hz at ff, 125 C, 1.98 V, 4.8 dB worse
    than without it and 0.08 dB inside the specification's -100 dBc/Hz. The fault stays in as a
-   listed miss in signoff/pending. The model-moving fault that phase_noise catches is now
-   precharge_polarity, the filters' bypass switches driven from preb instead of pre, which closes
-   them for good once the precharge ends; on a scratch copy the model bench gave -90.5 dBc/Hz at
-   typical.
+   listed miss in signoff/pending. The model-moving fault for phase_noise is now
+   pbias_filter_skipped, every pmos feed's gate taken from pbias ahead of its filter. A first
+   choice, precharge_polarity (the filters' bypass switches driven from preb instead of pre, so
+   that they close for good once the precharge ends), gave -90.5, -89.4 and -95.1 dBc/Hz at tt,
+   ss, -40 C and ss, 125 C in the CI run of commit 6f28b49, but at both ff corners the model
+   bench's gate-port transients ran about 30 times slower with the switches closed, the bench
+   timed out, and signoff counted the row as not measured, so the fault was not caught. It was
+   replaced by the pbias slip, which adds no switch to the transients.

@@ -207,8 +207,8 @@ failing case, its severity, the fix or the reason for none, and the test or run 
        lies between -104.9 and -110.0 dBc/Hz at the five corners (design document, section Noise
        paths into the tank).
      - model bench (phase_noise at every corner, the ports' pushing and shares printed), make tones,
-       planted fault precharge_polarity (the filters' bypass switches closed for good after the
-       precharge), which must fail phase_noise; vb_filter_bypassed no longer fails it (row S9).
+       planted fault pbias_filter_skipped (every pmos feed's gate taken ahead of pbias's filter),
+       which must fail phase_noise; vb_filter_bypassed no longer fails it (row S9).
    * - S11
      - vw's noise, 64 to 115 nV/rtHz at 1 MHz, was not counted either.
      - high
