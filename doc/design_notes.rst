@@ -414,4 +414,5 @@ Planted vb fault no longer caught
    ss, -40 C and ss, 125 C in the CI run of commit 6f28b49, but at both ff corners the model
    bench's gate-port transients ran about 30 times slower with the switches closed, the bench
    timed out, and signoff counted the row as not measured, so the fault was not caught. It was
-   replaced by the pbias slip, which adds no switch to the transients.
+   replaced in signoff/kolclapp.toml by the pbias slip, which adds no switch to the transients;
+   the patch stays in tests/faults and signoff/pending lists it as a miss.
