@@ -119,13 +119,15 @@ the least swing that the buffer needs at its worst corner.
 Performance
 -----------
 
-Every figure below comes from the CI run of commit 8b9093e (``.ci/run`` on a fresh clone with
-an empty HOME, ``signoff run`` on every configuration, which ended SIGNOFF PASS on all three).
+Every figure below comes from the CI run of commit 8020f48 (``.ci/run`` on a fresh clone with
+an empty HOME and ../shared beside it, ``signoff run`` on every configuration, FINAL_RESULT).
 Transistor rows simulate the extracted netlists of the drawn core and band bank, with the bias,
 the buffer, the detector and the top cell as schematics. Model rows come from the Python model,
 whose parameters come from block simulations at the same corner. Phase noise is an estimate:
-ngspice has no periodic noise analysis, so the model takes the device noise of ``.noise`` at the
-operating point (section Model of the design document). The corners are tt at 27 C and 1.8 V, ss
+ngspice has no periodic noise analysis, so the model takes the device noise of one ``.noise`` of
+the whole macro at the operating point, on every port that moves the frequency, each weighted by
+its pushing figure (section Model of the design document). The model tables below give each
+port's pushing and share at every corner. The corners are tt at 27 C and 1.8 V, ss
 at -40 C and 125 C with 1.62 V and high resistance and capacitance, and ff at -40 C and 125 C with
 1.98 V and low resistance and capacitance. Trim rows run at the four temperature and supply
 extremes of one corner of each process.
@@ -157,6 +159,13 @@ detectors' delays, the 0.5 pF on each band pin and the bias's own decoupling (ab
 
 Curves
 ------
+
+These curves were drawn by make datasheet-plots from the CI run of commit 8b9093e, before the bias
+filters, the precharge and the whole-macro noise, and were not drawn again for this circuit: the
+model's tuning sweep that the target needs did not finish in this step (beside a CI run it reached
+band 7 of 16 in 60 minutes, signoff sim on commit 6f28b49). The performance table above supersedes
+them: phase noise at 1 MHz now lies between -104.8 and -110.0 dBc/Hz over the corners, and the
+frozen drift at 125 C, 1.62 V between -0.92 and -1.14%. signoff/pending lists the curves.
 
 Frequency against control for every band at typical, at amplitude code 4. The lines are the
 model (the tuning sweep of make datasheet-plots, run by signoff sim at tt on the tree of commit
@@ -214,7 +223,7 @@ Limitations
 - The bias, the buffer, the detector and the top cell are schematics with estimated wire loads,
   and wire resistance is not extracted.
 - M1's gate exceeds the specification's 1.98 V against vss at band 15 and control 1.6 V. At code 7
-  it peaks at CORE_STRESS_RANGE over the five corners (core_stress row, CI_RUN). The trim takes
+  it peaks at 2.08 to 2.28 V over the five corners (core_stress row, CI runs of commits 6f28b49 and 8020f48). The trim takes
   codes 4 and 5 at the locked corners and code 7 at ss with low passives (make crossings); at code
   4 the gate peaked at 2.06 to 2.19 V on commit fdcec78, before the bias filters, and was not run
   again. At the 1.98 V corners the chip's supply peaks at about 2.01 V on its ripple. The row
