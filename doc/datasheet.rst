@@ -120,7 +120,7 @@ Performance
 -----------
 
 Every figure below comes from the CI run of commit 8020f48 (``.ci/run`` on a fresh clone with
-an empty HOME and ../shared beside it, ``signoff run`` on every configuration, FINAL_RESULT).
+an empty HOME and ../shared beside it, ``signoff run`` on every configuration; its spec stage ended OPEN on core_stress alone).
 Transistor rows simulate the extracted netlists of the drawn core and band bank, with the bias,
 the buffer, the detector and the top cell as schematics. Model rows come from the Python model,
 whose parameters come from block simulations at the same corner. Phase noise is an estimate:

@@ -28,9 +28,9 @@ production trim runs on it as well as on the transistors. doc/datasheet.rst is t
 
 ## Results
 
-Figures from the CI run of commit 6f28b49 (`.ci/run` on a fresh clone with an empty HOME and
-../shared beside it, `signoff run` on every configuration). Later commits change only documents
-and signoff/pending. Transistor rows simulate the extracted core and bank, with the bias, the
+Figures from the `spec` stage of the CI run of commit 8020f48 (`.ci/run` on a fresh clone with an
+empty HOME and ../shared beside it), which gave the same figures as the CI run of commit 6f28b49 on
+the same circuits and benches. Later commits change only documents and signoff/pending. Transistor rows simulate the extracted core and bank, with the bias, the
 buffer, the detector and the top cell as schematics ("extracted" below). Model rows come from the
 Python model, built from block simulations at the same corner. The worst value is over the row's
 corners, its trim points or its ten mismatch samples. The datasheet (doc/datasheet.rst) gives every
@@ -67,12 +67,13 @@ row with its range.
 | detector_monotonic (own) | reading never falls with swing | 0 falling steps | detector schematic |
 | detector_settle (own) | at most 20 ns | 14.4 ns (ss, 125 C) | detector schematic |
 | buffer_least_input (own) | at most 0.18 Vpp | 0.173 Vpp (ss, -40 C) | buffer schematic |
-| core_cv_ratio (core's own) | at least 3.5 | CORE_CV | extracted core |
-| bank_step_error (bank's own) | at most 25% | BANK_STEP | extracted bank |
+| core_cv_ratio (core's own) | at least 3.5 | 3.89 to 4.02 (CI run of commit 8b9093e; the core has not changed since) | extracted core |
+| bank_step_error (bank's own) | at most 25% | 6.5% to 7.9% (CI run of commit 8b9093e; the bank has not changed since) | extracted bank |
 
-signoff/kolclapp.toml ends SIGNOFF_KOLCLAPP. The planted circuit faults bank_rail_on_vdd (the
-bank's logic rail tied to vdd) and precharge_polarity (the filters' bypass switches closed for good
-after the precharge) are caught by bank_stress and phase_noise. The planted fault
+In the CI run of commit 6f28b49, signoff/kolclapp.toml's spec stage ended OPEN on core_stress alone. The planted circuit faults bank_rail_on_vdd (the
+bank's logic rail tied to vdd) and pbias_filter_skipped (every pmos feed's gate taken ahead of
+pbias's filter) must be caught by bank_stress and phase_noise; bank_rail_on_vdd was caught in the
+run of 6f28b49, and pbias_filter_skipped is new in 8020f48. The planted fault
 vb_filter_bypassed (the varactor replica driving vb ahead of its filter) moves phase_noise to
 -100.08 dBc/Hz at ff, 125 C, 1.98 V, 0.08 dB inside the limit, and is no longer caught; signoff/pending
 lists it. signoff/kolclapp_core.toml and signoff/kolclapp_bank.toml pass DRC in KLayout and Magic,
@@ -117,7 +118,10 @@ time-out), with ../shared beside it, ended SIGNOFF PASS on all three configurati
 on a machine whose cores ran the trim's first transient in 37.3 s against 13.8 s on the machine of
 the run of commit ec2dee7. On the same slower machine the CI run of commit 40c0891 (the same
 circuits and benches) with nothing beside it ended SIGNOFF PASS on all three configurations in
-63 min 33 s. All are over the 30 minutes that CI aims at; signoff/pending lists it.
+63 min 33 s. On this machine the CI run of commit 6f28b49, with the model's tuning sweep and, for
+its last 16 minutes, a second CI run beside it, took 118 min 6 s, and the spec stage of the run of
+commit 8020f48, alone, 60 min 31 s. All are over the 30 minutes that CI aims at; signoff/pending
+lists it.
 
 ## Pins
 
