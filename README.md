@@ -72,8 +72,9 @@ row with its range.
 
 In the CI run of commit 6f28b49, signoff/kolclapp.toml's spec stage ended OPEN on core_stress alone. The planted circuit faults bank_rail_on_vdd (the
 bank's logic rail tied to vdd) and pbias_filter_skipped (every pmos feed's gate taken ahead of
-pbias's filter) must be caught by bank_stress and phase_noise; bank_rail_on_vdd was caught in the
-run of 6f28b49, and pbias_filter_skipped is new in 8020f48. The planted fault
+pbias's filter) are caught by bank_stress and phase_noise in the CI run of 8020f48, which ended
+SIGNOFF OPEN on kolclapp (core_stress and vb_filter_bypassed, both listed) and SIGNOFF PASS on
+kolclapp_core and kolclapp_bank, in 104 min 18 s. The planted fault
 vb_filter_bypassed (the varactor replica driving vb ahead of its filter) moves phase_noise to
 -100.08 dBc/Hz at ff, 125 C, 1.98 V, 0.08 dB inside the limit, and is no longer caught; signoff/pending
 lists it. signoff/kolclapp_core.toml and signoff/kolclapp_bank.toml pass DRC in KLayout and Magic,
