@@ -74,10 +74,6 @@ XCDD_18 vdd vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCDD_19 vdd vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * Estimated wire and plate loads
-* M1's p-well (node s) on its deep n-well (vdd), the kit's junction over the drawn 702 um2 and 110 um of
-* the well's hole in the core's layout. Magic extracts this overlap only as a fixed 0.12 fF/um2 (about
-* 0.08 pF, which stays in the extraction as well), so this diode carries the junction's bias dependence
-XDPWDN s vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=701.9 perim=110.4
 * Cb's metal 3 plate, about 6,000 um2 at 12 aF/um2 plus its edge
 CW_COILA coil_a vss 0.09p
 * Node B: routes to the coil pin, the varactor and the bank, about 200 um of wide metal
