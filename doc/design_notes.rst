@@ -333,6 +333,38 @@ M1's gate over 1.98 V at amplitude code 7
    Ce), or a swing held at the target at every band and control, with a sink of lower compliance
    for a lower vg, and at the 1.98 V corners about 100 pF of supply decoupling as well.
 
+   Two further attempts were run on commit 3ef1c17 and are not in the circuit.
+
+   4. A MIM from the gate to node s, to lower the gate's swing against node s's (scratch copies,
+      signoff sim corestress at ss, 125 C). With 0.5 pF the largest fell only from 2.281 to
+      2.244 V. With 1 pF it fell to 2.034 V, but the loop gain fell so far that band 0 at 0.2 V
+      no longer oscillated, and band 15 at 1.6 V fell from 2.25 to 2.00 GHz.
+   5. M1 in a deep n-well on vdd with its body on node s (commit 2939b90: the core's layout drew
+      the deep n-well, its n-well ring and n-tap on the supply spine, and a substrate tap to the
+      decoupling plate; Ce went from 16 to 19 um a side for the frequency, and the kit's p-well
+      to deep n-well diode over the drawn 702 um2 stood at the top level). The oxide then sees
+      only vgs and vgd, and the drain's junction lies between vdd and node s. The core stress
+      bench read 1.661, 1.800, 1.536, 1.790 and 1.688 V at tt, ss -40 C, ss 125 C, ff -40 C and
+      ff 125 C, M1's own largest 1.08 to 1.69 V, and the osc bench 2.513 GHz at typical (signoff
+      sim on the tree of 2939b90). Its CI run (fresh clone, ../shared beside it, with a settle
+      run and a power-up run beside it, ended by me after 76 minutes) showed the costs. The frozen trim drifted more: at
+      typical +0.48, +1.05 and -1.34% at -40 C 1.62 V, -40 C 1.98 V and 125 C 1.62 V, against
+      +0.11, +0.55 and -0.92% with the body on vss, and at ss -1.32% at 125 C, 1.62 V, which
+      leaves the 1.5% row little margin; the trim at ff (-1.14% there with the body on vss) had
+      not reached its frozen points when the run was ended. The junctions now on node s rise with
+      temperature (the kit's pw2dn junction by about 16% from 27 to 125 C), which by the
+      frequency's slope against Ce accounts for roughly half of the extra fall at 125 C (an
+      estimate, not a run). The trim also needed code 7 at ss (code 6 read 147.2 mV), since the
+      larger Ce lowered node s's swing. And the kit's diode subcircuit made the transients 2.3
+      times slower (startup bench at ss, 125 C: 184 s, against 82 s without the diode and 78 s
+      for the circuit as drawn, run side by side), so the bands bench at ss, 125 C timed out at
+      60 minutes with 48 of its 60 runs done. Commit 93fdb83 took the change back out.
+
+   The deep n-well is the cure that meets the row. It needs vb's temperature slope re-tuned
+   against the drift that the body on node s brings, a faster form of the p-well junction that
+   keeps its bias and temperature dependence, and Ce chosen for the trim's swing as well as the
+   frequency.
+
 Start-up lost after the sink's bottoms grew
    To cut the sink current's flicker noise the bottoms went from L = 0.25 um to 0.5 um at twice
    the width, four times the gate area. The startup bench (en from a long low state) then failed
