@@ -230,8 +230,9 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - Not fixed. The own row core_stress judges every core device at code 7, bands 0 and 15,
        control 0.2 and 1.6 V; three attempts (vg lower, fewer units at the top codes, both) and two
        more (a gate-to-source MIM, and M1 in a deep n-well with its body on node s, which met the
-       row but cost trim drift and simulation time and was taken back out) are in the design notes, and the row stays open in signoff/pending with its best figure. The
-       gate swings hardest at high control and high band, where node B's capacitance is largest.
+       row but cost trim drift and simulation time and was taken back out) are in the design
+       notes, and the row stays open in signoff/pending with its best figure. The gate swings
+       hardest at high control and high band, where node B's capacitance is largest.
      - corestress bench (own row core_stress, open).
    * - S18
      - A band change disturbed the tank for microseconds, through the vb filter's slow mode.

@@ -29,8 +29,9 @@ production trim runs on it as well as on the transistors. doc/datasheet.rst is t
 ## Results
 
 Figures from the `spec` stage of the CI run of commit 8020f48 (`.ci/run` on a fresh clone with an
-empty HOME and ../shared beside it), which gave the same figures as the CI run of commit 6f28b49 on
-the same circuits and benches. Later commits change only documents and signoff/pending. Transistor rows simulate the extracted core and bank, with the bias, the
+empty HOME and ../shared beside it), which gave the same figures as the CI runs of commits 6f28b49
+and 50df0a4 on the same circuits and benches (commit 2939b90 changed the core and commit 93fdb83
+took the change back out). Later commits change only documents. Transistor rows simulate the extracted core and bank, with the bias, the
 buffer, the detector and the top cell as schematics ("extracted" below). Model rows come from the
 Python model, built from block simulations at the same corner. The worst value is over the row's
 corners, its trim points or its ten mismatch samples. The datasheet (doc/datasheet.rst) gives every
@@ -72,9 +73,9 @@ row with its range.
 
 In the CI run of commit 6f28b49, signoff/kolclapp.toml's spec stage ended OPEN on core_stress alone. The planted circuit faults bank_rail_on_vdd (the
 bank's logic rail tied to vdd) and pbias_filter_skipped (every pmos feed's gate taken ahead of
-pbias's filter) are caught by bank_stress and phase_noise in the CI run of 8020f48, which ended
-SIGNOFF OPEN on kolclapp (core_stress and vb_filter_bypassed, both listed) and SIGNOFF PASS on
-kolclapp_core and kolclapp_bank, in 104 min 18 s. The planted fault
+pbias's filter) are caught by bank_stress and phase_noise in the CI runs of 8020f48 and 50df0a4,
+which ended SIGNOFF OPEN on kolclapp (core_stress and vb_filter_bypassed, both listed) and SIGNOFF
+PASS on kolclapp_core and kolclapp_bank, in 104 min 18 s and 102 min 18 s. The planted fault
 vb_filter_bypassed (the varactor replica driving vb ahead of its filter) moves phase_noise to
 -100.08 dBc/Hz at ff, 125 C, 1.98 V, 0.08 dB inside the limit, and is no longer caught; signoff/pending
 lists it. signoff/kolclapp_core.toml and signoff/kolclapp_bank.toml pass DRC in KLayout and Magic,
@@ -122,7 +123,8 @@ the run of commit ec2dee7. On the same slower machine the CI run of commit 40c08
 circuits and benches) with nothing beside it ended SIGNOFF PASS on all three configurations in
 63 min 33 s. On this machine the CI run of commit 6f28b49, with the model's tuning sweep and, for
 its last 16 minutes, a second CI run beside it, took 118 min 6 s, and the spec stage of the run of
-commit 8020f48, alone, 60 min 31 s. All are over the 30 minutes that CI aims at; signoff/pending
+commit 8020f48, alone, 60 min 31 s. The CI run of commit 50df0a4, with nothing beside it, took
+102 min 18 s (spec stage 3526 s, the three planted faults 2555 s). All are over the 30 minutes that CI aims at; signoff/pending
 lists it.
 
 ## Pins
