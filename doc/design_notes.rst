@@ -346,21 +346,23 @@ M1's gate over 1.98 V at amplitude code 7
       only vgs and vgd, and the drain's junction lies between vdd and node s. The core stress
       bench read 1.661, 1.800, 1.536, 1.790 and 1.688 V at tt, ss -40 C, ss 125 C, ff -40 C and
       ff 125 C, M1's own largest 1.08 to 1.69 V, and the osc bench 2.513 GHz at typical (signoff
-      sim on the tree of 2939b90). Its CI run (fresh clone, ../shared beside it, with a settle
-      run and a power-up run beside it, ended by me after 76 minutes) showed the costs. The frozen trim drifted more: at
-      typical +0.48, +1.05 and -1.34% at -40 C 1.62 V, -40 C 1.98 V and 125 C 1.62 V, against
+      sim on the tree of 2939b90, extracted core and bank). The first draw left the core's
+      substrate untied, since M1's taps had been its only substrate tie; the substrate tap came
+      from Magic's untied_substrate net. Its CI run (fresh clone, ../shared beside it, with a
+      settle run and a power-up run beside it, ended after 76 minutes) showed the costs. The
+      frozen trim drifted more: at typical +0.48, +1.05 and -1.34% at -40 C 1.62 V, -40 C 1.98 V and 125 C 1.62 V, against
       +0.11, +0.55 and -0.92% with the body on vss, and at ss -1.32% at 125 C, 1.62 V, which
       leaves the 1.5% row little margin; the trim at ff (-1.14% there with the body on vss) had
       not reached its frozen points when the run was ended. The junctions now on node s rise with
-      temperature (the kit's pw2dn junction by about 16% from 27 to 125 C), which by the
+      temperature (the kit's pw2dn model, cta 0.0016/K, by about 16% from 27 to 125 C), which by the
       frequency's slope against Ce accounts for roughly half of the extra fall at 125 C (an
       estimate, not a run). The trim also needed code 7 at ss (code 6 read 147.2 mV), since the
       larger Ce lowered node s's swing. And the kit's diode subcircuit made the transients 2.3
       times slower (startup bench at ss, 125 C: 184 s, against 82 s without the diode and 78 s
-      for the circuit as drawn, run side by side), so the bands bench at ss, 125 C timed out at
-      60 minutes with 48 of its 60 runs done. Commit 93fdb83 took the change back out.
+      for the circuit as drawn, run side by side), and with that and the runs beside it the bands
+      bench at ss, 125 C timed out at 60 minutes with 48 of its 60 runs done. Commit 93fdb83 took the change back out.
 
-   The deep n-well is the cure that meets the row. It needs vb's temperature slope re-tuned
+   The deep n-well is the one cure here that met the row. It needs vb's temperature slope re-tuned
    against the drift that the body on node s brings, a faster form of the p-well junction that
    keeps its bias and temperature dependence, and Ce chosen for the trim's swing as well as the
    frequency.

@@ -85,8 +85,9 @@ caught by DRC. The core is 5587 um2 and the bank 4994 um2.
 The own row core_stress (at most 1.98 V across any two terminals of any core device at amplitude
 code 7, bands 0 and 15, control 0.2 and 1.6 V) is open. M1's gate reaches 2.08 to 2.28 V against
 vss over the five corners in this run. signoff/pending lists it, and the design notes record five
-attempts; the last, M1 in a deep n-well with its body on node s, met the row but was taken back
-out for the trim's drift and the simulation time that it cost.
+attempts; the last, M1 in a deep n-well with its body on node s, met the row at 1.54 to 1.80 V
+(signoff sim on commit 2939b90, extracted core and bank) but was taken back out for the trim's
+drift and the simulation time that it cost.
 
 ## Use
 
