@@ -74,18 +74,6 @@ XCDD_18 vdd vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCDD_19 vdd vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * Estimated wire and plate loads
-* M1's p-well (node s) on its deep n-well (vdd), the kit's junction over the drawn 702 um2 and 110 um of
-* the well's hole in the core's layout. Magic extracts this overlap only as a fixed 0.12 fF/um2 (about
-* 0.08 pF, which stays in the extraction as well), so this diode carries the junction's bias dependence.
-* The model card is the kit's sky130_fd_pr__model__parasitic__diode_pw2dn (its corner parameters
-* sw_pw_dnw_cj and sw_func_pw_dnw_cj included) with its series resistance left out: the kit's
-* 900e-12 ohm m2 puts an internal node behind a fraction of an ohm, which made every transient 2.3
-* times slower, while capacitance and loss at 2.5 GHz agree to five digits at 0.3, 0.8 and 1.2 V
-.model kolclapp_pw2dn d level=3 tlevc=1 area=1e12 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
-+ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 cta=0.0016157 ctp=0.0008
-+ tpb=0.0025003 tphp=0.001675 js=1.4693e-017 jsw=7.41e-018 n=1.0791 rs=0 ik={2.08e-009/1e-12}
-+ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 eg=1.17 xti=3.0 tref=30
-DPWDN s vdd kolclapp_pw2dn area=701.9 pj=110.4
 * Cb's metal 3 plate, about 6,000 um2 at 12 aF/um2 plus its edge
 CW_COILA coil_a vss 0.09p
 * Node B: routes to the coil pin, the varactor and the bank, about 200 um of wide metal

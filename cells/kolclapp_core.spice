@@ -2,25 +2,20 @@
 .subckt kolclapp_core vdd vss g s b vctrl vw
 
 * M1, 480 um at L = 0.5 um as eight 60 um slices of 6 um fingers
-* L = 0.5 um and the narrow width give the most Rneg per mA with Cp counted.
+* L = 0.5 um and the narrow width give the most Rneg per mA with Cp and gmb counted.
 * Slices keep the kit's per-instance body resistors realistic
-* The body is node s: M1 sits in a p-well inside a deep n-well on vdd. With the body on vss the gate
-* peaked 2.08 to 2.28 V above it at amplitude code 7, over the oxide's 1.98 V; on node s the oxide sees
-* only vgs and vgd, and the body effect that raised vgs and loaded node s is gone
-XM1_0 vdd g s s sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-XM1_1 vdd g s s sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-XM1_2 vdd g s s sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-XM1_3 vdd g s s sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-XM1_4 vdd g s s sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-XM1_5 vdd g s s sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-XM1_6 vdd g s s sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-XM1_7 vdd g s s sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XM1_0 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XM1_1 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XM1_2 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XM1_3 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XM1_4 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XM1_5 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XM1_6 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XM1_7 vdd g s vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
 
 * Ce, top plate on the source
-* 0.75 pF of MIM. The sink, the buffer, M1's drain junction and its p-well's junction to the deep n-well
-* bring Ce to about 1.4 pF. The 19 um side keeps band 5 near 2.49 GHz at typical, where M1's source
-* junction left node s when the body moved onto it
-XCE s vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* 0.5 pF of MIM. M1's source junction, the sink and the buffer bring Ce to about 1.1 pF
+XCE s vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * Cv, inversion-mode varactor, gate on B, drain and source on vctrl, n-well on vw
 * The well sits on vw, a quiet bias near 1.48 V of its own. It is far enough above node B that the device never

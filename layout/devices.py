@@ -6,7 +6,6 @@ import klayout.db as db
 
 # GDS layer and datatype
 LAYERS = {
-    "dnwell": (64, 18),
     "nwell": (64, 20),
     "diff": (65, 20),
     "tap": (65, 44),

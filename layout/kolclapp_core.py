@@ -29,7 +29,7 @@ CV_ROW_GAP = 3.0
 CV_OUTER_BUS = 1.85
 
 # MIM sides
-CE_SIDE = 19.0
+CE_SIDE = 16.0
 CW_COUNT = 4
 CW_SIDE = 22.4
 
@@ -44,15 +44,6 @@ LINK = 3.0
 LINK_GAP = 0.4
 STRAP_EDGE = 0.2        # strap inside the finger ends
 STRAP_SPLIT = 0.5       # source strap to drain strap
-
-# M1's deep n-well, um: the p-well inside it is M1's body, tied to node s
-DNW_TAP_GAP = 0.5       # p tap ring to the n-well ring's inner edge
-DNW_INSIDE = 1.03       # n-well ring inside the deep n-well's edge (nwell.5a, 7)
-DNW_OUTSIDE = 0.4       # n-well ring outside it
-NTAP_GAP = 0.3          # n-well ring's inner edge to its n tap (difftap.10 asks 0.18)
-NTAP = 0.3
-DNW_MARGIN = DNW_TAP_GAP + DNW_INSIDE + DNW_OUTSIDE
-SUB_TAP_GAP = 0.4       # decoupling plate's top edge to the substrate tap under M1
 
 # Floorplan, um
 CW_SPACE = 1.2
@@ -161,7 +152,7 @@ def main(gds):
                     decoupling[-1].top.right, decoupling[-1].top.top)
 
     band = plate_top + BAND_GAP
-    height = max(m1_height + 2 * DNW_MARGIN, cv_height)
+    height = max(m1_height, cv_height)
     width = max(cw_width, m1_width + 2 * (LINK_GAP + SPINE + CAPM_CLEAR) + CE_SIDE + cv_width)
     cv_x = width - cv_width
 
@@ -199,32 +190,11 @@ def main(gds):
     print("drawing Ce")
     ce = dv.mim(top, ce_left, ce_bottom, CE_SIDE, CE_SIDE)
     dv.rect(top, "met3", ce.bottom.left, plate_top - 0.1, ce.bottom.right, ce.bottom.top)
-    source_spine = dv.rect(top, "met4", s_spine[0], m1.bottom_tap.bottom, s_spine[1], cell_top)
+    source_spine = dv.rect(top, "met4", s_spine[0], min(box.bottom for box in sources), s_spine[1], cell_top)
 
-    # put M1 in a deep n-well on vdd, so that its body follows node s and its gate oxide sees only
-    # vgs and vgd, not the gate's peak against vss
-    ring = m1.ring
-    inner = ring.enlarged(DNW_TAP_GAP, DNW_TAP_GAP)
-    deep = inner.enlarged(DNW_INSIDE, DNW_INSIDE)
-    outer = deep.enlarged(DNW_OUTSIDE, DNW_OUTSIDE)
-    dv.rect(top, "dnwell", deep.left, deep.bottom, deep.right, deep.top)
-    dv.rect(top, "nwell", outer.left, outer.bottom, outer.right, inner.bottom)
-    dv.rect(top, "nwell", outer.left, inner.top, outer.right, outer.top)
-    dv.rect(top, "nwell", outer.left, inner.bottom, inner.left, inner.top)
-    dv.rect(top, "nwell", inner.right, inner.bottom, outer.right, inner.top)
-    # the ring's n tap runs under the supply spine
-    ntap_left = inner.right + NTAP_GAP
-    well_tap = dv.tap(top, ntap_left, ring.bottom, ntap_left + NTAP, ring.top, "n")
-    dv.via(top, well_tap, "met1", "met3")
-
-    # tie the substrate to the decoupling plate, in the gap under M1's well ring
-    substrate = dv.tap(top, ring.left, plate_top + SUB_TAP_GAP, ring.right, plate_top + SUB_TAP_GAP + TAP, "p")
-    ties = dv.via(top, substrate, "met1", "met3")
-    dv.rect(top, "met3", ties.left, plate_top - 0.1, ties.right, ties.top)
-
-    # tie M1's taps to the source spine
-    taps = dv.via(top, m1.bottom_tap, "met1", "met4")
-    dv.rect(top, "met4", taps.left, taps.bottom, s_spine[1], taps.top)
+    # tie M1's taps to the decoupling plate
+    taps = dv.via(top, m1.bottom_tap, "met1", "met3")
+    dv.rect(top, "met3", taps.left, plate_top - 0.1, taps.right, taps.top)
 
     # place Cv on the right in one n-well, its node b pin on the right edge
     print("drawing Cv")

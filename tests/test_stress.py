@@ -100,11 +100,8 @@ CORE_NETS = ("g", "s", "vdd", "vss", "b", "vctrl", "vw")
 CORE_RUNS = [(code, control) for code in (0, 15) for control in (0.2, 1.6)]
 
 
-def core_levels(gate=1.7, node_b=0.3):
-    """Nets of an oscillating core: gate trough 1.3 - gate, node B's trough 0.23 - node_b.
-
-    M1's body is node s, so its largest voltage is vdd over the gate's trough, 0.5 + gate.
-    """
+def core_levels(gate=0.9, node_b=0.3):
+    """Nets of an oscillating core: gate peak 1.3 + gate, node B's trough 0.23 - node_b."""
     phase = lambda t: np.sin(2 * np.pi * 2.5e9 * t)
     return {
         "g": lambda t: 1.3 + gate * phase(t),
@@ -136,18 +133,18 @@ def test_core_stress_of_known_swings(tmp_path, capsys):
     post.corestress(tmp_path, 1.8)
     output = capsys.readouterr().out
     found = figures(output)
-    # vdd over the gate's trough 1.3 - 1.7, node B's trough -0.07 V under the well's 1.48 V, the well plate
+    # gate to body 1.3 + 0.9, node B's trough -0.07 V under the well's 1.48 V, the well plate
     assert found["stress_v"] == pytest.approx(2.2, abs=1e-3)
     assert found["stress_m1_v"] == pytest.approx(2.2, abs=1e-3)
     assert found["stress_varactor_v"] == pytest.approx(1.55, abs=1e-3)
     assert found["stress_mim_v"] == pytest.approx(1.48, abs=1e-6)
-    assert "across XM1_0 (g to vdd)" in output.splitlines()[-2]
+    assert "across XM1_0 (g to vss)" in output.splitlines()[-2]
 
 
 def test_core_stress_picks_the_worst_run_in_either_order(tmp_path, capsys):
     for worst in (CORE_RUNS[0], CORE_RUNS[-1]):
         for code, control in CORE_RUNS:
-            gate = 1.5 if (code, control) == worst else 1.0
+            gate = 0.7 if (code, control) == worst else 0.5
             node_b = 0.2 if (code, control) == worst else 0.4
             write_core_run(tmp_path, code, control, core_levels(gate, node_b))
         post.corestress(tmp_path, 1.8)
