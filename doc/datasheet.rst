@@ -227,7 +227,7 @@ Limitations
   codes 4 and 5 at the locked corners and code 7 at ss with low passives (make crossings); at code
   4 the gate peaked at 2.06 to 2.19 V on commit fdcec78, before the bias filters, and was not run
   again. At the 1.98 V corners the chip's supply peaks at about 2.01 V on its ripple. The row
-  core_stress is open, with five attempts recorded in the design notes.
+  core_stress is open, with six attempts recorded in the design notes.
 - The trim rows are judged at the locked corners. At the crossing of ss with low resistance and
   capacitance, which no locked corner holds, the trim takes code 7, the frozen frequency falls
   1.44% at 125 C and 1.62 V, and the lock there is an estimated 0.711 V, inside the specification's

@@ -150,10 +150,15 @@ B's capacitance is largest and the gate port takes its largest share of the loop
 varactor's largest is node B's trough under the well at band 0 and 0.2 V, and the MIMs' is the well
 decoupling. At the 1.98 V corners M1's drain and body also see the chip's supply, which peaks at
 2.010 and 2.011 V. The row core_stress (at most 1.98 V) is open. The design notes give the cause and
-five attempts. The fifth, M1 in a deep n-well with its body on node s (commit 2939b90), read 1.54 to
+six attempts. The fifth, M1 in a deep n-well with its body on node s (commit 2939b90), read 1.54 to
 1.80 V at the five corners (signoff sim on its tree, extracted core and bank), but in its CI run,
 ended after 76 minutes, the frozen trim drifted -1.34% at typical, 125 C, 1.62 V, and the kit's
 p-well junction made the transients 2.3 times slower, so it was taken back out (commit 93fdb83).
+The sixth (commit c7e7a43) gave the junction a model card without the kit's series resistance,
+which brought the transients back to their old speed and kept the row met (1.54 to 1.80 V), but
+the junction's process spread sent the trim at ff to band 9, where the lock at 125 C, 1.62 V fell
+to 0.660 V, below the specification's 0.7 V (signoff sim trim on its tree); it was taken back out
+as well (commit f9fe14c).
 
 Bias, buffer and enable
 -----------------------

@@ -333,7 +333,7 @@ M1's gate over 1.98 V at amplitude code 7
    Ce), or a swing held at the target at every band and control, with a sink of lower compliance
    for a lower vg, and at the 1.98 V corners about 100 pF of supply decoupling as well.
 
-   Two further attempts were run on commit 3ef1c17 and are not in the circuit.
+   Three further attempts were run, on commits 3ef1c17 and e0dcb41, and are not in the circuit.
 
    4. A MIM from the gate to node s, to lower the gate's swing against node s's (scratch copies,
       signoff sim corestress at ss, 125 C). With 0.5 pF the largest fell only from 2.281 to
@@ -362,10 +362,63 @@ M1's gate over 1.98 V at amplitude code 7
       for the circuit as drawn, run side by side), and with that and the runs beside it the bands
       bench at ss, 125 C timed out at 60 minutes with 48 of its 60 runs done. Commit 93fdb83 took the change back out.
 
-   The deep n-well is the one cure here that met the row. It needs vb's temperature slope re-tuned
-   against the drift that the body on node s brings, a faster form of the p-well junction that
-   keeps its bias and temperature dependence, and Ce chosen for the trim's swing as well as the
-   frequency.
+   6. The deep n-well again, with a faster form of the p-well junction (commit c7e7a43, taken back
+      out by f9fe14c). The junction is a model card of the project's own, the kit's pw2dn card with
+      its corner parameters but without its series resistance, which adds an internal node to
+      every diode; on a plain ngspice deck at tt the two gave the same capacitance and loss at
+      2.5 GHz to five digits at 0.3, 0.8 and 1.2 V of reverse bias (0.271, 0.234 and 0.215 pF).
+      With it the startup bench at ss, 125 C took 74 s and the bands bench there 1053 s, about
+      the old circuit's times; the core stress read 1.656, 1.802, 1.537, 1.790 and 1.688 V at tt,
+      ss -40 C, ss 125 C, ff -40 C and ff 125 C; the osc bench gave 2.512 GHz at typical; startup
+      at ss, 125 C took 39.9 ns; and the model bench gave -109.25 dBc/Hz at ff, 125 C, against
+      -104.84 with the body on vss (signoff sim on the tree of c7e7a43, one corner a run). The
+      trim bench at tt, ss 125 C and ff -40 C failed on the trim:
+
+      .. list-table:: Trim with M1 in a deep n-well (signoff sim trim on the tree of c7e7a43)
+         :header-rows: 1
+
+         * - Corner
+           - Band, code
+           - Drift at 125 C, 1.62 V
+           - Lock there
+           - Lock shift there
+         * - tt
+           - 5, 5
+           - -1.23%
+           - 0.802 V
+           - -155 mV
+         * - ss, 125 C
+           - 3, 7
+           - -1.32%
+           - 0.817 V
+           - -157 mV
+         * - ff, -40 C
+           - 9, 4
+           - -1.38%
+           - 0.660 V
+           - -262 mV
+
+      With the body on vss the same corners took bands 4, 3 and 5 (CI run of commit 50df0a4). The
+      kit's pw2dn capacitance is 21% lower at ff and 21% higher at ss (its sw_pw_dnw_cj), which
+      widens the process spread of the frequency, so at ff the trim takes band 9, where the
+      varactor's share of the tank and with it the tuning gain are smaller: at ff 2.45% of drift
+      span takes 338 mV of control, at tt 2.17% takes 214 mV. The lock at ff, 125 C, 1.62 V then
+      fell below the specification's 0.7 V, and lock_tracking missed its 150 mV at all three
+      corners. A steeper vb pulls the hot locks up and the cold ones down. Read linearly from the
+      twelve shifts (an estimate, not a run), about 1.3 mV/K more would bring all of them inside
+      150 mV, but it asks vb for about -20 mV at -40 C, below its pull-down's reach. On a plain
+      ngspice operating point of the whole macro at tt, an lvt nmos in vx's multiplier (four of
+      1.5 um at L = 1 um, or four of 1.2 um with the top resistor cut from 4 to 0.5 um) steepened
+      vb from 2.49 to 2.79 and 2.97 mV/K between 27 and 125 C, but raised its level at 27 C by 11
+      and 67 mV with it, which the trim and the varactor's
+      stress would have to absorb.
+
+   The deep n-well is the one cure here that met the row, and it lowers the phase noise as well. It
+   needs the process spread that its junction adds taken out of the trim (a junction of smaller
+   weight on node s, for example the deep n-well fed from vdd through a resistor so that its
+   junction to the substrate stands in series, or Ce and the bands re-centred so that ff does not
+   reach the bank's top half), then vb's temperature slope re-tuned against what is left, and Ce
+   chosen for the trim's swing as well as the frequency.
 
 Start-up lost after the sink's bottoms grew
    To cut the sink current's flicker noise the bottoms went from L = 0.25 um to 0.5 um at twice
@@ -440,8 +493,15 @@ Planted vb fault no longer caught
    replica driving vb ahead of its 200 kohm and 40 pF filter) no longer fails phase_noise. Since
    pbias and wpb are filtered, the replica's own noise is smaller, and on a scratch copy of commit
    2623a83 with the patch the model bench gave -100.08 dBc/Hz at ff, 125 C, 1.98 V, 4.8 dB worse
-   than without it and 0.08 dB inside the specification's -100 dBc/Hz. The fault stays in as a
-   listed miss in signoff/pending. The model-moving fault for phase_noise is now
+   than without it and 0.08 dB inside the specification's -100 dBc/Hz. The fault stayed in as a
+   listed miss in signoff/pending until the CI run of commit 50df0a4, whose faults stage printed
+   the model's figure with the patch at all five corners: -101.35, -102.09, -106.00, -100.48 and
+   -100.08 dBc/Hz at tt, ss -40 C, ss 125 C, ff -40 C and ff 125 C, against -104.84 to -109.99
+   without it. Fix: an own row, phase_noise_budget, judges the same figure at every corner
+   against the design plan's total budget of -103 dBc/Hz (its section Noise paths into the
+   tank), which the circuit meets by 1.8 dB at its worst corner; the fault now names that row,
+   which it fails at four corners. The specification's phase_noise is unchanged. The
+   model-moving fault for phase_noise is now
    pbias_filter_skipped, every pmos feed's gate taken from pbias ahead of its filter. A first
    choice, precharge_polarity (the filters' bypass switches driven from preb instead of pre, so
    that they close for good once the precharge ends), gave -90.5, -89.4 and -95.1 dBc/Hz at tt,

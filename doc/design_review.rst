@@ -195,7 +195,9 @@ failing case, its severity, the fix or the reason for none, and the test or run 
        its own pushing figures.
      - model bench (phase_noise at every corner). The planted fault vb_filter_bypassed, written to
        fail phase_noise, moved it to -96.7 dBc/Hz at ss, -40 C on the first filters; on the final
-       circuit it reaches only -100.08 dBc/Hz (ff, 125 C) and is a listed miss in signoff/pending.
+       circuit it reaches only -100.08 dBc/Hz (ff, 125 C), inside the specification's limit, and
+       is caught by the own row phase_noise_budget (the design plan's -103 dBc/Hz at every
+       corner).
    * - S10
      - The phase-noise estimate left out the noise that vg puts on node B through Cb, the largest
        term: about -93 dBc/Hz at 1 MHz at typical and -88 dBc/Hz at ff, -40 C with every path
@@ -208,7 +210,7 @@ failing case, its severity, the fix or the reason for none, and the test or run 
        paths into the tank).
      - model bench (phase_noise at every corner, the ports' pushing and shares printed), make tones,
        planted fault pbias_filter_skipped (every pmos feed's gate taken ahead of pbias's filter),
-       which must fail phase_noise; vb_filter_bypassed no longer fails it (row S9).
+       which must fail phase_noise; vb_filter_bypassed must fail phase_noise_budget (row S9).
    * - S11
      - vw's noise, 64 to 115 nV/rtHz at 1 MHz, was not counted either.
      - high
@@ -228,10 +230,11 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - M1's gate peaks above 1.98 V against its body at amplitude code 7.
      - medium
      - Not fixed. The own row core_stress judges every core device at code 7, bands 0 and 15,
-       control 0.2 and 1.6 V; three attempts (vg lower, fewer units at the top codes, both) and two
-       more (a gate-to-source MIM, and M1 in a deep n-well with its body on node s, which met the
-       row but cost trim drift and simulation time and was taken back out) are in the design
-       notes, and the row stays open in signoff/pending with its best figure. The gate swings
+       control 0.2 and 1.6 V; three attempts (vg lower, fewer units at the top codes, both) and three
+       more (a gate-to-source MIM, and twice M1 in a deep n-well with its body on node s, which
+       met the row; the first cost trim drift and simulation time, the second, with a faster
+       junction card, sent the trim at ff to band 9 and its lock at 125 C, 1.62 V below 0.7 V;
+       both were taken back out) are in the design notes, and the row stays open in signoff/pending with its best figure. The gate swings
        hardest at high control and high band, where node B's capacitance is largest.
      - corestress bench (own row core_stress, open).
    * - S18

@@ -54,6 +54,7 @@ row with its range.
 | supply_current | at most 8 mA at typical, code 7 | 5.11 mA | extracted core and bank, schematic bias and buffer |
 | phase_noise | at most -100 dBc/Hz at 1 MHz | -104.8 dBc/Hz (ff, 125 C) | model, estimate, every port counted |
 | phase_noise_typical (stretch) | at most -106 dBc/Hz at 1 MHz | -107.6 dBc/Hz | model, estimate |
+| phase_noise_budget (own) | at most -103 dBc/Hz at 1 MHz at every corner, the design plan's total | -104.8 dBc/Hz (ff, 125 C) | model, estimate, every port counted |
 | model_agreement | within 1% | 0.55% | model against transistors |
 | model_trim_lock, model_lock_* (own) | 0.7 to 1.1 V | 0.826 to 0.962 V over 5 corners and 12 points | model |
 | model_drift, model_drift_* (own) | within 1.5% | -1.02% to +0.63% | model |
@@ -84,10 +85,12 @@ caught by DRC. The core is 5587 um2 and the bank 4994 um2.
 
 The own row core_stress (at most 1.98 V across any two terminals of any core device at amplitude
 code 7, bands 0 and 15, control 0.2 and 1.6 V) is open. M1's gate reaches 2.08 to 2.28 V against
-vss over the five corners in this run. signoff/pending lists it, and the design notes record five
-attempts; the last, M1 in a deep n-well with its body on node s, met the row at 1.54 to 1.80 V
-(signoff sim on commit 2939b90, extracted core and bank) but was taken back out for the trim's
-drift and the simulation time that it cost.
+vss over the five corners in this run. signoff/pending lists it, and the design notes record six
+attempts. The last two, M1 in a deep n-well with its body on node s, met the row at 1.54 to 1.80 V
+(signoff sim on commits 2939b90 and c7e7a43, extracted core and bank) but were taken back out: the
+first for the trim's drift and the simulation time that it cost, the second, whose faster junction
+card ran at the old speed, because the junction's process spread sent the trim at ff to band 9 and
+its lock at 125 C, 1.62 V to 0.660 V, below the specification's 0.7 V.
 
 ## Use
 
