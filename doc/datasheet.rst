@@ -119,8 +119,11 @@ the least swing that the buffer needs at its worst corner.
 Performance
 -----------
 
-Every figure below comes from the CI run of commit 8020f48 (``.ci/run`` on a fresh clone with
-an empty HOME and ../shared beside it, ``signoff run`` on every configuration; its spec stage ended OPEN on core_stress alone).
+Every figure below comes from the CI run of commit 63505ac (``.ci/run`` on a fresh clone with
+an empty HOME and without ../shared beside it, ``signoff run`` on every configuration; its spec
+stage ended OPEN on core_stress alone, and its figures equal those of the CI runs of commits
+8020f48 and 50df0a4 with ../shared beside them, on the same circuit, with the new row
+phase_noise_budget added).
 Transistor rows simulate the extracted netlists of the drawn core and band bank, with the bias,
 the buffer, the detector and the top cell as schematics. Model rows come from the Python model,
 whose parameters come from block simulations at the same corner. Phase noise is an estimate:
@@ -160,17 +163,14 @@ detectors' delays, the 0.5 pF on each band pin and the bias's own decoupling (ab
 Curves
 ------
 
-These curves were drawn by make datasheet-plots from the CI run of commit 8b9093e, before the bias
-filters, the precharge and the whole-macro noise, and were not drawn again for this circuit: the
-model's tuning sweep that the target needs did not finish in this step (beside a CI run it reached
-band 7 of 16 in 60 minutes, signoff sim on commit 6f28b49). The performance table above supersedes
-them: phase noise at 1 MHz now lies between -104.8 and -110.0 dBc/Hz over the corners, and the
-frozen drift at 125 C, 1.62 V between -0.92 and -1.14%. signoff/pending lists the curves.
+These curves were drawn by the plots step of make datasheet-plots (kolclapp/datasheet.py) from the
+CI run of commit 63505ac (fresh clone, empty HOME, without ../shared beside it), on the circuit
+that the performance table gives.
 
 Frequency against control for every band at typical, at amplitude code 4. The lines are the
-model (the tuning sweep of make datasheet-plots, run by signoff sim at tt on the tree of commit
-9fcdf07, whose solver commit 8b9093e leaves unchanged) and the dots the transistors' bands bench of
-the CI run.
+model (the tuning sweep of make datasheet-plots, run by signoff sim at tt on a clone of commit
+63505ac, beside that CI run at the lowest scheduling priority) and the dots the transistors' bands
+bench of the CI run.
 
 .. image:: img/tuning_bands.png
 

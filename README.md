@@ -28,10 +28,11 @@ production trim runs on it as well as on the transistors. doc/datasheet.rst is t
 
 ## Results
 
-Figures from the `spec` stage of the CI run of commit 8020f48 (`.ci/run` on a fresh clone with an
-empty HOME and ../shared beside it), which gave the same figures as the CI runs of commits 6f28b49
-and 50df0a4 on the same circuits and benches (commit 2939b90 changed the core and commit 93fdb83
-took the change back out). Later commits change only documents. Transistor rows simulate the extracted core and bank, with the bias, the
+Figures from the `spec` stage of the CI run of commit 63505ac (`.ci/run` on a fresh clone with an
+empty HOME and without ../shared beside it), which gave the same figures as the CI runs of commits
+6f28b49, 8020f48 and 50df0a4 with ../shared beside them, on the same circuits and benches, and
+added the own row phase_noise_budget (commits 2939b90 and c7e7a43 changed the core, and commits
+93fdb83 and f9fe14c took the changes back out). Transistor rows simulate the extracted core and bank, with the bias, the
 buffer, the detector and the top cell as schematics ("extracted" below). Model rows come from the
 Python model, built from block simulations at the same corner. The worst value is over the row's
 corners, its trim points or its ten mismatch samples. The datasheet (doc/datasheet.rst) gives every
@@ -74,12 +75,13 @@ row with its range.
 
 In the CI run of commit 6f28b49, signoff/kolclapp.toml's spec stage ended OPEN on core_stress alone. The planted circuit faults bank_rail_on_vdd (the
 bank's logic rail tied to vdd) and pbias_filter_skipped (every pmos feed's gate taken ahead of
-pbias's filter) are caught by bank_stress and phase_noise in the CI runs of 8020f48 and 50df0a4,
-which ended SIGNOFF OPEN on kolclapp (core_stress and vb_filter_bypassed, both listed) and SIGNOFF
-PASS on kolclapp_core and kolclapp_bank, in 104 min 18 s and 102 min 18 s. The planted fault
-vb_filter_bypassed (the varactor replica driving vb ahead of its filter) moves phase_noise to
--100.08 dBc/Hz at ff, 125 C, 1.98 V, 0.08 dB inside the limit, and is no longer caught; signoff/pending
-lists it. signoff/kolclapp_core.toml and signoff/kolclapp_bank.toml pass DRC in KLayout and Magic,
+pbias's filter) are caught by bank_stress and phase_noise, and vb_filter_bypassed (the varactor
+replica driving vb ahead of its filter) by the own row phase_noise_budget, in the CI run of
+63505ac, which ended SIGNOFF OPEN on kolclapp (core_stress alone, listed) and SIGNOFF PASS on
+kolclapp_core and kolclapp_bank in 103 min 6 s. vb_filter_bypassed moves the model's phase noise to
+-100.08 dBc/Hz at ff, 125 C, 1.98 V, inside the specification's -100 dBc/Hz, so phase_noise alone
+no longer caught it (a listed miss in the CI runs of 8020f48 and 50df0a4); with the patch four
+corners lie above the design plan's -103 dBc/Hz. signoff/kolclapp_core.toml and signoff/kolclapp_bank.toml pass DRC in KLayout and Magic,
 LVS and extraction, and the core's planted layout fault (the vctrl spine too close to Ce's MIM) is
 caught by DRC. The core is 5587 um2 and the bank 4994 um2.
 
@@ -127,8 +129,10 @@ the run of commit ec2dee7. On the same slower machine the CI run of commit 40c08
 circuits and benches) with nothing beside it ended SIGNOFF PASS on all three configurations in
 63 min 33 s. On this machine the CI run of commit 6f28b49, with the model's tuning sweep and, for
 its last 16 minutes, a second CI run beside it, took 118 min 6 s, and the spec stage of the run of
-commit 8020f48, alone, 60 min 31 s. The CI run of commit 50df0a4, with nothing beside it, took
-102 min 18 s (spec stage 3526 s, the three planted faults 2555 s). All are over the 30 minutes that CI aims at; signoff/pending
+commit 8020f48, alone, 60 min 31 s. The CI run of commit 50df0a4, with ../shared beside it and no
+other run beside it, took 102 min 18 s (spec stage 3526 s, the three planted faults 2555 s), and
+that of commit 63505ac, without ../shared beside it and with the model's tuning sweep beside it at
+the lowest scheduling priority, 103 min 6 s (spec stage 3685 s, faults 2451 s). All are over the 30 minutes that CI aims at; signoff/pending
 lists it.
 
 ## Pins
