@@ -498,7 +498,7 @@ Planted vb fault no longer caught
    the model's figure with the patch at all five corners: -101.35, -102.09, -106.00, -100.48 and
    -100.08 dBc/Hz at tt, ss -40 C, ss 125 C, ff -40 C and ff 125 C, against -104.84 to -109.99
    without it. Fix: an own row, phase_noise_budget, judges the same figure at every corner
-   against the design plan's total budget of -103 dBc/Hz (its section Noise paths into the
+   against the total budget of -103 dBc/Hz in kolclapp architecture (section Noise paths into the
    tank), which the circuit meets by 1.8 dB at its worst corner; the fault now names that row,
    which it fails at four corners. The specification's phase_noise is unchanged. The
    model-moving fault for phase_noise is now
