@@ -410,15 +410,23 @@ M1's gate over 1.98 V at amplitude code 7
       ngspice operating point of the whole macro at tt, an lvt nmos in vx's multiplier (four of
       1.5 um at L = 1 um, or four of 1.2 um with the top resistor cut from 4 to 0.5 um) steepened
       vb from 2.49 to 2.79 and 2.97 mV/K between 27 and 125 C, but raised its level at 27 C by 11
-      and 67 mV with it, which the trim and the varactor's
-      stress would have to absorb.
+      and 67 mV with it, which the trim and the varactor's stress would have to absorb.
+
+      A variant on a scratch copy of c7e7a43 fed the deep n-well from vdd through a res_high_po (0.35
+      by 10 um), with the kit's deep n-well to substrate junction (its ps2dn card, likewise without
+      its series resistance, over 826 um2 and 122 um) in series with the p-well's, which cuts the
+      junctions' load on node s to about a third (an estimate from the two cards); Ce went to 20.5 um
+      for 2.515 GHz at typical (osc bench; the core redrawn by its script and extracted, DRC not run).
+      The trim bench (signoff sim, extracted core) still took band 9 at ff (lock 0.634 V and shift
+      -266 mV at 125 C, 1.62 V), band 6 at tt (-210 mV) and band 3 at ss, 125 C (-133 mV), with drift
+      -1.19 to -1.29% there. So most of the spread and of the extra fall at 125 C comes with M1's body
+      on node s itself, not from the junction's weight.
 
    The deep n-well is the one cure here that met the row, and it lowers the phase noise as well. It
-   needs the process spread that its junction adds taken out of the trim (a junction of smaller
-   weight on node s, for example the deep n-well fed from vdd through a resistor so that its
-   junction to the substrate stands in series, or Ce and the bands re-centred so that ff does not
-   reach the bank's top half), then vb's temperature slope re-tuned against what is left, and Ce
-   chosen for the trim's swing as well as the frequency.
+   needs the process spread that it adds taken out of the trim (Ce and the bands re-centred so
+   that ff does not reach the bank's top half, since a junction of smaller weight did not help),
+   then vb's temperature slope re-tuned against the extra fall at 125 C, and Ce chosen for the
+   trim's swing as well as the frequency.
 
 Start-up lost after the sink's bottoms grew
    To cut the sink current's flicker noise the bottoms went from L = 0.25 um to 0.5 um at twice
