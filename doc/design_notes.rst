@@ -422,11 +422,20 @@ M1's gate over 1.98 V at amplitude code 7
       -1.19 to -1.29% there. So most of the spread and of the extra fall at 125 C comes with M1's body
       on node s itself, not from the junction's weight.
 
+      Re-centring came closer. On a scratch copy of c7e7a43 (deep n-well on vdd) with Ce at 20.5 um,
+      2.492 GHz at typical, the trim took band 7 at ff and band 2 at ss, 125 C, and the lock at ff,
+      125 C, 1.62 V rose to 0.760 V, with shifts of -171 and -131 mV there. With the lvt nmos above
+      (four of 1.5 um) in vx's multiplier as well, the shifts there were -158, -123 and -120 mV at ff,
+      tt and ss, the drift there -1.02 to -1.10%, and the locks 0.773 to 1.016 V over the twelve points, but
+      the trim took amplitude code 7, the top of the DAC, at tt as well as at ss, since the larger Ce
+      lowers node s's swing (signoff sim osc and trim on that copy, the core redrawn by its script and
+      extracted, DRC not run; no other bench was run on it).
+
    The deep n-well is the one cure here that met the row, and it lowers the phase noise as well. It
    needs the process spread that it adds taken out of the trim (Ce and the bands re-centred so
    that ff does not reach the bank's top half, since a junction of smaller weight did not help),
-   then vb's temperature slope re-tuned against the extra fall at 125 C, and Ce chosen for the
-   trim's swing as well as the frequency.
+   vb's temperature slope re-tuned against the extra fall at 125 C, and the amplitude DAC's range
+   or Ce chosen so that the trim keeps codes in hand at tt.
 
 Start-up lost after the sink's bottoms grew
    To cut the sink current's flicker noise the bottoms went from L = 0.25 um to 0.5 um at twice
