@@ -132,7 +132,11 @@ its last 16 minutes, a second CI run beside it, took 118 min 6 s, and the spec s
 commit 8020f48, alone, 60 min 31 s. The CI run of commit 50df0a4, with ../shared beside it and no
 other run beside it, took 102 min 18 s (spec stage 3526 s, the three planted faults 2555 s), and
 that of commit 63505ac, without ../shared beside it and with the model's tuning sweep beside it at
-the lowest scheduling priority, 103 min 6 s (spec stage 3685 s, faults 2451 s). All are over the 30 minutes that CI aims at; signoff/pending
+the lowest scheduling priority, 103 min 6 s (spec stage 3685 s, faults 2451 s). The CI run of
+commit f422dfc, with ../shared beside it and exploratory trim runs beside it at the lowest
+scheduling priority, ended SIGNOFF OPEN on kolclapp (core_stress alone, listed; lock PASS, faults
+3 of 3) and SIGNOFF PASS on kolclapp_core and kolclapp_bank with the same figures, in 100 min 35 s
+(spec stage 3863 s, faults 2131 s). All are over the 30 minutes that CI aims at; signoff/pending
 lists it.
 
 ## Pins
