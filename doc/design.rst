@@ -156,9 +156,9 @@ ended after 76 minutes, the frozen trim drifted -1.34% at typical, 125 C, 1.62 V
 p-well junction made the transients 2.3 times slower, so it was taken back out (commit 93fdb83).
 The sixth (commit c7e7a43) gave the junction a model card without the kit's series resistance,
 which brought the transients back to their old speed and kept the row met (1.54 to 1.80 V), but
-the junction's process spread sent the trim at ff to band 9, where the lock at 125 C, 1.62 V fell
-to 0.660 V, below the specification's 0.7 V (signoff sim trim on its tree); it was taken back out
-as well (commit f9fe14c).
+with the body on node s the trim at ff went to band 9, where the lock at 125 C, 1.62 V fell to
+0.660 V, below the specification's 0.7 V (signoff sim trim on its tree, extracted core and bank);
+it was taken back out as well (commit f9fe14c).
 
 Bias, buffer and enable
 -----------------------

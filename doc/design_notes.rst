@@ -371,10 +371,11 @@ M1's gate over 1.98 V at amplitude code 7
       the old circuit's times; the core stress read 1.656, 1.802, 1.537, 1.790 and 1.688 V at tt,
       ss -40 C, ss 125 C, ff -40 C and ff 125 C; the osc bench gave 2.512 GHz at typical; startup
       at ss, 125 C took 39.9 ns; and the model bench gave -109.25 dBc/Hz at ff, 125 C, against
-      -104.84 with the body on vss (signoff sim on the tree of c7e7a43, one corner a run). The
+      -104.84 with the body on vss (signoff sim on the tree of c7e7a43, extracted core and bank, one
+      corner a run). The
       trim bench at tt, ss 125 C and ff -40 C failed on the trim:
 
-      .. list-table:: Trim with M1 in a deep n-well (signoff sim trim on the tree of c7e7a43)
+      .. list-table:: Trim with M1 in a deep n-well (signoff sim trim, tree of c7e7a43, extracted)
          :header-rows: 1
 
          * - Corner
@@ -398,10 +399,11 @@ M1's gate over 1.98 V at amplitude code 7
            - 0.660 V
            - -262 mV
 
-      With the body on vss the same corners took bands 4, 3 and 5 (CI run of commit 50df0a4). The
-      kit's pw2dn capacitance is 21% lower at ff and 21% higher at ss (its sw_pw_dnw_cj), which
-      widens the process spread of the frequency, so at ff the trim takes band 9, where the
-      varactor's share of the tank and with it the tuning gain are smaller: at ff 2.45% of drift
+      With the body on vss the same corners took bands 4, 3 and 5 (CI run of commit 50df0a4), so
+      the process spread of the frequency grew with the body on node s. The kit's pw2dn
+      capacitance is 21% lower at ff and 21% higher at ss (its sw_pw_dnw_cj), but the variant
+      below shows that the junction's weight is not the main cause. At band 9 the varactor's
+      share of the tank and with it the tuning gain are smaller: at ff 2.45% of drift
       span takes 338 mV of control, at tt 2.17% takes 214 mV. The lock at ff, 125 C, 1.62 V then
       fell below the specification's 0.7 V, and lock_tracking missed its 150 mV at all three
       corners. A steeper vb pulls the hot locks up and the cold ones down. Read linearly from the
@@ -426,10 +428,10 @@ M1's gate over 1.98 V at amplitude code 7
       2.492 GHz at typical, the trim took band 7 at ff and band 2 at ss, 125 C, and the lock at ff,
       125 C, 1.62 V rose to 0.760 V, with shifts of -171 and -131 mV there. With the lvt nmos above
       (four of 1.5 um) in vx's multiplier as well, the shifts there were -158, -123 and -120 mV at ff,
-      tt and ss, the drift there -1.02 to -1.10%, and the locks 0.773 to 1.016 V over the twelve points, but
-      the trim took amplitude code 7, the top of the DAC, at tt as well as at ss, since the larger Ce
-      lowers node s's swing (signoff sim osc and trim on that copy, the core redrawn by its script and
-      extracted, DRC not run; no other bench was run on it).
+      tt and ss, the drift there -1.02 to -1.10%, and the locks 0.773 to 1.016 V over the twelve
+      points, but the trim took amplitude code 7, the top of the DAC, at tt as well as at ss, since
+      the larger Ce lowers node s's swing (signoff sim osc and trim on that copy, the core redrawn by
+      its script and extracted, DRC not run; no other bench was run on it).
 
    The deep n-well is the one cure here that met the row, and it lowers the phase noise as well. It
    needs the process spread that it adds taken out of the trim (Ce and the bands re-centred so
@@ -510,9 +512,9 @@ Planted vb fault no longer caught
    replica driving vb ahead of its 200 kohm and 40 pF filter) no longer fails phase_noise. Since
    pbias and wpb are filtered, the replica's own noise is smaller, and on a scratch copy of commit
    2623a83 with the patch the model bench gave -100.08 dBc/Hz at ff, 125 C, 1.98 V, 4.8 dB worse
-   than without it and 0.08 dB inside the specification's -100 dBc/Hz. The fault stayed in as a
-   listed miss in signoff/pending until the CI run of commit 50df0a4, whose faults stage printed
-   the model's figure with the patch at all five corners: -101.35, -102.09, -106.00, -100.48 and
+   than without it and 0.08 dB inside the specification's -100 dBc/Hz. The fault was a listed
+   miss in signoff/pending. The faults stage of the CI run of commit 50df0a4 printed the model's
+   figure with the patch at all five corners: -101.35, -102.09, -106.00, -100.48 and
    -100.08 dBc/Hz at tt, ss -40 C, ss 125 C, ff -40 C and ff 125 C, against -104.84 to -109.99
    without it. Fix: an own row, phase_noise_budget, judges the same figure at every corner
    against the total budget of -103 dBc/Hz in kolclapp architecture (section Noise paths into the

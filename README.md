@@ -91,8 +91,8 @@ vss over the five corners in this run. signoff/pending lists it, and the design 
 attempts. The last two, M1 in a deep n-well with its body on node s, met the row at 1.54 to 1.80 V
 (signoff sim on commits 2939b90 and c7e7a43, extracted core and bank) but were taken back out: the
 first for the trim's drift and the simulation time that it cost, the second, whose faster junction
-card ran at the old speed, because the junction's process spread sent the trim at ff to band 9 and
-its lock at 125 C, 1.62 V to 0.660 V, below the specification's 0.7 V.
+card ran at the old speed, because the trim at ff went to band 9, with its lock at 125 C, 1.62 V at
+0.660 V, below the specification's 0.7 V.
 
 ## Use
 
