@@ -136,21 +136,41 @@ class Blocks:
             path.write_text("\n".join(lines) + "\n")
         return path
 
+    def operating_point(self, band, amp, vctrl, vw_shift=0.0):
+        """The macro's node voltages at its operating point, as .nodeset lines, and vb.
+
+        A node-B sweep forces node B to each level and solves a fresh operating
+        point there. From scratch every one of them needs gmin stepping; started
+        from this one they converge directly, about five times sooner.
+        """
+        stem = f"model_{self.tag}_op_{self.count + 1:03d}"
+        body = self.fixture(band, amp, vctrl, vw_shift=vw_shift) + [
+            "RFLOAT coil_a vss 1g",
+            ".control",
+            "set num_threads=1",
+            "op",
+            f"print all > {stem}.txt",
+            ".endc",
+        ]
+        name, _ = self.run(f"operating point, band {band}, vctrl {vctrl:.4f} V, vw shifted {vw_shift * 1e3:g} mV", body)
+        levels = operating_levels(self.folder / f"{stem}.txt")
+        if "xdut.vb" not in levels:
+            raise ModelError(f"{name}: no xdut.vb in its operating point")
+        return [f".nodeset v({node})={value:.9g}" for node, value in levels.items()], levels["xdut.vb"]
+
     def node_b(self, band, vctrl, vw_shift=0.0):
         """Capacitance and series loss of coil_b against its voltage, at 2.5 GHz."""
         key = (band, round(vctrl, 4), round(vw_shift, 6))
         if key in self.node_b_cache:
             return self.node_b_cache[key]
         points = np.arange(NODE_B_LOW_V, NODE_B_HIGH_V + 1e-9, NODE_B_STEP_V)
-        body = self.fixture(band, 4, vctrl, vw_shift=vw_shift) + [
+        nodesets, mean = self.operating_point(band, 4, vctrl, vw_shift)
+        body = self.fixture(band, 4, vctrl, vw_shift=vw_shift) + nodesets + [
             "VNODEB drive vss dc 0 ac 1",
             "RSWITCH drive coil_b 1e12",
             "RFLOAT coil_a vss 1g",
             ".control",
             "set num_threads=1",
-            "op",
-            "let vbias = v(xdut.vb)",
-            "echo \"vb_dc = $&vbias\"",
             "alter rswitch = 1e-3",
             f"foreach level {' '.join(f'{v:.4f}' for v in points)}",
             "  alter vnodeb dc = $level",
@@ -164,7 +184,6 @@ class Blocks:
             ".endc",
         ]
         name, log = self.run(f"node B C-V, band {band}, vctrl {vctrl:.4f} V, vw shifted {vw_shift * 1e3:g} mV", body)
-        mean = _figure(log, "vb_dc", name)
         # ngspice's own notes can land on the same line, so take the numbers alone
         rows = [[float(value) for value in found.groups()] for found in NODE_B_LINE.finditer(log)]
         if len(rows) != len(points):
@@ -361,6 +380,20 @@ class Blocks:
         ports = {port: _figure(log, f"port_{port}", name) ** 2 for port in PORTS}
         levels = {port: _figure(log, f"level_{port}", name) for port in PORTS}
         return devices, ports, levels, abs(_figure(log, "sink_a", name))
+
+
+def operating_levels(path):
+    """Node voltages from an operating point's 'print all', without branch currents or device nodes."""
+    if not path.is_file():
+        raise ModelError(f"{path}: not written")
+    levels = {}
+    for line in path.read_text().splitlines():
+        found = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if found and "#" not in found.group(1) and not found.group(1).startswith("@"):
+            levels[found.group(1)] = float(found.group(2))
+    if not levels:
+        raise ModelError(f"{path}: no node voltage")
+    return levels
 
 
 def _figure(log, key, name):

@@ -85,3 +85,22 @@ def test_fundamental_of_a_short_waveform_is_an_error():
 def test_point_tags():
     assert model.point_tag(-40, 1.62) == "m040c_1v62"
     assert model.point_tag(125, 1.98) == "125c_1v98"
+
+
+def test_operating_levels_keep_node_voltages_only(tmp_path):
+    from kolclapp import blocks
+
+    path = tmp_path / "op.txt"
+    path.write_text("xdut.vb = 2.3100967498e-01\nldd#branch = 4.38e-03\n"
+                    "m.xdut.xbank.xslice0.msky130_fd_pr__nfet_01v8#body = 2.2e-03\nvctrl = 9.0e-01\n")
+    assert blocks.operating_levels(path) == {"xdut.vb": pytest.approx(0.23100967498), "vctrl": 0.9}
+
+
+def test_operating_levels_of_a_missing_or_empty_print_are_an_error(tmp_path):
+    from kolclapp import blocks
+
+    with pytest.raises(model.ModelError):
+        blocks.operating_levels(tmp_path / "absent.txt")
+    (tmp_path / "branches.txt").write_text("ldd#branch = 4.38e-03\nnot a line\n")
+    with pytest.raises(model.ModelError):
+        blocks.operating_levels(tmp_path / "branches.txt")
