@@ -50,8 +50,7 @@ Xpfc9 vdd pbiasf sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
 * feed the sink line with 100 uA, half a unit, 2 % up for the iref loss in the 1 Mohm
 * The sink line is kept apart from iref because the sink kicks its gate line at turn-on, and vg
 * and vb must not move with en. 100 uA refills that line within a few ns.
-Xslp0 nsink pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=102 l=2 nf=20 ad=14.79 as=14.79 pd=113.6 ps=113.6
-Xslp1 nsink pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=102 l=2 nf=20 ad=14.79 as=14.79 pd=113.6 ps=113.6
+Xslp nsink pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=204 l=2 nf=40 ad=29.58 as=29.58 pd=227.2 ps=227.2
 Xslc nsink ncass slm vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=4 ad=2.175 as=2.175 pd=17.32 ps=17.32
 Xslb sls nsink vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 Xsls slm vdd sls vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=6.16 ps=6.16
@@ -99,10 +98,7 @@ Xbasec4 isink ncass basem vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=8.7 a
 * bottom 80 um a unit at L = 0.5
 * Flicker noise of the bottoms set the sink current's noise at 1 MHz, so their area is four times the
 * first cut's at the same density. Their larger turn-on charge is handed back while the filters are bypassed.
-Xbaseb0 bases nsinkf vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=29 pd=211.6 ps=211.6
-Xbaseb1 bases nsinkf vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=29 pd=211.6 ps=211.6
-Xbaseb2 bases nsinkf vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=29 pd=211.6 ps=211.6
-Xbaseb3 bases nsinkf vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=29 pd=211.6 ps=211.6
+Xbaseb bases nsinkf vss vss sky130_fd_pr__nfet_01v8 w=800 l=0.5 nf=80 ad=116 as=116 pd=846.4 ps=846.4
 * switch 10 um a unit, about 20 mV at 0.2 mA
 * The switches sit between the cascodes and the bottoms, so that the bottoms' sources never leave vss and
 * their gate charge changes by a third at turn-on, not by all of it.
@@ -111,8 +107,7 @@ Xbases basem sinkon bases vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=40 ad=14.5
 * sink, amp2 adds four units
 Xa2c0 isink ncass a2m vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=8.7 as=8.7 pd=69.28 ps=69.28
 Xa2c1 isink ncass a2m vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=8.7 as=8.7 pd=69.28 ps=69.28
-Xa2b0 a2s nsinkf vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
-Xa2b1 a2s nsinkf vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
+Xa2b a2s nsinkf vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=32 ad=46.4 as=46.4 pd=338.56 ps=338.56
 Xa2s a2m a2on a2s vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=16 ad=5.8 as=5.8 pd=49.28 ps=49.28
 
 * sink, amp1 adds two units
@@ -128,18 +123,8 @@ Xa0s a0m a0on a0s vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=1.45 p
 * gate bias, M1 replica at 200 uA, the density of 2.8 mA in 600 um
 * The rectified swing of the tank pushes charge into vg and vb at every start. Four units of
 * replica, about 3 kohm out, hand it back within a few tens of ns, where one unit took about 100 ns.
-Xvgp0 vg pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
-Xvgp1 vg pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
-Xvgp2 vg pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
-Xvgp3 vg pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
-Xvgp4 vg pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
-Xvgp5 vg pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
-Xvgp6 vg pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
-Xvgp7 vg pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
-Xvgr0 vg vg vgs vss sky130_fd_pr__nfet_01v8 w=10.7 l=0.5 nf=2 ad=1.5515 as=1.5515 pd=11.86 ps=11.86
-Xvgr1 vg vg vgs vss sky130_fd_pr__nfet_01v8 w=10.7 l=0.5 nf=2 ad=1.5515 as=1.5515 pd=11.86 ps=11.86
-Xvgr2 vg vg vgs vss sky130_fd_pr__nfet_01v8 w=10.7 l=0.5 nf=2 ad=1.5515 as=1.5515 pd=11.86 ps=11.86
-Xvgr3 vg vg vgs vss sky130_fd_pr__nfet_01v8 w=10.7 l=0.5 nf=2 ad=1.5515 as=1.5515 pd=11.86 ps=11.86
+Xvgp vg pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=2 nf=80 ad=58 as=58 pd=446.4 ps=446.4
+Xvgr vg vg vgs vss sky130_fd_pr__nfet_01v8 w=42.8 l=0.5 nf=8 ad=6.206 as=6.206 pd=47.44 ps=47.44
 * four 10.2 kohm in parallel put 0.49 V under the replica, vg near 1.32 V
 Xvgs0 vgs vss vss sky130_fd_pr__res_high_po w=0.69 l=20.5
 Xvgs1 vgs vss vss sky130_fd_pr__res_high_po w=0.69 l=20.5
@@ -154,18 +139,8 @@ Xvgc1 vg vss sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 * 0.5 mV/K and vb about 2.5 mV/K. The extra slope cancels the drift of M1 and node s as well as the
 * varactor's, and the short top resistor keeps vb near 60 mV at -40 C. The pmos feed gives 320 uA,
 * the divider takes 12 uA and the replica 36 uA.
-Xvxp0 vx pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
-Xvxp1 vx pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
-Xvxp2 vx pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
-Xvxp3 vx pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
-Xvxp4 vx pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
-Xvxp5 vx pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
-Xvxp6 vx pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
-Xvxp7 vx pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
-Xvxn0 vx vxt vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-Xvxn1 vx vxt vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-Xvxn2 vx vxt vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-Xvxn3 vx vxt vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xvxp vx pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=2 nf=128 ad=92.8 as=92.8 pd=714.24 ps=714.24
+Xvxn vx vxt vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=1 nf=4 ad=2.552 as=2.552 pd=19.92 ps=19.92
 * a fifth of a unit over six units
 Xvxr0 vx vxt vss sky130_fd_pr__res_high_po w=0.35 l=4
 Xvxr1 vxt vxb vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -217,19 +192,9 @@ Xwfc3 vdd wpbf sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
 Xwfc4 wpbf vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 Xwfc5 vdd wpbf sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
 * feed, 80 uA at 0.1 uA/um
-Xwpf0 vw wpbf vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-Xwpf1 vw wpbf vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-Xwpf2 vw wpbf vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-Xwpf3 vw wpbf vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-Xwpf4 vw wpbf vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-Xwpf5 vw wpbf vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-Xwpf6 vw wpbf vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-Xwpf7 vw wpbf vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+Xwpf vw wpbf vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=2 nf=160 ad=116 as=116 pd=892.8 ps=892.8
 * four 3.6 um at L = 4, near the zero temperature coefficient density
-Xwn0 vw wt vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=4 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
-Xwn1 vw wt vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=4 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
-Xwn2 vw wt vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=4 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
-Xwn3 vw wt vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=4 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+Xwn vw wt vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=4 nf=4 ad=4.176 as=4.176 pd=31.12 ps=31.12
 * 10 pF across the top resistors makes the multiplier a diode above about 0.6 MHz, so that neither the
 * resistors' noise nor the ratio's gain of 1.66 reaches vw at the offset. Five stacked pairs of MIM.
 Xwct0 vw wt sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
@@ -261,16 +226,10 @@ Xwr13 w13 vss vss sky130_fd_pr__res_high_po w=1.41 l=20
 * varactor replica, 36 uA in 400 um at the varactor length, well on its source
 * At about 0.09 uA/um it sits in weak inversion, where the varactor works near 0.9 V, so that vb follows
 * the foot of the C-V as well as its midpoint. Four units keep vb within a few mV while the tank starts
-Xvbr0 vx vbs vbs vx sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-Xvbr1 vx vbs vbs vx sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-Xvbr2 vx vbs vbs vx sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
-Xvbr3 vx vbs vbs vx sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=111.6 ps=111.6
+Xvbr vx vbs vbs vx sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=80 ad=58 as=58 pd=446.4 ps=446.4
 * pull down vb with 40 uA in weak inversion
 * vb falls to about 20 mV at -40 C, and a pull-down in weak inversion loses the least current there.
-Xvbn0 vbs vbw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
-Xvbn1 vbs vbw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
-Xvbn2 vbs vbw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
-Xvbn3 vbs vbw vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28
+Xvbn vbs vbw vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=64 ad=46.4 as=46.4 pd=357.12 ps=357.12
 Xvbd vbw vbw vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64
 Xvbp vbw pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
 * 3.6 pF keeps the node-B swing coupled through 1.5 kohm to about 9 mVpp
@@ -430,27 +389,17 @@ Xbd3r2 bdr3 bdn3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 Xbd3f1 tmr bn3 bdf3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbd3f2 bdf3 bd3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* gate each amp bit with sinkon
-Xa0gn0 a0b sinkon a0gm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xa0gn1 a0gm amp0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xa0gp0 a0b sinkon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xa0gp1 a0b amp0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xa0in a0on a0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xa0ip a0on a0b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-Xa1gn0 a1b sinkon a1gm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xa1gn1 a1gm amp1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xa1gp0 a1b sinkon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xa1gp1 a1b amp1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xa1in a1on a1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xa1ip a1on a1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-Xa2gn0 a2b sinkon a2gm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xa2gn1 a2gm amp2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xa2gp0 a2b sinkon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xa2gp1 a2b amp2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xa2in a2on a2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xa2ip a2on a2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pass each amp bit to its switch gate while on, and hold the gate low otherwise
+* A transmission gate and a pull-down do what the NAND and inverter did, in half the devices.
+Xa0tn amp0 sinkon a0on vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xa0tp amp0 onb a0on vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xa0k a0on onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xa1tn amp1 sinkon a1on vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xa1tp amp1 onb a1on vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xa1k a1on onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xa2tn amp2 sinkon a2on vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xa2tp amp2 onb a2on vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xa2k a2on onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates, about 100 um each across the sink array
 Cwisink isink vss 15f
