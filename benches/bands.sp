@@ -1,5 +1,6 @@
 kolclapp bands: bands 0, 7, 8 and 15 over 0.2 to 1.6 V control in 0.1 V steps
 .param band=0 amp=4 vc=0.9 en0=1 ten=1n iref=50u kick=1m
+* kolclapp.bands runs this deck as two ngspice runs side by side, each looping over some of the bands
 .include fixture.spice
 XCOIL coil_a coil_b coil
 
