@@ -24,6 +24,8 @@ DRIVE_NS = 6.0
 DRIVE_RAMP_NS = 1.0
 # Steps a period: the trapezoidal rule's phase error, 2% of node B's capacitance at 16, is under 0.1% here
 DRIVE_POINTS = 80
+# Gate-port sets that run side by side; a solve asks for two
+GATE_SETS_AT_ONCE = 2
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 NODE_B_LINE = re.compile(rf"^nodeb {NUMBER} {NUMBER} {NUMBER}", re.M)
 COIL_FREQUENCIES = np.linspace(1.6e9, 3.6e9, 201)
@@ -83,18 +85,28 @@ class Blocks:
         self.coil_table = None
 
     def run(self, title, body):
+        return self.finish(self.start(title, body))
+
+    def start(self, title, body):
+        """Write a deck and start ngspice on it."""
         self.count += 1
         name = f"model_{self.tag}_{self.count:03d}"
         lines = [f"kolclapp model: {title}", f".include {self.header}", f".include {self.netlist}"]
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines + body + [".end"]) + "\n")
         # keep stderr apart: its notes would otherwise break the figures' lines
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                              stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-        (self.folder / f"{name}.log").write_text(done.stdout + "\n* stderr\n" + done.stderr)
-        if done.returncode != 0 or re.search(r"^\s*error", done.stdout + done.stderr, re.M | re.I):
-            raise ModelError(f"ngspice failed in {deck} (exit {done.returncode}); see {name}.log")
-        return name, done.stdout
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder,
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        return name, deck, process
+
+    def finish(self, started):
+        """Wait for a started deck; returns its name and output, or raises if ngspice failed."""
+        name, deck, process = started
+        stdout, stderr = process.communicate()
+        (self.folder / f"{name}.log").write_text(stdout + "\n* stderr\n" + stderr)
+        if process.returncode != 0 or re.search(r"^\s*error", stdout + stderr, re.M | re.I):
+            raise ModelError(f"ngspice failed in {deck} (exit {process.returncode}); see {name}.log")
+        return name, stdout
 
     def fixture(self, band, amp, vctrl, vg_shift=0.0, vw_shift=0.0, sink_shift=0.0):
         return [f".param band={band} amp={amp} vc={vctrl:.6f} en0=1 ten=1n iref=50u kick=0",
@@ -200,13 +212,34 @@ class Blocks:
 
     def gate_set(self, amp, frequency, vg_shift=0.0, sink_shift=0.0):
         """Gate-port impedance at coil_a under sine drives at one frequency."""
-        key = (amp, round(vg_shift, 6), round(sink_shift, 9), round(frequency, -5))
-        if key in self.gate_sets:
-            return self.gate_sets[key]
+        return self.gate_sets_at(amp, (frequency,), vg_shift, sink_shift)[0]
+
+    def gate_sets_at(self, amp, frequencies, vg_shift=0.0, sink_shift=0.0):
+        """Gate-port sets at several frequencies; those not yet simulated run side by side, two at a time.
+
+        A solve needs the sets of the two grid frequencies around it, and they do not depend on each other.
+        """
+        keys = [(amp, round(vg_shift, 6), round(sink_shift, 9), round(frequency, -5)) for frequency in frequencies]
+        missing = [(key, frequency) for key, frequency in zip(keys, frequencies) if key not in self.gate_sets]
+        for first in range(0, len(missing), GATE_SETS_AT_ONCE):
+            batch = missing[first:first + GATE_SETS_AT_ONCE]
+            started = [self.start_gate_set(amp, frequency, vg_shift, sink_shift) for _, frequency in batch]
+            failures = []
+            for (key, frequency), (deck, currents) in zip(batch, started):
+                try:
+                    self.finish(deck)
+                    self.gate_sets[key] = (frequency, self.read_gate_set(deck[0], currents, frequency))
+                except ModelError as error:
+                    failures.append(str(error))
+            if failures:
+                raise ModelError("; ".join(failures))
+        return [self.gate_sets[key] for key in keys]
+
+    def start_gate_set(self, amp, frequency, vg_shift, sink_shift):
         base = DRIVE_BASE_A * (10 + amp) / 14
         currents = [base * share for share in DRIVE_SHARES]
         period_ns = 1e9 / frequency
-        stem = f"model_{self.tag}_gate_{self.count + 1:03d}"
+        stem = f"model_{self.tag}_{self.count + 1:03d}"
         # Read coil_a against vss, as node B is: the loop closes through vss on chip, while M1's
         # current through the package moves vss by about 9 mV at the oscillation frequency.
         body = self.fixture(5, amp, 0.9, vg_shift=vg_shift, sink_shift=sink_shift) + [
@@ -220,14 +253,17 @@ class Blocks:
         ]
         for index, current in enumerate(currents):
             body += [f"alterparam idrive = {current:.6g}", "reset", "run",
-                     f"wrdata {stem}_{index}.txt v(coil_a,vss) v(xdut.g) v(xdut.s)",
+                     f"wrdata {stem}_gate_{index}.txt v(coil_a,vss) v(xdut.g) v(xdut.s)",
                      "destroy all"]
-        self.run(f"gate port, amplitude code {amp}, {frequency / 1e9:.4f} GHz, vg shifted {vg_shift * 1e3:g} mV, "
-                 f"sink {sink_shift * 1e6:g} uA more",
-                 body + [".endc"])
+        started = self.start(f"gate port, amplitude code {amp}, {frequency / 1e9:.4f} GHz, vg shifted "
+                             f"{vg_shift * 1e3:g} mV, sink {sink_shift * 1e6:g} uA more", body + [".endc"])
+        return started, currents
+
+    def read_gate_set(self, name, currents, frequency):
+        period_ns = 1e9 / frequency
         samples = []
         for index, current in enumerate(currents):
-            path = self.folder / f"{stem}_{index}.txt"
+            path = self.folder / f"{name}_gate_{index}.txt"
             try:
                 waves = measure.read_wrdata(path, ["a", "g", "s"])
                 voltage = measure.fundamental(waves["time"], waves["a"], frequency)
@@ -238,8 +274,7 @@ class Blocks:
             period = np.interp(last, waves["time"], waves["s"])
             samples.append(GateSample(current, voltage / current, float(np.ptp(waves["s"][tail])),
                                       float(np.ptp(waves["g"][tail])), period))
-        self.gate_sets[key] = (frequency, samples)
-        return self.gate_sets[key]
+        return samples
 
     def coil(self):
         """The coil's impedance over frequency."""

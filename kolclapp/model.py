@@ -179,8 +179,7 @@ class Model:
         step = math.log1p(SET_GRID)
         index = math.floor(math.log(frequency / SET_GRID_BASE_HZ) / step)
         f0, f1 = (SET_GRID_BASE_HZ * math.exp(step * k) for k in (index, index + 1))
-        _, first = self.blocks.gate_set(amp, f0, vg_shift, sink_shift)
-        _, second = self.blocks.gate_set(amp, f1, vg_shift, sink_shift)
+        (_, first), (_, second) = self.blocks.gate_sets_at(amp, (f0, f1), vg_shift, sink_shift)
         share = (frequency - f0) / (f1 - f0)
         return [(a.current, a.impedance + share * (b.impedance - a.impedance), a if share < 0.5 else b)
                 for a, b in zip(first, second)]
