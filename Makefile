@@ -48,11 +48,15 @@ test: pytest signoff
 pytest: $(ENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
+# The bands and model benches run two ngspice processes at times, so signoff starts two runs fewer
+# than the host has cores, and at least two
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores > 4 ? cores - 2 : 2 )))
+
 signoff: $(ENV_STAMP) pex
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  echo "== signoff run -j $(SIGNOFF_JOBS) $$config"; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # Draw the core and the band bank into build/gds
