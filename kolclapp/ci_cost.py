@@ -1,6 +1,9 @@
 """CI cost by bench and corner."""
 
 import argparse
+import re
+import shutil
+import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -8,6 +11,12 @@ from pathlib import Path
 
 # The osc deck at typical, alone, on the host where CI first timed out
 REFERENCE_OSC_S = 42.3
+# The commit whose osc deck took REFERENCE_OSC_S there
+REFERENCE_COMMIT = "6b5dc98"
+# Cells whose definitions the osc run folder holds as text, and files that must equal the reference's
+SCHEMATIC_CELLS = ("kolclapp_bias", "kolclapp_buf", "kolclapp_det", "kolclapp", "coil", "tspc_div2")
+FIXED_FILES = ("benches/osc.sp", "benches/fixture.spice", "cells/kolclapp_core.spice", "cells/kolclapp_bank.spice",
+               "layout", "kolclapp/pex.py")
 # signoff's time-out of a deck whose bench names no minutes
 DEFAULT_MINUTES = 30.0
 
@@ -98,8 +107,8 @@ def report(found, minutes, osc_alone, reference=REFERENCE_OSC_S, out=sys.stdout)
         raise CostError(f"the osc deck's time alone must be positive, not {osc_alone}")
     scale = reference / osc_alone
     over = []
-    print(f"osc deck at typical alone: {osc_alone:.1f} s here, {reference:.1f} s on the reference host, "
-          f"scale {scale:.2f}", file=out)
+    print(f"osc deck of commit {REFERENCE_COMMIT} at typical alone: {osc_alone:.1f} s here, {reference:.1f} s on the "
+          f"host where CI first timed out, scale {scale:.2f}", file=out)
     print(f"{'configuration':<15} {'stage':<28} {'bench':<16} {'corner':<32} {'s here':>8} "
           f"{'min scaled':>10} {'of limit':>8}", file=out)
     for config, run in sorted(found, key=lambda item: (item[0], item[1].stage != "spec", item[1].stage,
@@ -124,12 +133,67 @@ def report(found, minutes, osc_alone, reference=REFERENCE_OSC_S, out=sys.stdout)
     return over
 
 
+def git(*words, cwd=None):
+    done = subprocess.run(["git", *words], capture_output=True, text=True, cwd=cwd)
+    if done.returncode != 0:
+        raise CostError(f"git {' '.join(words)}: {done.stderr.strip() or 'failed'}")
+    return done.stdout
+
+
+def reference_deck(run, out, commit=REFERENCE_COMMIT, root=None):
+    """The osc run folder with every schematic cell as it was at the reference commit.
+
+    The deck that the reference time was measured on is then timed on this
+    host, so that the scale is a ratio of two hosts on one deck. The drawn
+    blocks come from the extraction in the run folder, so their sources must
+    equal the reference's.
+    """
+    run, out = Path(run), Path(out)
+    changed = [path for path in FIXED_FILES if git("diff", "--name-only", commit, "--", path, cwd=root).strip()]
+    if changed:
+        raise CostError(f"{', '.join(changed)} changed since {commit}, so its osc deck cannot be rebuilt")
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    texts = {name: (run / name).read_text() for name in ("run.sp", "cells.spice")}
+    for cell in SCHEMATIC_CELLS:
+        source = git("show", f"{commit}:cells/{cell}.spice", cwd=root)
+        found = re.search(rf"(?ms)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*", source)
+        if not found:
+            raise CostError(f"cells/{cell}.spice at {commit} holds no subcircuit {cell}")
+        pattern = re.compile(rf"(?ms)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*")
+        hits = {name: len(pattern.findall(text)) for name, text in texts.items()}
+        if sum(hits.values()) != 1:
+            raise CostError(f"{run}: {sum(hits.values())} definitions of {cell}, one expected")
+        for name, count in hits.items():
+            if count:
+                texts[name] = pattern.sub(lambda _: found.group(0), texts[name])
+    for name, text in texts.items():
+        (out / name).write_text(text)
+    return out
+
+
 def main(argv=None):
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv and argv[0] == "reference":
+        parser = argparse.ArgumentParser(description="the osc deck of the reference commit, in a folder of its own")
+        parser.add_argument("command")
+        parser.add_argument("--run", required=True, help="the osc deck's run folder at typical")
+        parser.add_argument("--out", required=True)
+        args = parser.parse_args(argv)
+        try:
+            print(f"reference deck (osc at commit {REFERENCE_COMMIT}) in {reference_deck(args.run, args.out)}")
+        except (CostError, OSError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
+
     parser = argparse.ArgumentParser(description="CI cost by bench and corner from signoff's run folders")
     parser.add_argument("--runs", required=True, help="signoff's output folder, with one folder a configuration")
     parser.add_argument("--config", required=True, action="append",
                         help="a configuration whose benches' time-outs apply to the folder of its name")
-    parser.add_argument("--osc-alone", required=True, type=float, help="seconds of the osc deck at typical, alone")
+    parser.add_argument("--osc-alone", required=True, type=float, help="seconds of the reference commit's osc deck at typical, alone on this host")
     parser.add_argument("--reference", type=float, default=REFERENCE_OSC_S,
                         help="seconds of the same deck on the reference host")
     args = parser.parse_args(argv)

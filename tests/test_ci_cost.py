@@ -66,3 +66,50 @@ def test_missing_or_garbled_input_fails(tmp_path):
     with pytest.raises(ci_cost.CostError):
         ci_cost.report(ci_cost.collect(tmp_path / "runs"), {}, osc_alone=0.0, out=io.StringIO())
     assert ci_cost.main(["--runs", str(tmp_path / "absent"), "--config", str(garbled), "--osc-alone", "20"]) == 1
+
+
+def git_repo(root, files):
+    import subprocess
+
+    for name, text in files.items():
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(text)
+    for words in (["init", "-q"], ["add", "-A"], ["-c", "user.name=ci", "-c", "user.email=ci@localhost",
+                                                   "commit", "-q", "-m", "cells"]):
+        subprocess.run(["git", *words], cwd=root, check=True)
+    return subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
+
+
+def test_reference_deck_takes_the_schematic_cells_of_the_commit(tmp_path):
+    cells = {f"cells/{cell}.spice": f"* {cell}\n.subckt {cell} a b\nR1 a b 1k\n.ends {cell}\n"
+             for cell in ci_cost.SCHEMATIC_CELLS}
+    commit = git_repo(tmp_path / "repo", cells)
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "run.sp").write_text(".include cells.spice\n.subckt kolclapp a b\nR1 a b 2k\n.ends kolclapp\n"
+                                ".subckt coil a b\nR1 a b 1k\n.ends coil\n.subckt tspc_div2 a b\nR1 a b 1k\n.ends tspc_div2\n")
+    (run / "cells.spice").write_text(".subckt kolclapp_core a b\nR1 a b 5\n.ends kolclapp_core\n"
+                                     ".subckt kolclapp_bias a b\nR1 a b 9k\nR2 a b 9k\n.ends kolclapp_bias\n"
+                                     ".subckt kolclapp_buf a b\nR1 a b 1k\n.ends kolclapp_buf\n"
+                                     ".subckt kolclapp_det a b\nR1 a b 1k\n.ends kolclapp_det\n")
+    out = ci_cost.reference_deck(run, tmp_path / "out", commit=commit, root=tmp_path / "repo")
+    assert "R1 a b 1k\n.ends kolclapp_bias" in (out / "cells.spice").read_text()
+    assert "9k" not in (out / "cells.spice").read_text()
+    assert "R1 a b 5\n" in (out / "cells.spice").read_text()
+    assert "R1 a b 1k\n.ends kolclapp\n" in (out / "run.sp").read_text()
+
+
+def test_reference_deck_refuses_a_changed_drawn_block_or_a_missing_cell(tmp_path):
+    files = {f"cells/{cell}.spice": f".subckt {cell} a b\nR1 a b 1k\n.ends {cell}\n" for cell in ci_cost.SCHEMATIC_CELLS}
+    files["cells/kolclapp_core.spice"] = ".subckt kolclapp_core a b\n.ends kolclapp_core\n"
+    repo = tmp_path / "repo"
+    commit = git_repo(repo, files)
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "run.sp").write_text("* no cells here\n")
+    (run / "cells.spice").write_text("* nor here\n")
+    with pytest.raises(ci_cost.CostError):
+        ci_cost.reference_deck(run, tmp_path / "out", commit=commit, root=repo)
+    (repo / "cells/kolclapp_core.spice").write_text(".subckt kolclapp_core a b\nR9 a b 1\n.ends kolclapp_core\n")
+    with pytest.raises(ci_cost.CostError, match="changed since"):
+        ci_cost.reference_deck(run, tmp_path / "out", commit=commit, root=repo)
