@@ -308,14 +308,19 @@ Xonp on onb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8
 Xsonn sinkon onb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsonp sinkon onb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* precharge the filtered lines for about 1.6 us after on rises, and while on is low
-* With the resistors bypassed every filtered line follows its generator within about 0.1 us, so
-* power-up and the charge that the sink and the tank's start-up kick into the lines settle at once.
-* 1 uA from pbias into 2 pF, the first inverter trips near 0.8 V
+* precharge the filtered lines for about 3 us after on rises, and while on is low
+* With the resistors bypassed every filtered line follows its generator, so power-up and the charge that
+* the sink and the tank's start-up kick into the lines settle at once. At power-up the bias lines come
+* up only after the supply, the tank starts about 0.8 us after on at ss, -40 C, and vb's replica then
+* takes about 1 us to pull the kick from node B back out of vb's 40 pF, so the precharge must outlast
+* both, or vb keeps the difference and bleeds it through the 200 kohm for tens of microseconds.
+* 1 uA from pbias into 4 pF, the first inverter trips near 0.8 V
 Xtmp tmr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xtmn tmr onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtmc0 tmr vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 Xtmc1 vss tmr sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
+Xtmc2 tmr vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xtmc3 vss tmr sky130_fd_pr__cap_mim_m3_2 w=22.4 l=22.4
 * pre = not tmr, three inverters, the first at L = 0.5 to limit its current while tmr ramps
 Xpr1n prea tmr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpr1p prea tmr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
