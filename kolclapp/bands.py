@@ -56,6 +56,8 @@ def run_parts(folder, header, netlist):
         text = (folder / f"{name}.log").read_text(errors="replace")
         if code != 0 or re.search(r"^\s*error", text, re.M | re.I):
             failed.append(f"{name} (exit {code}; see {name}.log)")
+        elif re.search(r"^\s*Warning: source stepping failed", text, re.M):
+            failed.append(f"{name} (an operating point did not converge; see {name}.log)")
         else:
             print(f"{name} done", flush=True)
     if failed:

@@ -81,6 +81,7 @@ class Blocks:
         self.header.write_text(condition_header(header_text, temp, vdd))
         self.count = 0
         self.node_b_cache = {}
+        self.operating_points = {}
         self.gate_sets = {}
         self.coil_table = None
 
@@ -106,6 +107,10 @@ class Blocks:
         (self.folder / f"{name}.log").write_text(stdout + "\n* stderr\n" + stderr)
         if process.returncode != 0 or re.search(r"^\s*error", stdout + stderr, re.M | re.I):
             raise ModelError(f"ngspice failed in {deck} (exit {process.returncode}); see {name}.log")
+        try:
+            measure.check_operating_points(stdout + stderr, f"{name}.log")
+        except measure.MeasureError as error:
+            raise ModelError(str(error)) from None
         return name, stdout
 
     def fixture(self, band, amp, vctrl, vg_shift=0.0, vw_shift=0.0, sink_shift=0.0):
@@ -148,15 +153,18 @@ class Blocks:
             path.write_text("\n".join(lines) + "\n")
         return path
 
-    def operating_point(self, band, amp, vctrl, vw_shift=0.0):
+    def operating_point(self, band, amp, vctrl, vw_shift=0.0, vg_shift=0.0, sink_shift=0.0):
         """The macro's node voltages at its operating point, as .nodeset lines, and vb.
 
-        A node-B sweep forces node B to each level and solves a fresh operating
-        point there. From scratch every one of them needs gmin stepping; started
-        from this one they converge directly, about five times sooner.
+        From scratch an operating point of the macro needs gmin or source stepping, and at the cold
+        corners it can fail outright, so the node-B sweeps and the gate-port sets start from this one:
+        each level of a sweep then converges directly, about five times sooner.
         """
+        key = (band, amp, round(vctrl, 6), round(vw_shift, 6), round(vg_shift, 6), round(sink_shift, 9))
+        if key in self.operating_points:
+            return self.operating_points[key]
         stem = f"model_{self.tag}_op_{self.count + 1:03d}"
-        body = self.fixture(band, amp, vctrl, vw_shift=vw_shift) + [
+        body = self.fixture(band, amp, vctrl, vg_shift=vg_shift, vw_shift=vw_shift, sink_shift=sink_shift) + [
             "RFLOAT coil_a vss 1g",
             ".control",
             "set num_threads=1",
@@ -164,11 +172,15 @@ class Blocks:
             f"print all > {stem}.txt",
             ".endc",
         ]
-        name, _ = self.run(f"operating point, band {band}, vctrl {vctrl:.4f} V, vw shifted {vw_shift * 1e3:g} mV", body)
+        name, _ = self.run(f"operating point, band {band}, amplitude code {amp}, vctrl {vctrl:.4f} V, "
+                           f"vw shifted {vw_shift * 1e3:g} mV, vg shifted {vg_shift * 1e3:g} mV, "
+                           f"sink {sink_shift * 1e6:g} uA more", body)
         levels = operating_levels(self.folder / f"{stem}.txt")
         if "xdut.vb" not in levels:
             raise ModelError(f"{name}: no xdut.vb in its operating point")
-        return [f".nodeset v({node})={value:.9g}" for node, value in levels.items()], levels["xdut.vb"]
+        found = [f".nodeset v({node})={value:.9g}" for node, value in levels.items()], levels["xdut.vb"]
+        self.operating_points[key] = found
+        return found
 
     def node_b(self, band, vctrl, vw_shift=0.0):
         """Capacitance and series loss of coil_b against its voltage, at 2.5 GHz."""
@@ -239,10 +251,11 @@ class Blocks:
         base = DRIVE_BASE_A * (10 + amp) / 14
         currents = [base * share for share in DRIVE_SHARES]
         period_ns = 1e9 / frequency
+        nodesets, _ = self.operating_point(5, amp, 0.9, vg_shift=vg_shift, sink_shift=sink_shift)
         stem = f"model_{self.tag}_{self.count + 1:03d}"
         # Read coil_a against vss, as node B is: the loop closes through vss on chip, while M1's
         # current through the package moves vss by about 9 mV at the oscillation frequency.
-        body = self.fixture(5, amp, 0.9, vg_shift=vg_shift, sink_shift=sink_shift) + [
+        body = self.fixture(5, amp, 0.9, vg_shift=vg_shift, sink_shift=sink_shift) + nodesets + [
             f".param idrive={currents[0]:.6g} fdrive={frequency:.6g}",
             "LDC coil_a coil_b 1",
             f"BDRIVE vss coil_a i = idrive*min(time/{DRIVE_RAMP_NS}n,1)*sin(2*pi*fdrive*time)",

@@ -115,6 +115,18 @@ def read_figures(path):
     return values
 
 
+def check_operating_points(text, name="the run"):
+    """Refuse a log in which ngspice gave up on an operating point.
+
+    ngspice then starts the transient from wherever its last try left the
+    nodes, and the filtered bias lines keep that error for microseconds, so
+    every figure of the run would be wrong.
+    """
+    failed = len(re.findall(r"^\s*Warning: source stepping failed", text, re.M))
+    if failed:
+        raise MeasureError(f"{name}: {failed} operating points did not converge (source stepping failed)")
+
+
 def check_time(time):
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or time.size < 3:

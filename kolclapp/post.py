@@ -301,8 +301,13 @@ def cv(folder, vdd):
     show("lock_shift_mv", 1e3 * max(shifts, key=abs))
 
 
+def checked(folder, vdd):
+    """Benches that print their own figures and run this only for the operating-point check."""
+
+
 BENCHES = {"bankstress": bankstress, "corestress": corestress, "cv": cv, "osc": osc, "supply": supply, "startup": startup,
-           "noiref": noiref, "bands": bands, "powerup": powerup, "powerup_late": powerup_late}
+           "noiref": noiref, "bands": bands, "powerup": powerup, "powerup_late": powerup_late,
+           "portnoise": checked, "wellbias": checked}
 
 
 def main(argv):
@@ -311,6 +316,10 @@ def main(argv):
         return 2
     try:
         folder, vdd = environment()
+        log = folder / "run.log"
+        if not log.is_file():
+            raise measure.MeasureError(f"{log}: no ngspice log")
+        measure.check_operating_points(log.read_text(errors="replace"), str(log))
         BENCHES[argv[1]](folder, vdd)
     except measure.MeasureError as error:
         print(f"error: {argv[1]}: {error}", file=sys.stderr)

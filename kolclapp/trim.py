@@ -339,6 +339,7 @@ class Transistors:
         if done.returncode != 0 or re.search(r"^\s*error", done.stdout, re.M | re.I):
             raise TrimError(f"ngspice failed in {deck} (exit {done.returncode}); see {name}.log")
         try:
+            measure.check_operating_points(done.stdout, f"{name}.log")
             return measure.read_wrdata(self.folder / f"{name}.txt", ["clk", "s", "det", "ref", *probes])
         except measure.MeasureError as error:
             raise TrimError(f"{name}: {error}") from None

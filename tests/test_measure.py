@@ -378,3 +378,10 @@ def test_powerup_fails_on_missing_or_garbled_waves(tmp_path):
     write_powerup(tmp_path, "powerup", time, np.full_like(time, 0.5 * VDD), np.full_like(time, VDD), np.zeros_like(time))
     with pytest.raises(MeasureError):
         post.powerup(tmp_path, VDD)
+
+
+def test_a_log_with_a_failed_operating_point_is_refused():
+    good = "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Source stepping completed\n"
+    measure.check_operating_points(good)
+    with pytest.raises(MeasureError, match="did not converge"):
+        measure.check_operating_points(good + "Warning: source stepping failed\n", "run.log")
