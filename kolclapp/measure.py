@@ -399,6 +399,28 @@ def settling_time(rises, tolerance, cycles=20, min_windows=5):
     return float(np.asarray(rises, dtype=float)[0]), settled
 
 
+def settling_time_to(rises, reference, tolerance, cycles=20, min_windows=5):
+    """Time after which every window's frequency stays within tolerance of a reference frequency.
+
+    The reference comes from a run of its own, so that a run whose end still
+    drifts is not judged against itself. At least min_windows windows must lie
+    within the tolerance at the end, or the frequency does not settle within the run.
+    """
+    if tolerance <= 0 or not reference > 0:
+        raise MeasureError("the tolerance and the reference frequency must be positive")
+    ends, frequencies = frequency_windows(rises, cycles)
+    outside = np.nonzero(np.abs(frequencies / reference - 1) > tolerance)[0]
+    if outside.size:
+        last = int(outside[-1])
+        if frequencies.size - 1 - last < min_windows:
+            raise MeasureError(f"the frequency is {100 * (frequencies[-1] / reference - 1):+.3f}% from the reference "
+                               f"at the end of the run, so it does not settle within {100 * tolerance:g}% in the run")
+        return float(ends[last])
+    if frequencies.size < min_windows:
+        raise MeasureError(f"only {frequencies.size} windows of {cycles} cycles, {min_windows} needed")
+    return float(np.asarray(rises, dtype=float)[0])
+
+
 def tail_drift(rises, span, cycles=20):
     """Change of frequency over the run's last span, in percent of the earlier value.
 

@@ -77,51 +77,6 @@ def noiref(folder, vdd):
     show("clk_max_pct", 100 * clk.max() / vdd)
 
 
-# a window of 20 cycles is 8 ns, and 1 us of drift at the end tells a run too short for its bias
-POWERUP_TOLERANCE = 0.001
-POWERUP_TAIL_S = 1e-6
-
-
-def powerup_figures(folder, vdd, name, from_enable):
-    """Times to a full-swing clock and to a settled frequency, and the clock's longest stay between levels."""
-    waves = measure.read_wrdata(folder / f"{name}.txt", ["clk", "en", "pre"])
-    time, clk = waves["time"], waves["clk"]
-    if from_enable:
-        enable_rises = measure.crossings(time, waves["en"], 0.5 * vdd, "rise")
-        if enable_rises.size != 1:
-            raise measure.MeasureError(f"enable rises {enable_rises.size} times, once expected")
-        origin = float(enable_rises[0])
-    else:
-        origin = float(time[0])
-    start = measure.full_swing_start(time, clk, vdd)
-    if start < origin:
-        raise measure.MeasureError("the clock ran at full swing before enable rose")
-    rises = measure.crossings(time, clk, vdd / 2, "rise")
-    rises = rises[rises >= start]
-    settle, settled = measure.settling_time(rises, POWERUP_TOLERANCE, CYCLES)
-    stay, begin = measure.longest_between(time, clk, 0.1 * vdd, 0.9 * vdd)
-    print(f"clock at full swing from {start * 1e6:.4f} us, within 0.1% of {settled / 1e9:.5f} GHz "
-          f"from {settle * 1e6:.4f} us, longest stay between 10 and 90% from {begin * 1e6:.4f} us", flush=True)
-    precharge_ends = measure.crossings(time, waves["pre"], 0.5 * vdd, "fall")
-    if precharge_ends.size != 1:
-        raise measure.MeasureError(f"the precharge ends {precharge_ends.size} times, once expected")
-    show("precharge_end_us", (precharge_ends[0] - origin) * 1e6)
-    show("full_swing_us", (start - origin) * 1e6)
-    show("settle_us", (settle - origin) * 1e6)
-    show("settled_ghz", settled / 1e9, digits=6)
-    show("tail_drift_pct", measure.tail_drift(rises, POWERUP_TAIL_S, CYCLES))
-    show("mid_stay_ps", stay * 1e12)
-    show("cpu_s", measure.analysis_time(folder / "run.log"))
-
-
-def powerup(folder, vdd):
-    powerup_figures(folder, vdd, "powerup", from_enable=False)
-
-
-def powerup_late(folder, vdd):
-    powerup_figures(folder, vdd, "powerup_late", from_enable=True)
-
-
 def bands(folder, vdd):
     sweeps = {}
     for code in BAND_CODES:
@@ -306,8 +261,7 @@ def checked(folder, vdd):
 
 
 BENCHES = {"bankstress": bankstress, "corestress": corestress, "cv": cv, "osc": osc, "supply": supply, "startup": startup,
-           "noiref": noiref, "bands": bands, "powerup": powerup, "powerup_late": powerup_late,
-           "portnoise": checked, "wellbias": checked}
+           "noiref": noiref, "bands": bands, "portnoise": checked, "wellbias": checked}
 
 
 def main(argv):

@@ -247,12 +247,12 @@ def test_band_settling_time_and_fixture():
     middles = np.linspace(0, 2e-6, 2001)
     frequencies = 2.45e9 * (1 + 0.01 * np.exp(-(middles - 40e-9).clip(0) / 100e-9))
     frequencies[middles < 40e-9] = 2.465e9
-    settle, final = bandstep.settling_time(middles, frequencies, 40e-9, 1.9e-6)
+    settle = bandstep.settling_time(middles, frequencies, 40e-9, 2.45e9)
     # 1% decaying with 100 ns is within 0.1% after 100 ns * ln(10)
     assert settle == pytest.approx(230e-9, abs=3e-9)
-    assert final == pytest.approx(2.45e9, rel=1e-6)
+    # against a settled value 0.2% away the run never comes within 0.1%
     with pytest.raises(MeasureError):
-        bandstep.settling_time(middles, np.where(middles > 1.95e-6, 2.5e9, 2.45e9), 40e-9, 1.9e-6)
+        bandstep.settling_time(middles, frequencies, 40e-9, 2.45e9 * 1.002)
     text = "VBAND0 band0_src vss {vdd*1}\nVBAND1 a vss {x}\nVBAND2 a vss {x}\nVBAND3 b vss {y}\n"
     stepped = bandstep.band_fixture(text, 7, 8, 40)
     assert "VBAND3 b vss pwl(0 {0*vdd} 40n {0*vdd} 40.05n {1*vdd})" in stepped
@@ -344,40 +344,75 @@ def test_analysis_time_from_the_log(tmp_path):
         measure.analysis_time(tmp_path / "missing.log")
 
 
-def write_powerup(folder, name, time, clk, en, pre):
-    np.savetxt(folder / f"{name}.txt", np.column_stack([time, clk, time, en, time, pre]), fmt="%.12e")
-    (folder / "run.log").write_text((CASES / "powerup_run.log").read_text())
+def powerup_waves(time, clk, en, pre):
+    return {"time": time, "clk": clk, "en": en, "pre": pre}
 
 
-def test_powerup_figures_from_enable(tmp_path, capsys):
+def test_powerup_figures_from_enable(capsys):
+    from kolclapp import powerup
+
+    case = powerup.Case("powerup_late", 50e-9, 1.5e-6, 100e-9)
     time = np.arange(0, 1.5e-6, 5e-12)
     en = np.where(time > 100e-9, VDD, 0.0)
     clk = drifting_clock(time, 2.5e9, 0.01, 100e-9, start=300e-9)
     pre = np.where(time < 1.2e-6, VDD, 0.0)
-    write_powerup(tmp_path, "powerup_late", time, clk, en, pre)
-    post.powerup_late(tmp_path, VDD)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(figures["precharge_end_us"]) == pytest.approx(1.1, abs=0.001)
-    assert float(figures["full_swing_us"]) == pytest.approx(0.2, abs=0.001)
-    assert 0.2 + 0.230 <= float(figures["settle_us"]) <= 0.2 + 0.245
-    assert float(figures["settled_ghz"]) == pytest.approx(2.5, rel=1e-5)
+    coarse = time <= 50e-9
+    # the coarse part holds every tenth point, as its 100 ps step does against the fine 10 ps
+    waves = [powerup_waves(time[part][::step], clk[part][::step], en[part][::step], pre[part][::step])
+             for part, step in ((coarse, 20), (~coarse, 1))]
+    figures = powerup.figures(case, *waves, 2.5e9, VDD)
+    assert figures["precharge_end_us"] == pytest.approx(1.1, abs=0.001)
+    assert figures["full_swing_us"] == pytest.approx(0.2, abs=0.001)
+    assert 0.2 + 0.230 <= figures["settle_us"] <= 0.2 + 0.245
+    assert figures["settled_ghz"] == pytest.approx(2.5)
     # the window that ends 1 us before the end reads the drift 0.196 us after the start
-    assert float(figures["tail_drift_pct"]) == pytest.approx(-1.0 * np.exp(-1.96), rel=0.03)
+    assert figures["tail_drift_pct"] == pytest.approx(-1.0 * np.exp(-1.96), rel=0.03)
     # the clipped cosine crosses 10 to 90% of the rail while |cos| < 0.2, in 2 asin(0.2) / 2 pi of a period
-    assert float(figures["mid_stay_ps"]) == pytest.approx(400 * np.arcsin(0.2) / np.pi, rel=0.02)
-    assert float(figures["cpu_s"]) == pytest.approx(1512.34, rel=1e-4)
+    assert figures["mid_stay_ps"] == pytest.approx(400 * np.arcsin(0.2) / np.pi, rel=0.02)
+    # a run from zero with no coarse part gives the same figures
+    whole = powerup.figures(case, None, powerup_waves(time, clk, en, pre), 2.5e9, VDD)
+    assert whole == pytest.approx(figures, rel=1e-3)
+    # against a reference 0.05% above, the end of this run reads about 0.05% low
+    low = powerup.figures(case, *waves, 2.5e9 * 1.0005, VDD)
+    assert low["end_error_pct"] == pytest.approx(-0.05, abs=0.005)
 
 
-def test_powerup_fails_on_missing_or_garbled_waves(tmp_path):
-    with pytest.raises(MeasureError, match="no such"):
-        post.powerup(tmp_path, VDD)
-    (tmp_path / "powerup.txt").write_text("0 0 0 0 0 0\n1e-12 nan 1e-12 0 1e-12 0\n")
+def test_powerup_fails_on_a_clock_that_never_runs_or_never_settles():
+    from kolclapp import powerup
+
+    case = powerup.Case("powerup", 20e-9, 1.3e-6, 0.0)
+    time = np.arange(0, 1.3e-6, 5e-12)
+    still = powerup_waves(time, np.full_like(time, 0.5 * VDD), np.full_like(time, VDD), np.zeros_like(time))
     with pytest.raises(MeasureError):
-        post.powerup(tmp_path, VDD)
-    time = np.arange(0, 200e-9, 5e-12)
-    write_powerup(tmp_path, "powerup", time, np.full_like(time, 0.5 * VDD), np.full_like(time, VDD), np.zeros_like(time))
+        powerup.figures(case, still, still, 2.5e9, VDD)
+    # 1% decaying over 1 us is still 0.27% away at the end
+    clk = drifting_clock(time, 2.5e9, 0.01, 1e-6)
+    drifting = powerup_waves(time, clk, np.full_like(time, VDD), np.where(time < 50e-9, VDD, 0.0))
+    with pytest.raises(MeasureError, match="does not settle"):
+        powerup.figures(case, drifting, drifting, 2.5e9, VDD)
+
+
+def test_settling_time_to_a_reference_of_its_own():
+    time = np.arange(0, 1e-6, 5e-12)
+    for shift in (0.01, -0.01):
+        wave = drifting_clock(time, 2.5e9, shift, 100e-9)
+        rises = measure.crossings(time, wave, VDD / 2, "rise")
+        # the run's end, 0.005% off after 1 us, stands for settled here
+        assert 230e-9 <= measure.settling_time_to(rises, 2.5e9, 0.001) <= 245e-9
+        # against a reference 0.05% away the decay reaches 0.1% later or earlier, by the side it comes from
+        later = measure.settling_time_to(rises, 2.5e9 * (1 - 0.0005 if shift > 0 else 1 + 0.0005), 0.001)
+        earlier = measure.settling_time_to(rises, 2.5e9 * (1 + 0.0005 if shift > 0 else 1 - 0.0005), 0.001)
+        assert earlier < 230e-9 < 245e-9 < later
+
+
+def test_settling_time_to_a_reference_the_run_never_reaches():
+    time = np.arange(0, 1e-6, 5e-12)
+    wave = drifting_clock(time, 2.5e9, 0.01, 100e-9)
+    rises = measure.crossings(time, wave, VDD / 2, "rise")
+    with pytest.raises(MeasureError, match="does not settle"):
+        measure.settling_time_to(rises, 2.5e9 * 1.002, 0.001)
     with pytest.raises(MeasureError):
-        post.powerup(tmp_path, VDD)
+        measure.settling_time_to(rises, 0.0, 0.001)
 
 
 def test_a_log_with_a_failed_operating_point_is_refused():
