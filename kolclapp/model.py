@@ -30,6 +30,7 @@ block simulations are in kolclapp/blocks.py.
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -49,6 +50,9 @@ SOLVE_TRIES = 40
 PORT_STEP_V = 0.02
 SINK_STEP = 0.01
 NODE_B_STEP_V = 0.01
+
+# Frozen points of the model trim that run side by side
+POINTS_AT_ONCE = 2
 
 __all__ = ["Blocks", "Model", "ModelError", "noise_groups"]
 
@@ -531,7 +535,12 @@ def trim_points(trim_model, model_for):
 
     setting, slope, _ = model_trim(trim_model)
     print(f"trimmed on the model: band {setting.band}, amp {setting.amp}, vctrl {setting.vctrl:.4f} V", flush=True)
-    results = model_points(setting, slope, model_for, POINTS)
+    # the points share nothing, so two of them run side by side, each with the blocks of its own condition
+    for temp, vdd in POINTS:
+        model_for(temp, vdd)
+    with ThreadPoolExecutor(POINTS_AT_ONCE) as pool:
+        done = list(pool.map(lambda point: model_points(setting, slope, model_for, (point,))[0], POINTS))
+    results = done
     for point in results:
         tag = point_tag(point.temp, point.vdd)
         if not point.locked:
