@@ -5,6 +5,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -27,6 +29,8 @@ POINT_SUPPLIES = (1.62, 1.98)
 POINTS = tuple((temp, vdd) for temp in POINT_TEMPS for vdd in POINT_SUPPLIES)
 # Simulations of each point, apart from the trim's: the frozen run and two secant steps
 POINT_SIMULATIONS = 3
+# Frozen points that run side by side; they share nothing but the trim's setting
+POINTS_AT_ONCE = 2
 
 # Run length of every trim simulation: the tank's bias settles with a time constant near 14 ns
 # after the kick, so the last 20 cycles of a 40 ns run lie within 0.1% of the settled frequency.
@@ -301,6 +305,7 @@ class Transistors:
         self.header_text = header_text
         self.netlist = Path(netlist)
         self.count = 0
+        self.lock = threading.Lock()
 
     def simulate(self, temp, vdd, band, amp, vctrl, run_ns=RUN_NS, probes=(), initial=None):
         """One transient; returns its clk and node-s waveforms, and those of the probes.
@@ -308,12 +313,14 @@ class Transistors:
         initial maps nets to the voltages that the operating point holds them
         at (.ic), for runs that start from another run's slow state.
         """
-        self.count += 1
-        name = f"trim_{self.count:02d}"
+        with self.lock:
+            self.count += 1
+            number = self.count
+        name = f"trim_{number:02d}"
         header = self.folder / f"{name}.header.spice"
         header.write_text(condition_header(self.header_text, temp, vdd))
         lines = [
-            f"kolclapp trim simulation {self.count}: {temp:g} C, {vdd:g} V, band {band}, amp {amp}, vctrl {vctrl:.4f} V",
+            f"kolclapp trim simulation {number}: {temp:g} C, {vdd:g} V, band {band}, amp {amp}, vctrl {vctrl:.4f} V",
             f".include {header}",
             f".include {self.netlist}",
             f".param band={band} amp={amp} vc={vctrl:.6f} en0=1 ten=1n iref=50u kick=1m",
@@ -331,7 +338,7 @@ class Transistors:
         ]
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
-        print(f"simulation {self.count}: {temp:g} C {vdd:g} V band {band} amp {amp} vctrl {vctrl:.4f} V, "
+        print(f"simulation {number}: {temp:g} C {vdd:g} V band {band} amp {amp} vctrl {vctrl:.4f} V, "
               f"{run_ns:g} ns", flush=True)
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -397,8 +404,14 @@ def trim_bench(simulate, budget=POINT_SIMULATIONS):
         setting, slope = production_trim(trim_sim)
         print(f"trimmed: band {setting.band}, amp {setting.amp}, vctrl {setting.vctrl:.4f} V "
               f"at {setting.frequency / 1e9:.5f} GHz", flush=True)
-        points = freeze_points(lambda temp, vdd, vctrl: simulate(temp, vdd, setting.band, setting.amp, vctrl),
-                               setting, slope, budget)
+
+        def frozen(temp, vdd, vctrl):
+            return simulate(temp, vdd, setting.band, setting.amp, vctrl)
+
+        # the points share nothing but the setting, so two run side by side
+        with ThreadPoolExecutor(POINTS_AT_ONCE) as pool:
+            points = list(pool.map(lambda point: freeze_points(frozen, setting, slope, budget, points=(point,))[0],
+                                   POINTS))
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
