@@ -56,16 +56,6 @@ IKICK coil_b coil_a pulse(0 {kick} 0.1n 20p 20p 200p 1)
 CDET amp_det vss 2p
 CREF amp_ref vss 2p
 
-* start the operating point near the bias's levels
-* From scratch the macro's operating point needs source stepping at some corners and fails outright at
-* others (ff, 125 C, 1.62 V, amplitude code 5), and ngspice then runs on from a wrong bias. These levels
-* are typical's within about 0.15 V at every corner; they only start the solution and are released.
-.nodeset v(xdut.xbias.pbias)={vdd-1.18} v(xdut.xbias.pbiasf)={vdd-1.18} v(xdut.xbias.wpb)={vdd-1.06}
-.nodeset v(xdut.xbias.wpbf)={vdd-1.06} v(xdut.xbias.vx)=1.14 v(xdut.xbias.vxt)=1.10 v(xdut.vg)=1.33
-.nodeset v(xdut.xbias.vgs)=0.49 v(xdut.xbias.nsink)=0.70 v(xdut.xbias.nsinkf)=0.70 v(xdut.xbias.ncass)=1.07
-.nodeset v(xdut.vw)=1.48 v(xdut.xbias.wt)=0.90 v(xdut.xbias.vbs)=0.23 v(xdut.vb)=0.23 v(xdut.xbias.vbw)=0.55
-.nodeset v(iref)=0.69 v(xdut.xbias.det)=0.12
-
 * macro and clock load, the deck adds the coil or its stand-in
 XDUT vdd vss vctrl iref en band0 band1 band2 band3 amp0 amp1 amp2 coil_a coil_b clk amp_det amp_ref kolclapp
 XDIV vdd_div vss clk q tspc_div2

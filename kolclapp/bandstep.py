@@ -75,6 +75,7 @@ def main():
         f".include {header}", f".include {netlist}",
         f".param band={FROM_BAND} amp={AMP_CODE} vc={CONTROL_V} en0=1 ten=1n iref=50u kick=1m",
         f".include {folder / 'bandstep_fixture.spice'}",
+        f".include {benches / 'bias_start.spice'}",
         "XCOIL coil_a coil_b coil",
         f".save v(clk) v(xdut.xbias.pre) {' '.join(f'v({net})' for net in UNFILTERED)}",
         f".tran 5p {RUN_NS:g}n",

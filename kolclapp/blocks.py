@@ -150,6 +150,7 @@ class Blocks:
                 lines.append(line)
             if sum(line.startswith(".include") for line in lines) < 2 or "kolclapp_probe" not in "\n".join(lines):
                 raise ModelError(f"{benches / 'fixture.spice'}: the cell includes were not found")
+            lines.append(f".include {benches / 'bias_start.spice'}")
             path.write_text("\n".join(lines) + "\n")
         return path
 

@@ -65,6 +65,7 @@ def fixture_lines(case, header, netlist, enable_at):
     return [f".include {header}", f".include {netlist}",
             f".param band=5 amp=4 vc=0.9 en0={en0} ten={max(enable_at, 1e-9):.6g} iref=50u kick=0",
             f".include {ROOT / 'benches' / 'fixture.spice'}",
+            f".include {ROOT / 'benches' / 'bias_start.spice'}",
             "XCOIL coil_a coil_b coil"]
 
 
@@ -177,7 +178,8 @@ def settled_frequency(folder, title, header, netlist, condition, levels, vdd, st
     initial.update({net: levels[net] for net in UNFILTERED})
     body = [f".include {header}", f".include {netlist}",
             f".param band={band} amp={amp} vc={vctrl:g} en0=1 ten=1n iref=50u kick=1m",
-            f".include {ROOT / 'benches' / 'fixture.spice'}", "XCOIL coil_a coil_b coil",
+            f".include {ROOT / 'benches' / 'fixture.spice'}", f".include {ROOT / 'benches' / 'bias_start.spice'}",
+            "XCOIL coil_a coil_b coil",
             *[f".ic v({net})={value:.9g}" for net, value in initial.items()],
             ".save v(clk)", f".tran {step} {REFERENCE_NS}n 0 {step}",
             ".control", "set num_threads=1", "run", "wrdata reference.txt v(clk)", ".endc"]

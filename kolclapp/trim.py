@@ -325,6 +325,7 @@ class Transistors:
             f".include {self.netlist}",
             f".param band={band} amp={amp} vc={vctrl:.6f} en0=1 ten=1n iref=50u kick=1m",
             f".include {self.root / 'benches' / 'fixture.spice'}",
+            f".include {self.root / 'benches' / 'bias_start.spice'}",
             "XCOIL coil_a coil_b coil",
             *[f".ic v({net})={value:.6f}" for net, value in (initial or {}).items()],
             f".save v(clk) v(xdut.s) v(amp_det) v(amp_ref) {' '.join(f'v({net})' for net in probes)}",
