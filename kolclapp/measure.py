@@ -375,30 +375,6 @@ def frequency_windows(rises, cycles=20):
     return ends, cycles / (ends - starts)
 
 
-def settling_time(rises, tolerance, cycles=20, min_windows=5):
-    """Time after which every window's frequency stays within tolerance of the last window's.
-
-    tolerance is a fraction (0.001 for 0.1%). Returns the time and the settled
-    frequency. The time is the end of the last window outside the tolerance, or
-    the first rise when none is. At least min_windows windows must lie within
-    it at the end, or the frequency is taken as not settled within the run.
-    """
-    if tolerance <= 0:
-        raise MeasureError("the tolerance must be positive")
-    ends, frequencies = frequency_windows(rises, cycles)
-    settled = float(frequencies[-1])
-    outside = np.nonzero(np.abs(frequencies / settled - 1) > tolerance)[0]
-    if outside.size:
-        last = int(outside[-1])
-        if frequencies.size - 1 - last < min_windows:
-            raise MeasureError(f"the frequency leaves {100 * tolerance:g}% of its last value "
-                               f"{frequencies.size - 1 - last} windows before the end, {min_windows} needed")
-        return float(ends[last]), settled
-    if frequencies.size < min_windows:
-        raise MeasureError(f"only {frequencies.size} windows of {cycles} cycles, {min_windows} needed")
-    return float(np.asarray(rises, dtype=float)[0]), settled
-
-
 def settling_time_to(rises, reference, tolerance, cycles=20, min_windows=5):
     """Time after which every window's frequency stays within tolerance of a reference frequency.
 

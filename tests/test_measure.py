@@ -303,17 +303,6 @@ def test_a_clock_held_at_mid_rail():
         measure.full_swing_start(time, np.full_like(time, 0.5 * VDD) + 0.3 * np.sin(2 * np.pi * 2.5e9 * time), VDD)
 
 
-def test_settling_time_of_a_frequency_that_decays_from_either_side():
-    time = np.arange(0, 2e-6, 5e-12)
-    for shift in (0.01, -0.01):
-        wave = drifting_clock(time, 2.5e9, shift, 100e-9)
-        rises = measure.crossings(time, wave, VDD / 2, "rise")
-        settle, settled = measure.settling_time(rises, 0.001, cycles=20)
-        # 1% falls to 0.1% after tau ln 10 = 230 ns; a window of 8 ns reads its middle
-        assert 230e-9 <= settle <= 245e-9
-        assert settled == pytest.approx(2.5e9, rel=1e-6)
-
-
 def test_settling_time_needs_settled_windows_at_the_end():
     time = np.arange(0, 1e-6, 5e-12)
     wave = drifting_clock(time, 2.5e9, 0.0, 100e-9)
@@ -322,8 +311,8 @@ def test_settling_time_needs_settled_windows_at_the_end():
     phase = 2.5e9 * time + 2.5e9 * 0.005 * np.clip(time - 0.98e-6, 0, None)
     wave[late] = 0.5 * VDD * (1 + np.clip(-4 * np.cos(2 * np.pi * phase[late]), -1, 1))
     rises = measure.crossings(time, wave, VDD / 2, "rise")
-    with pytest.raises(MeasureError, match="before the end"):
-        measure.settling_time(rises, 0.001, cycles=20)
+    with pytest.raises(MeasureError, match="does not settle"):
+        measure.settling_time_to(rises, 2.5e9, 0.001, cycles=20)
 
 
 def test_tail_drift_has_the_sign_of_the_drift():
