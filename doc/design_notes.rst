@@ -529,3 +529,75 @@ Planted vb fault no longer caught
    timed out, and signoff counted the row as not measured, so the fault was not caught. It was
    replaced in signoff/kolclapp.toml by the pbias slip, which adds no switch to the transients;
    the patch stays in tests/faults and signoff/pending lists it as a miss.
+
+CI's earlier run times
+   These are the CI runs before the cost was cut, each ``.ci/run`` on a fresh clone. On 8 cores
+   the run of commit 8b9093e, with ../shared beside it, took 36 min 0 s, with the model's tuning
+   sweep beside it for its first 17 minutes, and that of commit ec2dee7 (the same circuits, benches
+   and model), with nothing beside it, ended SIGNOFF PASS on all three configurations in 33 min
+   56 s. The run of commit 2dbc128 (KLU and the bands bench's longer time-out), with ../shared
+   beside it, ended SIGNOFF PASS in 65 min 8 s on a machine whose cores ran the trim's first
+   transient in 37.3 s against 13.8 s on the machine of ec2dee7, and that of commit 40c0891 on the
+   same machine, with nothing beside it, in 63 min 33 s. Later runs on one machine: commit 6f28b49,
+   with the tuning sweep and for its last 16 minutes a second CI run beside it, 118 min 6 s; the
+   spec stage of commit 8020f48, alone, 60 min 31 s; commit 50df0a4, with ../shared beside it and
+   no other run, 102 min 18 s (spec stage 3526 s, the three planted faults 2555 s); commit 63505ac,
+   without ../shared and with the tuning sweep beside it at the lowest priority, 103 min 6 s (spec
+   3685 s, faults 2451 s); commit f422dfc, with ../shared beside it and trim runs beside it at the
+   lowest priority, 100 min 35 s (spec 3863 s, faults 2131 s). A fresh clone of commit 6b5dc98,
+   alone on a slower 8-core host, failed by time-outs (next note).
+
+CI over its time-outs on a slower host
+   A fresh clone of commit 6b5dc98, alone on an 8-core host whose osc deck at typical ran alone in
+   42.3 s, failed CI: the bands bench reached its 60 minutes at every corner with 44 to 50 of its
+   60 runs done, and the model, model trim and agreement benches their 30. Under CI's own load a
+   deck ran about 1.8 times slower there than alone. On this host the same osc deck takes 18.8 s
+   alone, and the spec stage of 6b5dc98 (``signoff run --only spec``, with design runs beside it
+   for part of the time) took 51 min 13 s: bands 1058 to 1200 s a corner, model 602 to 1130 s,
+   model trim 842 to 1301 s, agreement 440 s, trim 370 to 452 s and the two power-up decks 1411
+   and 1524 s. Scaled by 42.3 / 18.8, every one of these is over half of its time-out on the
+   failing host. The cost was cut as follows; the side-by-sides are in the design document
+   (section CI's cost).
+
+   1. The model's node-B sweeps solved a fresh operating point of the whole macro at each of 49
+      levels, every one by gmin stepping: about 30 s a sweep at typical and 45 s at ff. Each sweep
+      now starts its levels from an operating point of the same condition by .nodeset and
+      converges directly, in 6 s and 2 s for the point (the susceptance within 3e-5 of the old
+      sweep's at 49 levels, tt, band 4). The two grid gate-port sets that a solve needs run side
+      by side.
+   2. Parallel bias devices off the tank's node (the feeds of vg, vx, vw and the sink line, the
+      replicas of vg and vb, vb's pull-down, vw's multiplier nmos and the sink's bottoms) became one
+      device each of the group's width and fingers, the same finger width and total junction area:
+      41 fewer MOSFETs, and the osc deck at typical 1.23 times faster when run beside the old one
+      (14.7 to 15.3 s against 18.1 to 19.5 s). The sink's cascodes on node s were left as slices:
+      merged, their body resistors changed node s's swing by 0.4% and the deck ran no faster.
+   3. The bands deck's loop runs as two ngspice processes side by side, bands 0 and 15 and bands 7
+      and 8, each run from its own operating point as before, and signoff starts two runs fewer
+      than the host has cores to leave room for the second process.
+   4. The planted vb filter fault reran the model bench at five corners. It now fails the own row
+      port_noise_node_b of a .noise of the whole macro (about 4 s a corner), and the precharge
+      polarity fault, which had timed the model bench out at ff, is planted again against the
+      same row. The model-moving fault, pbias_filter_skipped, still fails phase_noise.
+   5. The power-up benches (next notes) run their judged part for as long as the settling needs.
+
+   Three numeric options were tried on the osc deck at typical and dropped: abstol and vntol ten
+   times looser left the Newton iterations within 2% (27,292 against 26,840); device bypass ran
+   about a fifth faster but moved the frequency by 0.011%, five times half the smallest step that
+   tune_monotonic must resolve; and a 20 or 40 ps step before the judged window, with breakpoints
+   every 5 ps in it, put 7039 points into the window and moved the frequency by 0.03 to 0.07%.
+
+Transmission gates on the amplitude bits broke the cold operating point
+   The amplitude bits were first passed to their switches by a transmission gate and a pull-down
+   in place of a NAND and an inverter, nine fewer devices. Alone, or with the merged bias devices
+   alone, the operating point at ff, -40 C, 1.98 V converged; with both, it failed outright
+   (source stepping failed), and ngspice ran on from the last try: pbiasf 9 mV off pbias, vg at
+   1.200 V against 1.257 V, and the model's gate port at amplitude code 5 12% less negative, so
+   the model trim's frozen drift at -40 C, 1.98 V read -0.70% against the transistors' +0.70%
+   (signoff sim modeltrim at ff, -40 C on the scratch circuit). The bands deck also met two such
+   failures at each cold corner. Fix: the NAND gating is back, and operating points of the whole
+   macro at every corner with amplitude codes 0, 4, 5 and 7 and bands 0, 5 and 15, with and without
+   the divider, all 120 converge (scratch script, plain ngspice). The model, trim, bands, power-up
+   and band-step commands and every deck with a post script (osc, startup, supply, noiref,
+   bankstress, corestress, portnoise and wellbias) now refuse a log with a failed operating point;
+   the det, det_settle and buffer_input decks are not checked. The model's gate-port sets start
+   from a converged operating point by .nodeset.

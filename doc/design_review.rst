@@ -6,7 +6,7 @@ calculation against the kit's model cards. A second reading of the plan added ca
 D2 came out of the first simulations of the tank and changed the architecture, so they are listed
 here with the same treatment (their figures come from design-time port-impedance runs of the
 schematic, whose folders were not kept). The circuit as built was then reviewed again, by reading its cells,
-benches and documents and the waveforms of a clean CI run, and cases S1 to S8 follow. Case S9 came out of the model's first phase-noise estimate. The drawn core and the model were reviewed once more (cases S10 to S20), and the plan's next step was reviewed by reading (cases N1 to N5). The table gives each
+benches and documents and the waveforms of a clean CI run, and cases S1 to S8 follow. Case S9 came out of the model's first phase-noise estimate. The drawn core and the model were reviewed once more (cases S10 to S20), and the plan's next step was reviewed by reading (cases N1 to N5). A clean CI run that timed out on a slower host, and a reading of the plan for CI's cost and the deep n-well, gave cases T1 to T7 (T5 and T7 are listed as open). The table gives each
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
@@ -281,3 +281,57 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - Every tone run records all five ports, and the measured modulation is compared with the
        weighted sum over all of them.
      - make tones.
+   * - T1
+     - CI failed on a clean clone on a slower 8-core host by time-outs: the bands bench ran into
+       its 60 minutes at every corner, the model, model trim and agreement benches into their 30.
+       Eight decks side by side ran about 1.8 times slower than one alone there.
+     - high
+     - The work in each deck was cut (the model's node-B sweeps, the bias's device count, the
+       phase-noise faults, the power-up runs), the bands deck runs as two processes side by side,
+       and signoff starts two runs fewer than the host has cores. Every deck is judged against
+       half of its time-out, scaled to that host by the osc deck of commit 6b5dc98 timed alone.
+     - the table of run times by bench and corner that .ci/run prints, with the wall time, the
+       core-minutes and both osc decks' times alone, for the CI run named in the README.
+   * - T2
+     - A staircase of control steps in one bands run drifts through the vb filter's slow mode.
+     - high
+     - Every reading stays a run of its own from its own operating point; the 60 runs are split
+       between two ngspice processes, each running the same decks as before.
+     - the bands side-by-side at every corner in the design document (section CI's cost).
+   * - T3
+     - The work that the rows keep needs more than CI's 30 minutes on 8 cores.
+     - high
+     - No row, corner, sample or search budget was cut. The floor of the work is computed from the
+       simulated time that the rows need and recorded, and the aims that it puts out of reach stay
+       in signoff/pending under ci_time.
+     - ci_time in signoff/pending; the CI runs on 8 cores and pinned to two cores, named in the
+       README.
+   * - T4
+     - The power-up's settled reference still drifted, because the precharge ended about 1.2 us
+       after the tank started at ss, -40 C, while vb's replica was still pulling the start-up kick
+       out of vb's 40 pF; vb kept about 50 mV and bled it through 200 kohm.
+     - high
+     - The precharge timer has 4 pF in place of 2 pF, so the precharge lasts about 3 us after on
+       rises and after a band edge. The power-up benches take the settled frequency from a third run
+       that starts every filtered net at its generator's level, and judge the time to 0.1% against it.
+     - powerup benches at ss, -40 C in CI; make powerup at every corner and make bandstep, with the
+       same reference, recorded in the design document.
+   * - T5
+     - Nothing judges the band and amplitude codes that the trim takes, and its searches return an
+       end code that misses the target.
+     - medium
+     - Not yet fixed: it belongs with the deep n-well step, which re-centres the codes.
+     - listed in signoff/pending (review_T5).
+   * - T6
+     - A side-by-side at one corner cleared a faster bench that failed at another.
+     - medium
+     - Each bench that now measures differently was run side by side with the bench it replaces at
+       every corner that its rows run at, on the same circuit.
+     - the side-by-sides in the design document (section CI's cost).
+   * - T7
+     - The datasheet's phase-noise curve is extrapolated from the model's frequency noise at
+       1 MHz through a fitted corner, while the bias's filters shape that noise near 8 to 20 kHz.
+     - medium
+     - Not yet fixed: the weighted-sum .noise swept over the offsets belongs with the model's next
+       step.
+     - listed in signoff/pending (review_T7).
