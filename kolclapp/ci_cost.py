@@ -17,6 +17,8 @@ REFERENCE_COMMIT = "6b5dc98"
 SCHEMATIC_CELLS = ("kolclapp_bias", "kolclapp_buf", "kolclapp_det", "kolclapp", "coil", "tspc_div2")
 FIXED_FILES = ("benches/osc.sp", "benches/fixture.spice", "cells/kolclapp_core.spice", "cells/kolclapp_bank.spice",
                "layout", "kolclapp/pex.py")
+# Bench label of a fault's own folder, whose logs span the whole fault; left out of the sums
+WHOLE_FAULT = "(whole fault)"
 # signoff's time-out of a deck whose bench names no minutes
 DEFAULT_MINUTES = 30.0
 
@@ -62,6 +64,11 @@ def label(relative):
         if len(parts) < 2:
             raise CostError(f"{relative}: a fault's run folder names no fault")
         stage, parts = f"fault {parts[1]}", parts[2:]
+        if parts and parts[0] == "run":
+            parts = parts[1:]
+        if not parts:
+            # signoff's own folder of one fault: its patch and its run of every bench that the fault names
+            return stage, WHOLE_FAULT, "-"
     if "spec" in parts:
         place = parts.index("spec")
         rest = parts[place + 1:]
@@ -125,6 +132,8 @@ def report(found, minutes, osc_alone, reference=REFERENCE_OSC_S, out=sys.stdout)
     # sum by stage and bench
     totals = {}
     for config, run in found:
+        if run.bench == WHOLE_FAULT:
+            continue
         key = (config, run.stage if run.stage == "spec" or run.stage == "tools" else "faults")
         totals[key] = totals.get(key, 0.0) + run.seconds
     for (config, stage), seconds in sorted(totals.items()):

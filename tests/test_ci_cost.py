@@ -10,7 +10,7 @@ from kolclapp import ci_cost
 
 def make_run(root, relative, start, end, logs=("run.log",)):
     folder = root / relative
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     for log in logs:
         (folder / f"{log}.cmd").write_text("cd . && ngspice -b run.sp\n")
         os.utime(folder / f"{log}.cmd", (start, start))
@@ -22,13 +22,16 @@ def make_run(root, relative, start, end, logs=("run.log",)):
 def test_run_times_and_labels(tmp_path):
     make_run(tmp_path, "kolclapp/spec/bands/tt_027C_1v80", 1000, 1600, ("run.log", "post.log"))
     make_run(tmp_path, "kolclapp/spec/osc/tt_027C_1v80_sample_3", 1000, 1020)
-    make_run(tmp_path, "kolclapp/faults/vb_filter_bypassed/spec/model/ff_125C_1v98", 2000, 2300, ("command.log",))
+    make_run(tmp_path, "kolclapp/faults/vb_filter_bypassed/run/spec/model/ff_125C_1v98", 2000, 2300, ("command.log",))
+    # signoff's folder of the fault itself holds the patch's and the run's logs
+    make_run(tmp_path, "kolclapp/faults/vb_filter_bypassed", 1990, 2310, ("patch.log", "run.log"))
     make_run(tmp_path, "kolclapp_core/drc", 50, 80, ("klayout.log",))
     found = {(config, run.stage, run.bench, run.corner): run.seconds for config, run in ci_cost.collect(tmp_path)}
     assert found == {
         ("kolclapp", "spec", "bands", "tt_027C_1v80"): 600,
         ("kolclapp", "spec", "osc", "tt_027C_1v80_sample_3"): 20,
         ("kolclapp", "fault vb_filter_bypassed", "model", "ff_125C_1v98"): 300,
+        ("kolclapp", "fault vb_filter_bypassed", "(whole fault)", "-"): 320,
         ("kolclapp_core", "tools", "drc", "-"): 30,
     }
 
