@@ -93,17 +93,18 @@ Using the macro
 ---------------
 
 Apply vdd and iref, with en high or raised later. The macro precharges its filtered bias lines
-for about 1.6 us after the enable path comes up (on rises once en is high and iref is present), and
+for about 3 us after the enable path comes up (on rises once en is high and iref is present), and
 holds clk low until the tank runs, so clk never rests between the rails. From a supply and iref
-ramped from zero in 1 us with en high, clk reaches full swing 1.6 to 1.95 us after the ramp starts
-and the frequency lies within 0.1% of its settled value 2.4 to 3.15 us after it (powerup bench at
-the five corners, make powerup, signoff sim on commit 7004d23). With en raised after the bias is up,
-clk reaches full swing within 40 ns and the frequency lies within 0.1% within 0.14 us. From en
-alone, the tank starts within 100 ns at band 0 and code 0, the slowest case (the startup row).
+ramped from zero in 1 us with en high, clk reaches full swing 1.61 to 1.96 us after the ramp starts
+and the frequency lies within 0.1% of its settled value 2.34 to 3.08 us after it; the precharge
+ends 3.46 to 4.03 us after it (powerup bench at the five corners, make powerup, signoff sim on the
+tree of commit 31c4ca2). With en raised after the bias is up, clk reaches full swing within 40 ns
+and the frequency lies within 0.1% within 0.17 us. From en alone, the tank starts within 100 ns at
+band 0 and code 0, the slowest case (the startup row).
 
-A change of any band pin restarts the precharge for about 1.2 us. After a step from band 7 to
-band 8 at typical the frequency lies within 0.1% of its settled value 0.33 us after the pin changes
-(make bandstep, signoff sim on the tree of commit 13f2936), so a band search waits about 0.35 us a
+A change of any band pin restarts the precharge for about 2.4 us. After a step from band 7 to
+band 8 at typical the frequency lies within 0.1% of its settled value 0.38 us after the pin changes
+(make bandstep, signoff sim on the tree of commit 31c4ca2), so a band search waits about 0.4 us a
 step.
 
 Trim once at 27 C and 1.8 V, with vctrl held at 0.9 V:
@@ -157,8 +158,8 @@ The bias, the buffer, the detector, Cb and the decoupling are not drawn yet. The
 alone take about 45,000 um2 of footprint with every metal 3_2 capacitor stacked on a metal 3_1 one,
 counted from the schematics: in the top cell Cb's 20 pF stacked, 10 pF on vctrl and 20 pF on vdd
 (about 20,100 um2), and in the bias the filters (10 pF on pbias, 6 pF on wpb, 10 pF on the sink's
-line, 40 pF stacked on vb, 10 pF across vw's top resistors), the 2 pF timer, the band edge
-detectors' delays, the 0.5 pF on each band pin and the bias's own decoupling (about 24,300 um2).
+line, 40 pF stacked on vb, 10 pF across vw's top resistors), the 4 pF timer, the band edge
+detectors' delays, the 0.5 pF on each band pin and the bias's own decoupling (about 24,800 um2).
 
 Curves
 ------

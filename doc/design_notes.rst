@@ -577,7 +577,11 @@ CI over its time-outs on a slower host
    4. The planted vb filter fault reran the model bench at five corners. It now fails the own row
       port_noise_node_b of a .noise of the whole macro (about 4 s a corner), and the precharge
       polarity fault, which had timed the model bench out at ff, is planted again against the
-      same row. The model-moving fault, pbias_filter_skipped, still fails phase_noise.
+      same row. The model-moving fault, pbias_filter_skipped, was left on phase_noise, and in the
+      CI run of commit e2c7ed9 its model bench ran past its 30 minutes at ss, -40 C, which failed
+      the faults stage. With the patch node B reads 30.1 to 38.6 nV/rtHz at the five corners
+      against 7.2 to 9.4 without (signoff sim of the portnoise bench on a patched copy of
+      e2c7ed9), so it is planted against port_noise_node_b as well.
    5. The power-up benches (next notes) run their judged part for as long as the settling needs.
 
    Three numeric options were tried on the osc deck at typical and dropped: abstol and vntol ten

@@ -196,8 +196,9 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - model bench (phase_noise at every corner). The planted fault vb_filter_bypassed, written to
        fail phase_noise, moved it to -96.7 dBc/Hz at ss, -40 C on the first filters; on the final
        circuit it reaches only -100.08 dBc/Hz (ff, 125 C), inside the specification's limit, and
-       is caught by the own row phase_noise_budget (the design plan's -103 dBc/Hz at every
-       corner).
+       was caught by the own row phase_noise_budget (the design plan's -103 dBc/Hz at every
+       corner). It now fails the own row port_noise_node_b of the short port-noise bench, whose
+       .noise of the whole macro reads node B's noise at 1 MHz (case T1).
    * - S10
      - The phase-noise estimate left out the noise that vg puts on node B through Cb, the largest
        term: about -93 dBc/Hz at 1 MHz at typical and -88 dBc/Hz at ff, -40 C with every path
@@ -210,7 +211,8 @@ failing case, its severity, the fix or the reason for none, and the test or run 
        paths into the tank).
      - model bench (phase_noise at every corner, the ports' pushing and shares printed), make tones,
        planted fault pbias_filter_skipped (every pmos feed's gate taken ahead of pbias's filter),
-       which must fail phase_noise; vb_filter_bypassed must fail phase_noise_budget (row S9).
+       which must fail the own row port_noise_node_b (node B's noise at 1 MHz, four times over
+       with the patch); vb_filter_bypassed must fail the same row (row S9).
    * - S11
      - vw's noise, 64 to 115 nV/rtHz at 1 MHz, was not counted either.
      - high
