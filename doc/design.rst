@@ -344,7 +344,7 @@ started by .ic at the mean that the first run ended at, and the last 20 cycles o
 are taken as the settled frequency. The error columns compare the judged frequency of the first
 run with it; the worst also counts the second run's own judged window.
 
-.. list-table:: Judged against settled frequency, make settle (signoff sim on the tree of commit 13f2936, extracted core and bank)
+.. list-table:: Judged against settled frequency, make settle (signoff sim settle on the tree of commit 31c4ca2, extracted core and bank)
    :header-rows: 1
 
    * - Corner
@@ -355,33 +355,34 @@ run with it; the worst also counts the second run's own judged window.
      - Worst of all, either run
      - Drift at 125 C, 1.62 V, judged / settled
    * - tt_027C_1v80
-     - band 4, code 4, 0.9072 V
-     - +0.009%
-     - +0.011%
+     - band 4, code 4, 0.9101 V
+     - +0.014%
+     - +0.010%
      - +0.024%
-     - 0.042%
-     - -0.919% / -0.922%
+     - 0.041%
+     - -0.900% / -0.903%
    * - ss_125C_1v62
-     - band 3, code 5, 0.9186 V
+     - band 3, code 5, 0.9185 V
      - +0.018%
      - +0.004%
-     - +0.014%
-     - 0.049%
-     - -0.941% / -0.942%
+     - -0.011%
+     - 0.057%
+     - -0.925% / -0.925%
    * - ff_n40C_1v98
-     - band 5, code 5, 0.9062 V
-     - +0.029%
+     - band 5, code 5, 0.9101 V
+     - +0.014%
      - +0.030%
-     - +0.038%
-     - 0.051%
-     - -1.141% / -1.129%
+     - +0.047%
+     - 0.056%
+     - -1.115% / -1.106%
 
-Every judged frequency lies within 0.051% of its settled value, against the 0.1% that case S1 asks,
-and the judged drift within 0.016% of the settled drift (tt, -40 C, 1.98 V: 0.552% against
-0.566%). The precharge bypasses the filters for about 3 us after on rises, so the runs start
-with the lines at their levels. The circuit changed after this run only by the 0.5 pF on each band
-pin (section Bias, buffer and enable), which does not touch the tank's bias; the run was not
-repeated.
+Every judged frequency lies within 0.057% of its settled value, against the 0.1% that case S1 asks,
+and the judged drift within 0.018% of the settled drift (ff, -40 C, 1.98 V: 0.670% against
+0.652%). The worst of all is the osc condition's second run at ss, 125 C, whose own judged window
+at 40 ns lies 0.057% above its last 20 cycles. The precharge bypasses the filters for about 3 us
+after on rises, so the runs start with the lines at their levels. This run is on the final
+circuit, with the merged bias devices, the NAND gating of the amplitude bits and the 4 pF timer
+(section Power-up); the run before it, on the tree of commit 13f2936, read 0.051% at worst.
 
 A band change swings the bank's plates and moves node B's mean, which the vb filter would hand back
 over its slow mode. Each band pin's edge therefore restarts the precharge. ``make bandstep`` runs
@@ -484,6 +485,7 @@ frequency by 20 us (at most 3.08 us), and no stay at mid-rail longer than an edg
 most 226 ps). Every run ends within 0.035% of its settled frequency, and the change over its last
 1 us is at most 0.017% in magnitude (powerup_late at ff, -40 C), inside the ±0.02% of the own row
 tail_drift at every corner.
+
 ss, -40 C, 1.62 V is the slowest to a full swing and to 0.1%, so CI runs both benches there (own
 rows powerup_* and powerup_late_*). With en raised late, the bias lines are up and only the sink
 and the buffer start, and a full-swing clock follows within 40 ns.
@@ -733,10 +735,13 @@ Every parameter comes from block simulations at the run's corner, on the netlist
 gives, so the core and the bank are their extractions. The model's decks hold the bench fixture
 without the divider.
 
-- Gate port: the macro with the coil replaced by a sine current into coil_a at six amplitudes, at
-  the loop's frequency (a new set when the frequency moves more than 1%). The first harmonic of
-  coil_a against vss gives Z_A, so M1's gate is averaged over the swing that it really sees, and
-  node s's waveform is kept for the detector.
+- Gate port: the macro with the coil replaced by a sine current into coil_a at up to six
+  amplitudes, at the loop's frequency (a new set when the frequency moves more than 1%). The first
+  harmonic of coil_a against vss gives Z_A, so M1's gate is averaged over the swing that it really
+  sees, and node s's waveform is kept for the detector. Each amplitude is a transient of its own
+  from the operating point, and a solve runs only the two around its loop current, one more at a
+  time where the loss balance does not change sign between them: a solution interpolates between
+  the two amplitudes around its current, so the others do not move it.
 - Node B: coil_b held at 49 voltages from -0.9 to 1.5 V, an operating point and a 2.5 GHz ac run at
   each, for C(V) and its loss. The loop current is sinusoidal, not node B's voltage, so the model
   averages node B over a sinusoidal charge, q(V) = integral of C dV, about a mean that Rb holds at

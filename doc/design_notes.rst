@@ -572,8 +572,10 @@ CI over its time-outs on a slower host
       (14.7 to 15.3 s against 18.1 to 19.5 s). The sink's cascodes on node s were left as slices:
       merged, their body resistors changed node s's swing by 0.4% and the deck ran no faster.
    3. The bands deck's loop runs as two ngspice processes side by side, bands 0 and 15 and bands 7
-      and 8, each run from its own operating point as before, and signoff starts two runs fewer
-      than the host has cores to leave room for the second process.
+      and 8, each run from its own operating point as before. signoff first started two runs fewer
+      than the host has cores; with the second processes of the bands, trim and model benches up
+      to twelve processes then shared eight cores, so it now starts half as many runs as there
+      are cores.
    4. The planted vb filter fault reran the model bench at five corners. It now fails the own row
       port_noise_node_b of a .noise of the whole macro (about 4 s a corner), and the precharge
       polarity fault, which had timed the model bench out at ff, is planted again against the
@@ -583,6 +585,15 @@ CI over its time-outs on a slower host
       against 7.2 to 9.4 without (signoff sim of the portnoise bench on a patched copy of
       e2c7ed9), so it is planted against port_noise_node_b as well.
    5. The power-up benches (next notes) run their judged part for as long as the settling needs.
+   6. In the CI run of commit b779965 the model bench at ff, -40 C took 381 s, 54% of its 30
+      minutes when scaled to the failing host by that run's osc deck (2.55 times), and 354 s alone
+      (signoff sim). Its 19 gate-port sets, six drive levels each, took 286 s of the 354. A
+      solution interpolates between the two drive levels around its loop current, so a solve now
+      runs only those two and widens one level at a time where the loss balance does not change
+      sign between them. Alone the bench then took 247 s, with 28 smaller decks taking 130 s, and
+      all 43 of its figures equal those of the CI run. The start check reads the lowest level
+      simulated: a loop whose loss balance changed sign twice between the drive levels, which no
+      corner shows, would now solve at the upper crossing where it gave an error before.
 
    Three numeric options were tried on the osc deck at typical and dropped: abstol and vntol ten
    times looser left the Newton iterations within 2% (27,292 against 26,840); device bypass ran

@@ -290,7 +290,7 @@ failing case, its severity, the fix or the reason for none, and the test or run 
      - high
      - The work in each deck was cut (the model's node-B sweeps, the bias's device count, the
        phase-noise faults, the power-up runs), the bands deck runs as two processes side by side,
-       and signoff starts two runs fewer than the host has cores. Every deck is judged against
+       and signoff starts half as many runs as the host has cores. Every deck is judged against
        half of its time-out, scaled to that host by the osc deck of commit 6b5dc98 timed alone.
      - the table of run times by bench and corner that .ci/run prints, with the wall time, the
        core-minutes and both osc decks' times alone, for the CI run named in the README.

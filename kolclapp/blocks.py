@@ -223,34 +223,47 @@ class Blocks:
         self.node_b_cache[key] = result
         return result
 
-    def gate_set(self, amp, frequency, vg_shift=0.0, sink_shift=0.0):
-        """Gate-port impedance at coil_a under sine drives at one frequency."""
-        return self.gate_sets_at(amp, (frequency,), vg_shift, sink_shift)[0]
+    @staticmethod
+    def drive_currents(amp):
+        """The gate-port drives of an amplitude code, lowest first."""
+        base = DRIVE_BASE_A * (10 + amp) / 14
+        return [base * share for share in DRIVE_SHARES]
 
-    def gate_sets_at(self, amp, frequencies, vg_shift=0.0, sink_shift=0.0):
-        """Gate-port sets at several frequencies; those not yet simulated run side by side, two at a time.
+    def gate_sets_at(self, amp, frequencies, vg_shift=0.0, sink_shift=0.0, levels=None):
+        """Gate-port samples at several frequencies, for the drive levels given (every level by default).
 
-        A solve needs the sets of the two grid frequencies around it, and they do not depend on each other.
+        Each level is a transient of its own from the operating point, so a
+        level's sample does not depend on the levels simulated with it. The
+        levels not yet simulated at a frequency run in one deck, and the decks
+        of different frequencies side by side, two at a time: a solve needs
+        the sets of the two grid frequencies around it.
         """
-        keys = [(amp, round(vg_shift, 6), round(sink_shift, 9), round(frequency, -5)) for frequency in frequencies]
-        missing = [(key, frequency) for key, frequency in zip(keys, frequencies) if key not in self.gate_sets]
+        levels = tuple(range(len(DRIVE_SHARES))) if levels is None else tuple(levels)
+        base = (amp, round(vg_shift, 6), round(sink_shift, 9))
+        missing = []
+        for frequency in frequencies:
+            wanted = [level for level in levels if base + (round(frequency, -5), level) not in self.gate_sets]
+            if wanted:
+                missing.append((frequency, wanted))
         for first in range(0, len(missing), GATE_SETS_AT_ONCE):
             batch = missing[first:first + GATE_SETS_AT_ONCE]
-            started = [self.start_gate_set(amp, frequency, vg_shift, sink_shift) for _, frequency in batch]
+            started = [self.start_gate_set(amp, frequency, vg_shift, sink_shift, wanted)
+                       for frequency, wanted in batch]
             failures = []
-            for (key, frequency), (deck, currents) in zip(batch, started):
+            for (frequency, wanted), (deck, currents) in zip(batch, started):
                 try:
                     self.finish(deck)
-                    self.gate_sets[key] = (frequency, self.read_gate_set(deck[0], currents, frequency))
+                    for level, sample in zip(wanted, self.read_gate_set(deck[0], currents, frequency)):
+                        self.gate_sets[base + (round(frequency, -5), level)] = sample
                 except ModelError as error:
                     failures.append(str(error))
             if failures:
                 raise ModelError("; ".join(failures))
-        return [self.gate_sets[key] for key in keys]
+        return [(frequency, [self.gate_sets[base + (round(frequency, -5), level)] for level in levels])
+                for frequency in frequencies]
 
-    def start_gate_set(self, amp, frequency, vg_shift, sink_shift):
-        base = DRIVE_BASE_A * (10 + amp) / 14
-        currents = [base * share for share in DRIVE_SHARES]
+    def start_gate_set(self, amp, frequency, vg_shift, sink_shift, levels):
+        currents = [self.drive_currents(amp)[level] for level in levels]
         period_ns = 1e9 / frequency
         nodesets, _ = self.operating_point(5, amp, 0.9, vg_shift=vg_shift, sink_shift=sink_shift)
         stem = f"model_{self.tag}_{self.count + 1:03d}"
@@ -270,7 +283,8 @@ class Blocks:
                      f"wrdata {stem}_gate_{index}.txt v(coil_a,vss) v(xdut.g) v(xdut.s)",
                      "destroy all"]
         started = self.start(f"gate port, amplitude code {amp}, {frequency / 1e9:.4f} GHz, vg shifted "
-                             f"{vg_shift * 1e3:g} mV, sink {sink_shift * 1e6:g} uA more", body + [".endc"])
+                             f"{vg_shift * 1e3:g} mV, sink {sink_shift * 1e6:g} uA more, drive levels "
+                             f"{', '.join(str(level) for level in levels)}", body + [".endc"])
         return started, currents
 
     def read_gate_set(self, name, currents, frequency):

@@ -167,6 +167,8 @@ class Model:
     def __init__(self, blocks):
         self.blocks = blocks
         self.last_frequency = 2.5e9
+        # the last loop current of each amplitude code, where a solve starts its drive levels
+        self.last_currents = {}
 
     def coil_impedance(self, frequency):
         grid, values = self.blocks.coil()
@@ -174,19 +176,42 @@ class Model:
             raise ModelError(f"{frequency / 1e9:.3f} GHz is outside the coil table")
         return complex(np.interp(frequency, grid, values.real), np.interp(frequency, grid, values.imag))
 
-    def gate_samples(self, amp, frequency, vg_shift=0.0, sink_shift=0.0):
+    def gate_samples(self, amp, frequency, vg_shift=0.0, sink_shift=0.0, levels=None):
         """Gate-port samples at this frequency, interpolated between the sets of the two grid frequencies around it.
 
         The sets sit on a fixed grid, so that a solve gives the same answer
-        whatever was solved before it.
+        whatever was solved before it. levels picks drive levels, every one by
+        default.
         """
         step = math.log1p(SET_GRID)
         index = math.floor(math.log(frequency / SET_GRID_BASE_HZ) / step)
         f0, f1 = (SET_GRID_BASE_HZ * math.exp(step * k) for k in (index, index + 1))
-        (_, first), (_, second) = self.blocks.gate_sets_at(amp, (f0, f1), vg_shift, sink_shift)
+        (_, first), (_, second) = self.blocks.gate_sets_at(amp, (f0, f1), vg_shift, sink_shift, levels)
         share = (frequency - f0) / (f1 - f0)
         return [(a.current, a.impedance + share * (b.impedance - a.impedance), a if share < 0.5 else b)
                 for a, b in zip(first, second)]
+
+    def bracketing_samples(self, amp, frequency, vg_shift, sink_shift, current, excess_loss):
+        """The samples of the drive levels around current, widened until the loss balance changes sign.
+
+        The loop current is the root of the loss balance, and every figure
+        interpolates between the two drive levels around it, so the levels
+        beyond those two do not change a solution. A solve therefore starts
+        from the two levels around its last current and widens one level at a
+        time until the balance is negative at the lowest level simulated and
+        positive at the highest, or the levels run out.
+        """
+        currents = Blocks.drive_currents(amp)
+        low = min(max(int(np.searchsorted(currents, current)) - 1, 0), len(currents) - 2)
+        high = low + 1
+        while True:
+            samples = self.gate_samples(amp, frequency, vg_shift, sink_shift, range(low, high + 1))
+            if low > 0 and excess_loss(samples, samples[0][0]) > 0:
+                low -= 1
+            elif high < len(currents) - 1 and excess_loss(samples, samples[-1][0]) < 0:
+                high += 1
+            else:
+                return samples
 
     def gate_impedance(self, samples, current):
         currents = np.array([entry[0] for entry in samples])
@@ -205,18 +230,22 @@ class Model:
         """
         node_b = self.blocks.node_b(band, vctrl, vw_shift)
         frequency = self.last_frequency
-        current = DRIVE_BASE_A * (10 + amp) / 14
+        current = self.last_currents.get(amp, DRIVE_BASE_A * (10 + amp) / 14)
         for _ in range(SOLVE_TRIES):
             omega = 2 * math.pi * frequency
-            samples = self.gate_samples(amp, frequency, vg_shift, sink_shift)
-            currents = [entry[0] for entry in samples]
 
             # loss balance sets the loop current
-            def excess_loss(level):
+            def balance(samples, level):
                 z_gate = self.gate_impedance(samples, level)
                 _, r_node_b, _ = charge_average(node_b.voltage, node_b.capacitance, node_b.series_resistance,
                                                 node_b.mean, level / omega, omega)
                 return z_gate.real + r_node_b + self.coil_impedance(frequency).real
+
+            samples = self.bracketing_samples(amp, frequency, vg_shift, sink_shift, current, balance)
+            currents = [entry[0] for entry in samples]
+
+            def excess_loss(level):
+                return balance(samples, level)
 
             low, high = currents[0], currents[-1]
             if excess_loss(low) > 0:
@@ -245,6 +274,7 @@ class Model:
         else:
             raise ModelError(f"band {band}, code {amp}, {vctrl:.3f} V: the loop did not settle in {SOLVE_TRIES} steps")
         self.last_frequency = frequency
+        self.last_currents[amp] = current
         solution = Solution(frequency, current, c_gate, c_node_b, l_coil, z_gate.real, r_node_b, z_coil.real,
                             self.swing_at(samples, current, "s_swing"), self.swing_at(samples, current, "g_swing"),
                             b_swing)

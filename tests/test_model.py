@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from kolclapp import measure, model
+from kolclapp.blocks import GateSample, NodeB
 
 INF = float("inf")
 
@@ -104,3 +105,83 @@ def test_operating_levels_of_a_missing_or_empty_print_are_an_error(tmp_path):
     (tmp_path / "branches.txt").write_text("ldd#branch = 4.38e-03\nnot a line\n")
     with pytest.raises(model.ModelError):
         blocks.operating_levels(tmp_path / "branches.txt")
+
+
+class SyntheticBlocks:
+    """Gate port, node B and coil of a made-up loop, counting the drive levels that it simulates.
+
+    The gate port's negative resistance shrinks as the drive grows and its
+    capacitance moves a little with drive and frequency; node B is a fixed
+    capacitance with 1 ohm and 2 ohm a band more in series, so that the loop
+    current falls from band 0 to band 15, and the coil is 6.66 nH with 11 ohm.
+    """
+
+    def __init__(self):
+        self.simulated = []
+        self.sets = {}
+
+    def node_b(self, band, vctrl, vw_shift=0.0):
+        voltage = np.linspace(-0.9, 1.5, 49)
+        capacitance = np.full_like(voltage, (1.7 - 0.02 * band - 0.1 * vctrl) * 1e-12)
+        return NodeB(voltage, capacitance, np.full_like(voltage, 1.0 + 2.0 * band), 0.2 + vw_shift)
+
+    def coil(self):
+        grid = np.linspace(1.6e9, 3.6e9, 201)
+        return grid, 11.0 + 1j * 2 * np.pi * grid * 6.66e-9
+
+    def gate_sets_at(self, amp, frequencies, vg_shift=0.0, sink_shift=0.0, levels=None):
+        currents = model.Blocks.drive_currents(amp)
+        levels = range(len(currents)) if levels is None else levels
+        found = []
+        for frequency in frequencies:
+            samples = []
+            for level in levels:
+                key = (amp, vg_shift, sink_shift, round(frequency, -5), level)
+                if key not in self.sets:
+                    self.simulated.append(key)
+                    current = currents[level]
+                    resistance = -60.0 + 4000.0 * current * (14 / (10 + amp)) - 30.0 * vg_shift - 1e5 * sink_shift
+                    capacitance = (0.9 + 4.0 * current + 0.01 * (frequency / 2.5e9 - 1)) * 1e-12
+                    impedance = resistance - 1j / (2 * np.pi * frequency * capacitance)
+                    self.sets[key] = GateSample(current, impedance, 300 * current, 200 * current,
+                                                      np.full(48, 50 * current))
+                samples.append(self.sets[key])
+            found.append((frequency, samples))
+        return found
+
+
+class EveryLevel(model.Model):
+    """The solve as it was: every drive level at every frequency that it visits."""
+
+    def bracketing_samples(self, amp, frequency, vg_shift, sink_shift, current, excess_loss):
+        return self.gate_samples(amp, frequency, vg_shift, sink_shift)
+
+
+def test_solves_on_the_levels_around_the_current_equal_solves_on_every_level():
+    lazy_blocks, full_blocks = SyntheticBlocks(), SyntheticBlocks()
+    lazy, full = model.Model(lazy_blocks), EveryLevel(full_blocks)
+    conditions = [(5, 4, 0.9, {}), (10, 4, 0.9, {}), (5, 5, 0.9, {}), (5, 5, 1.0, {}), (5, 5, 0.93, {}),
+                  (5, 5, 0.93, {"vg_shift": 0.02}), (5, 5, 0.93, {"sink_shift": 3e-5}),
+                  (5, 5, 0.93, {"vw_shift": 0.02}), (0, 7, 0.2, {}), (15, 0, 1.6, {}), (15, 4, 0.9, {}),
+                  (0, 4, 0.9, {})]
+    cells = set()
+    for band, amp, vctrl, shift in conditions:
+        a = lazy.solve(band, amp, vctrl, **shift)
+        b = full.solve(band, amp, vctrl, **shift)
+        assert a.frequency == pytest.approx(b.frequency, rel=1e-12)
+        assert a.current == pytest.approx(b.current, rel=1e-12)
+        assert a.c_gate == pytest.approx(b.c_gate, rel=1e-12)
+        assert a.s_swing == pytest.approx(b.s_swing, rel=1e-12)
+        assert np.allclose(a.s_period, b.s_period, rtol=1e-12)
+        cells.add(int(np.searchsorted(model.Blocks.drive_currents(amp), a.current)))
+    # the loop currents fall in several cells of the drive levels, so the solves had to widen
+    assert len(cells) >= 3
+    assert len(lazy_blocks.simulated) < 0.6 * len(full_blocks.simulated)
+
+
+def test_a_loop_that_does_not_start_is_still_an_error_on_the_levels_around_the_current():
+    blocks = SyntheticBlocks()
+    blocks.node_b = lambda band, vctrl, vw_shift=0.0: NodeB(
+        np.linspace(-0.9, 1.5, 49), np.full(49, 1.7e-12), np.full(49, 60.0), 0.2)
+    with pytest.raises(model.ModelError, match="does not start"):
+        model.Model(blocks).solve(5, 4, 0.9)
