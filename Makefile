@@ -49,11 +49,12 @@ pytest: $(ENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # The bands, trim, model and model trim benches run two ngspice processes at times, so
-# signoff starts half as many runs as the host has cores, and at least one: every process then has
-# a core, and a deck runs near its time alone. With two runs fewer than the cores, up to twelve
+# signoff starts half as many runs as the host has cores: every process then has a core, and a deck
+# runs near its time alone. On two cores one run at a time would leave a core idle through every
+# single-process deck, so it starts two. With two runs fewer than the cores, up to twelve
 # processes shared eight cores, and the trim at ss and ff, started beside three bands runs, took
 # 309 s where the trim at typical, started first, took 259 s (CI run of commit b779965).
-SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores > 1 ? cores / 2 : 1 )))
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores > 4 ? cores / 2 : 2 )))
 
 signoff: $(ENV_STAMP) pex
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
