@@ -120,11 +120,10 @@ the least swing that the buffer needs at its worst corner.
 Performance
 -----------
 
-Every figure below comes from the CI run of commit 63505ac (``.ci/run`` on a fresh clone with
-an empty HOME and without ../shared beside it, ``signoff run`` on every configuration; its spec
-stage ended OPEN on core_stress alone, and its figures equal those of the CI runs of commits
-8020f48 and 50df0a4 with ../shared beside them, on the same circuit, with the new row
-phase_noise_budget added).
+Every figure below comes from the CI run of commit 5aad006 (``.ci/run`` on a fresh clone with
+an empty HOME and ../shared beside it, ``signoff run`` on every configuration; its spec stage
+ended OPEN on core_stress alone, and every row's figure equals that of the CI run of commit
+b779965, on the same circuit).
 Transistor rows simulate the extracted netlists of the drawn core and band bank, with the bias,
 the buffer, the detector and the top cell as schematics. Model rows come from the Python model,
 whose parameters come from block simulations at the same corner. Phase noise is an estimate:
@@ -165,8 +164,10 @@ Curves
 ------
 
 These curves were drawn by the plots step of make datasheet-plots (kolclapp/datasheet.py) from the
-CI run of commit 63505ac (fresh clone, empty HOME, without ../shared beside it), on the circuit
-that the performance table gives.
+CI run of commit 63505ac (fresh clone, empty HOME, without ../shared beside it). They were not
+redrawn for the circuit that the performance table gives, whose bias has its parallel devices
+merged and a 4 pF precharge timer (design notes, CI over its time-outs); its rows moved by at most
+0.3 dB in phase noise, 0.05% in drift and 8 mV in the lock against that run.
 
 Frequency against control for every band at typical, at amplitude code 4. The lines are the
 model (the tuning sweep of make datasheet-plots, run by signoff sim at tt on a clone of commit

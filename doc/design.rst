@@ -934,6 +934,121 @@ The small-signal start-up ratio is below the plan's budget of 3 at typical and 1
 case. The binding row is the start-up time, which the startup bench meets at every corner,
 because the coil's Q of 10 gives the tank a time constant of a few ns.
 
+CI's cost
+---------
+
+A fresh clone of commit 6b5dc98 failed CI on a slower 8-core host by time-outs (design review, case
+T1). .ci/run now prints its wall time, its core-minutes, the osc deck at typical timed alone, the osc
+deck of 6b5dc98 rebuilt from git and timed alone on the same host, and a table of run time by bench
+and corner, faults included. Each deck's time is scaled to the failing host by 42.3 s, that deck's
+time alone there, over its time alone here, and judged against half of the bench's ``minutes``.
+No ``minutes`` was raised.
+
+.. list-table:: Longest deck of each bench on this machine, commit 6b5dc98 and the CI run of commit 5aad006
+   :header-rows: 1
+
+   * - Bench (minutes)
+     - 6b5dc98, signoff run --only spec, s
+     - Scaled by 2.25, share of minutes
+     - CI run of 5aad006, s
+     - Scaled by 2.49, share of minutes
+   * - bands (60)
+     - 1058 to 1200
+     - 75%
+     - 411 to 461
+     - 32%
+   * - model (30)
+     - 602 to 1130
+     - 141%
+     - 132 to 223
+     - 31%
+   * - modeltrim (30)
+     - 842 to 1301
+     - 163%
+     - 142 to 171
+     - 24%
+   * - agreement (30)
+     - 440
+     - 55%
+     - 113
+     - 16%
+   * - trim (30)
+     - 370 to 452
+     - 57%
+     - 209 to 228
+     - 32%
+   * - powerup (90)
+     - 1411
+     - 59%
+     - 916
+     - 42%
+   * - powerup_late (90)
+     - 1524
+     - 63%
+     - 815
+     - 38%
+
+The 6b5dc98 column is a ``signoff run --only spec`` of that commit on this machine, with design runs
+beside it for part of the time; its osc deck took 18.8 s alone here. The CI run of 5aad006 (fresh
+clone, empty HOME, ../shared beside it, nothing else running) took 35 min 36 s and 179
+core-minutes, with the osc deck of 6b5dc98 at 17.0 s alone; its spec stage took 1947 s and its
+four planted faults 116 s. The CI run of commit b779965, with six signoff runs at once and the model's
+gate-port sets at every drive level, took 33 min 30 s, and there the model bench at ff, -40 C ran
+381 s, 54% of its 30 minutes scaled by that run's 2.55: over half. The design notes list every step
+with its figures.
+
+Side by side
+~~~~~~~~~~~~
+
+Every bench that measures differently was run beside the bench that it replaces, on the same
+circuit, at every corner that its rows run at (case T6).
+
+- bands: the bench of 6b5dc98, one ngspice process with its loop over the 60 runs, on today's
+  circuit and fixture (signoff sim at the five corners, scratch clone), against the two processes of
+  kolclapp/bands.py in the CI run of b779965: all 300 readings equal to the printed digit (0.00000%),
+  where the smallest step between neighbouring readings is 0.0023% (ss, -40 C, 1.62 V); the same
+  rising_steps count, 0, at every corner.
+- model: the model code of 6b5dc98 (node-B sweeps from scratch, gate-port sets one at a time) on
+  today's circuit, the fixture of commit 6b9d83c (signoff sim at the five corners, scratch clone),
+  against the CI run of b779965: the same band and amplitude codes and lock at every corner, the
+  phase noise within 0.009 dB (-107.559 against -107.550 dBc/Hz at typical) and the drift within
+  0.0002%. The model trim at its three corners: the locks within 0.4 mV and the drifts within
+  0.0002%; the agreement bench: the same error, 0.5425%.
+- model drive levels: the CI run of 5aad006 against that of b779965: every one of the 43 figures of
+  the model bench at each of the five corners, the 8 of the model trim at each of its three and the
+  13 of the agreement bench equal to the printed digit.
+- trim: the trim code of 6b5dc98 (its frozen points one at a time, no operating-point start), on
+  today's circuit (signoff sim at its three corners, scratch clone), against the CI run of b779965:
+  the same band and amplitude codes at every corner; the trim's lock at typical 0.9098 against
+  0.9101 V, the drifts within 0.0047% and the locks within 0.3 mV, below half of the trim's
+  0.02% lock tolerance. The operating-point start (.nodeset from benches/bias_start.spice) is the
+  part that moved them; in the bands deck the same start moved readings by up to 0.0095%, over half
+  of tune_monotonic's smallest step, so the plain decks do not take it.
+- power-up, at ss, -40 C, 1.62 V, where its rows run: the decks of 6b5dc98 on today's circuit against
+  kolclapp/powerup.py (signoff sim): full swing 1.959 against 1.95898 us and the longest mid-rail
+  stay 181.51 against 181.515 ps; the settling time 3.0264 us against the run's own end and
+  3.0824 us against the settled reference, the correction that case T4 asks for. With en raised
+  late, whose new bench runs a 100 ps step to 2.9 us before the tank runs: full swing 0.037964
+  against 0.03783 us, settling 0.1435 against 0.1618 us and the mid-rail stay 48.53 against
+  54.69 ps, inside the row's 300 ps.
+
+The floor
+~~~~~~~~~
+
+The rows of the CI run of 5aad006 simulate 32.4 us of transients: the bands bench 12.0 us (300
+runs of 40 ns at 5 ps), the two power-up benches 12.0 us (9.1 us at 10 ps and 2.9 us at 100 ps),
+the trim 2.36 us, the model, model trim and agreement benches 3.13 us of gate-port drives and
+detector runs, the buffer bench 0.5 us at 1 ps, and the other decks 2.39 us at 5 ps. The osc deck,
+40 ns of the whole macro at 5 ps, takes 14.0 s alone here, 0.35 s a simulated nanosecond. At that
+rate, half of it at 10 ps, with the model benches' operating points, sweeps and .noise at their
+measured time and the buffer bench at its own, the rows need about 163 core-minutes here; the run
+used 179 with pytest, the layouts, the extractions and the faults. On 8 cores that is a floor of
+about 20 minutes for the spec stage and 23 for the run, about 58 minutes on the slower host (times
+2.49), and about 87 minutes on two cores. The longest single deck, the power-up at 916 s, starts
+only after the locked rows' runs, since signoff starts runs in the order of the rows, the locked
+ones first, so the run took 35 min 36 s against that floor. The 30-minute aim on 8 cores and the
+60-minute aim on the slower host stay in signoff/pending.
+
 Limitations of these figures
 ----------------------------
 

@@ -591,9 +591,23 @@ CI over its time-outs on a slower host
       solution interpolates between the two drive levels around its loop current, so a solve now
       runs only those two and widens one level at a time where the loss balance does not change
       sign between them. Alone the bench then took 247 s, with 28 smaller decks taking 130 s, and
-      all 43 of its figures equal those of the CI run. The start check reads the lowest level
-      simulated: a loop whose loss balance changed sign twice between the drive levels, which no
-      corner shows, would now solve at the upper crossing where it gave an error before.
+      all 43 of its figures equal those of the CI run; in the CI run of commit 5aad006 every figure
+      of the model, model trim and agreement benches at every corner equals that of b779965. The
+      start check reads the lowest level simulated: a loop whose loss balance changed sign more
+      than once across the drive levels would now solve at the crossing nearest its last current
+      where it gave an error before.
+   7. The power-up rows were moved ahead of the project's other rows, but signoff starts the locked
+      rows' runs first, so the power-up, the longest deck, still started 869 s (b779965) and 990 s
+      (5aad006) into the spec stage.
+
+   The project's CI on commit e2c7ed9 failed in 87 min 45 s: its spec stage ended OPEN on
+   core_stress alone, but the pbias fault's model bench ran past its 30 minutes (item 4), its
+   core-minutes, counted in a subshell that saw none of CI's processes, read 0, and its cost table
+   stopped on a fault's own folder. Then, each on a fresh clone with an empty HOME and ../shared
+   beside it, alone on this 8-core machine: commit b779965 ended SIGNOFF OPEN (core_stress alone)
+   in 33 min 30 s with 203 core-minutes, but with the model bench at ff, -40 C over half of its
+   time-out when scaled (item 6); commit 5aad006 ended the same way in 35 min 36 s with 179
+   core-minutes and no deck over 42% of its time-out when scaled.
 
    Three numeric options were tried on the osc deck at typical and dropped: abstol and vntol ten
    times looser left the Newton iterations within 2% (27,292 against 26,840); device bypass ran
