@@ -1046,8 +1046,10 @@ used 179 with pytest, the layouts, the extractions and the faults. On 8 cores th
 about 20 minutes for the spec stage and 23 for the run, about 58 minutes on the slower host (times
 2.49), and about 87 minutes on two cores. The longest single deck, the power-up at 916 s, starts
 only after the locked rows' runs, since signoff starts runs in the order of the rows, the locked
-ones first, so the run took 35 min 36 s against that floor. The 30-minute aim on 8 cores and the
-60-minute aim on the slower host stay in signoff/pending.
+ones first, so the run took 35 min 36 s against that floor. Pinned to two cores, the CI run of
+commit ea13860 (the same benches, two signoff runs at once) took 96 min 51 s and 190 core-minutes,
+against that floor's 87 minutes and the aim of 120. The 30-minute aim on 8 cores and the 60-minute
+aim on the slower host stay in signoff/pending.
 
 Limitations of these figures
 ----------------------------

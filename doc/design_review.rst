@@ -288,8 +288,8 @@ failing case, its severity, the fix or the reason for none, and the test or run 
        its 60 minutes at every corner, the model, model trim and agreement benches into their 30.
        Eight decks side by side ran about 1.8 times slower than one alone there.
      - high
-     - The work in each deck was cut (the model's node-B sweeps, the bias's device count, the
-       phase-noise faults, the power-up runs), the bands deck runs as two processes side by side,
+     - The work in each deck was cut (the model's node-B sweeps and gate-port drive levels, the
+       bias's device count, the phase-noise faults, the power-up runs), the bands deck runs as two processes side by side,
        and signoff starts half as many runs as the host has cores. Every deck is judged against
        half of its time-out, scaled to that host by the osc deck of commit 6b5dc98 timed alone.
      - the table of run times by bench and corner that .ci/run prints, with the wall time, the

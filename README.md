@@ -28,62 +28,59 @@ production trim runs on it as well as on the transistors. doc/datasheet.rst is t
 
 ## Results
 
-Figures from the `spec` stage of the CI run of commit 63505ac (`.ci/run` on a fresh clone with an
-empty HOME and without ../shared beside it), which gave the same figures as the CI runs of commits
-6f28b49, 8020f48 and 50df0a4 with ../shared beside them, on the same circuits and benches, and
-added the own row phase_noise_budget (commits 2939b90 and c7e7a43 changed the core, and commits
-93fdb83 and f9fe14c took the changes back out). Transistor rows simulate the extracted core and bank, with the bias, the
-buffer, the detector and the top cell as schematics ("extracted" below). Model rows come from the
-Python model, built from block simulations at the same corner. The worst value is over the row's
-corners, its trim points or its ten mismatch samples. The datasheet (doc/datasheet.rst) gives every
-row with its range.
+Figures from the `spec` stage of the CI run of commit 5aad006 (`.ci/run` on a fresh clone with an
+empty HOME and ../shared beside it), which gave every row the same figure as the CI run of commit
+b779965. Transistor rows simulate the extracted core and bank, with the bias, the buffer, the
+detector and the top cell as schematics ("extracted" below). Model rows come from the Python model,
+built from block simulations at the same corner. The worst value is over the row's corners, its trim
+points or its ten mismatch samples. The datasheet (doc/datasheet.rst) gives every row with its range.
 
 | Row | Specification's limit | Result, worst over its corners | Source |
 |---|---|---|---|
-| osc_typical | 2.45 to 2.55 GHz at typical | 2.488 GHz | extracted |
-| osc_swing | at least 90% of vdd, held levels | 95.5% (ss, 125 C) | extracted |
-| trim_lock_* | 0.7 to 1.1 V after trim | 0.787 to 0.959 V over 12 points | extracted, trim on transistors |
-| drift_* | within 1.5% | -1.14% to +0.70% over 12 points | extracted, trim on transistors |
+| osc_typical | 2.45 to 2.55 GHz at typical | 2.4885 GHz | extracted |
+| osc_swing | at least 90% of vdd, held levels | 95.4% (ss, 125 C) | extracted |
+| trim_lock_* | 0.7 to 1.1 V after trim | 0.795 to 0.958 V over 12 points | extracted, trim on transistors |
+| drift_* | within 1.5% | -1.12% to +0.67% over 12 points | extracted, trim on transistors |
 | tune_band0 | at least 4% | 12.2% (ss, -40 C) | extracted |
 | tune_band7 | at least 4% | 7.4% (ss, 125 C) | extracted |
 | tune_band8 | at least 4% | 6.9% (ss, 125 C) | extracted |
 | tune_band15 | at least 4% | 4.7% (ss, 125 C) | extracted |
 | band_overlap | at least 30% | 97.1% (ss, 125 C) | extracted |
 | startup | at most 100 ns | 39.7 ns (ss, 125 C) | extracted |
-| duty | 45 to 55% | 47.5% to 49.1% | extracted |
-| duty_mismatch | 45 to 55% over 10 samples | 47.9% to 48.5% | extracted, mismatch |
+| duty | 45 to 55% | 47.5% to 49.0% | extracted |
+| duty_mismatch | 45 to 55% over 10 samples | 48.1% to 48.4% | extracted, mismatch |
 | supply_current | at most 8 mA at typical, code 7 | 5.11 mA | extracted core and bank, schematic bias and buffer |
-| phase_noise | at most -100 dBc/Hz at 1 MHz | -104.8 dBc/Hz (ff, 125 C) | model, estimate, every port counted |
-| phase_noise_typical (stretch) | at most -106 dBc/Hz at 1 MHz | -107.6 dBc/Hz | model, estimate |
-| phase_noise_budget (own) | at most -103 dBc/Hz at 1 MHz at every corner, the design plan's total | -104.8 dBc/Hz (ff, 125 C) | model, estimate, every port counted |
-| model_agreement | within 1% | 0.55% | model against transistors |
-| model_trim_lock, model_lock_* (own) | 0.7 to 1.1 V | 0.826 to 0.962 V over 5 corners and 12 points | model |
-| model_drift, model_drift_* (own) | within 1.5% | -1.02% to +0.63% | model |
+| phase_noise | at most -100 dBc/Hz at 1 MHz | -104.7 dBc/Hz (ff, 125 C) | model, estimate, every port counted |
+| phase_noise_typical (stretch) | at most -106 dBc/Hz at 1 MHz | -107.55 dBc/Hz | model, estimate |
+| phase_noise_budget (own) | at most -103 dBc/Hz at 1 MHz at every corner, the design plan's total | -104.7 dBc/Hz (ff, 125 C) | model, estimate, every port counted |
+| port_noise_node_b (own) | at most 18 nV/rtHz at 1 MHz, 8 Hz/rtHz over the largest node-B pushing | 9.4 nV/rtHz (ff, 125 C) | extracted, .noise at the operating point |
+| port_noise_vw (own) | at most 80 nV/rtHz at 1 MHz, 8 Hz/rtHz over the largest vw pushing | 28.5 nV/rtHz (ff, 125 C) | extracted, .noise at the operating point |
+| model_agreement | within 1% | 0.54% | model against transistors |
+| model_trim_lock, model_lock_* (own) | 0.7 to 1.1 V | 0.829 to 0.962 V over 5 corners and 12 points | model |
+| model_drift, model_drift_* (own) | within 1.5% | -1.01% to +0.58% | model |
 | clk_low_without_iref (own) | clk within 10% of vss | 0.02% (ff, 125 C) | extracted |
 | tune_monotonic (own) | no rising 0.1 V step | 0 rising steps | extracted |
-| lock_tracking_* (own) | lock shift within 150 mV | -122 to +42 mV over 12 points | extracted, trim on transistors |
+| lock_tracking_* (own) | lock shift within 150 mV | -117 to +40 mV over 12 points | extracted, trim on transistors |
 | bank_stress (own) | at most 1.98 V across any bank device | 1.980 V, the pin level at 1.98 V (ff, -40 C) | extracted |
 | core_stress (own) | at most 1.98 V across any core device | 2.08 to 2.28 V, open | extracted |
-| well_forward_bias (own) | at most 0.2 V at vctrl 1.6 V, 1.62 V | 0.181 V (ff, -40 C) | extracted |
-| powerup_* (own) | full swing within 5 us, within 0.1% by 20 us, no stay at mid-rail over 300 ps | 1.95 us, 3.15 us, 182 ps (ss, -40 C) | extracted |
-| powerup_late_* (own) | the same from en raised at 3 us | 0.038 us, 0.135 us, 48 ps (ss, -40 C) | extracted |
+| well_forward_bias (own) | at most 0.2 V at vctrl 1.6 V, 1.62 V | 0.180 V (ff, -40 C) | extracted |
+| powerup_* (own) | full swing within 5 us, within 0.1% of the settled frequency by 20 us, no stay at mid-rail over 300 ps, last 1 us within 0.02% | 1.96 us, 3.08 us, 182 ps, +0.016% (ss, -40 C) | extracted |
+| powerup_late_* (own) | the same from en raised at 3 us | 0.038 us, 0.162 us, 55 ps, +0.005% (ss, -40 C) | extracted |
 | detector_monotonic (own) | reading never falls with swing | 0 falling steps | detector schematic |
 | detector_settle (own) | at most 20 ns | 14.4 ns (ss, 125 C) | detector schematic |
 | buffer_least_input (own) | at most 0.18 Vpp | 0.173 Vpp (ss, -40 C) | buffer schematic |
 | core_cv_ratio (core's own) | at least 3.5 | 3.89 to 4.02 (CI run of commit 8b9093e; the core has not changed since) | extracted core |
 | bank_step_error (bank's own) | at most 25% | 6.5% to 7.9% (CI run of commit 8b9093e; the bank has not changed since) | extracted bank |
 
-In the CI run of commit 6f28b49, signoff/kolclapp.toml's spec stage ended OPEN on core_stress alone. The planted circuit faults bank_rail_on_vdd (the
-bank's logic rail tied to vdd) and pbias_filter_skipped (every pmos feed's gate taken ahead of
-pbias's filter) are caught by bank_stress and phase_noise, and vb_filter_bypassed (the varactor
-replica driving vb ahead of its filter) by the own row phase_noise_budget, in the CI run of
-63505ac, which ended SIGNOFF OPEN on kolclapp (core_stress alone, listed) and SIGNOFF PASS on
-kolclapp_core and kolclapp_bank in 103 min 6 s. vb_filter_bypassed moves the model's phase noise to
--100.08 dBc/Hz at ff, 125 C, 1.98 V, inside the specification's -100 dBc/Hz, so phase_noise alone
-no longer caught it (a listed miss in the CI runs of 8020f48 and 50df0a4); with the patch four
-corners lie above the design plan's -103 dBc/Hz. signoff/kolclapp_core.toml and signoff/kolclapp_bank.toml pass DRC in KLayout and Magic,
-LVS and extraction, and the core's planted layout fault (the vctrl spine too close to Ce's MIM) is
-caught by DRC. The core is 5587 um2 and the bank 4994 um2.
+In the same run signoff/kolclapp.toml ended SIGNOFF OPEN (core_stress alone, listed) and
+signoff/kolclapp_core.toml and signoff/kolclapp_bank.toml SIGNOFF PASS. The planted circuit faults
+are each caught by a row of a short bench: bank_rail_on_vdd (the bank's logic rail tied to vdd) by
+bank_stress, and vb_filter_bypassed (the varactor replica driving vb ahead of its filter),
+precharge_polarity (the filters' bypass switches closed for good once the precharge has run) and
+pbias_filter_skipped (every pmos feed's gate taken ahead of pbias's filter) by the own row
+port_noise_node_b. The core's and the bank's configurations pass DRC in KLayout and Magic, LVS and
+extraction, and the core's planted layout fault (the vctrl spine too close to Ce's MIM) is caught
+by DRC. The core is 5587 um2 and the bank 4994 um2.
 
 The own row core_stress (at most 1.98 V across any two terminals of any core device at amplitude
 code 7, bands 0 and 15, control 0.2 and 1.6 V) is open. M1's gate reaches 2.08 to 2.28 V against
@@ -117,27 +114,24 @@ card ran at the old speed, because the trim at ff went to band 9, with its lock 
 
 `make sim` and `make test` create the pinned Python environment in .venv on first use. Only
 `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that
-everything that failed is listed in `signoff/pending`. CI is `.ci/run`, which checks the tools and
-calls `make test`. On 8 cores the CI run of commit 8b9093e, with ../shared beside it, took
-36 min 0 s, with the model's tuning sweep running beside it for its first 17 minutes, and the CI run
-of commit ec2dee7 (the same circuits, benches and model) on a fresh clone with nothing beside it,
-so that the lock check is not applicable, ended SIGNOFF PASS on all three configurations in
-33 min 56 s. The CI run of commit 2dbc128 (the same circuits, with KLU and the bands bench's longer
-time-out), with ../shared beside it, ended SIGNOFF PASS on all three configurations in 65 min 8 s,
-on a machine whose cores ran the trim's first transient in 37.3 s against 13.8 s on the machine of
-the run of commit ec2dee7. On the same slower machine the CI run of commit 40c0891 (the same
-circuits and benches) with nothing beside it ended SIGNOFF PASS on all three configurations in
-63 min 33 s. On this machine the CI run of commit 6f28b49, with the model's tuning sweep and, for
-its last 16 minutes, a second CI run beside it, took 118 min 6 s, and the spec stage of the run of
-commit 8020f48, alone, 60 min 31 s. The CI run of commit 50df0a4, with ../shared beside it and no
-other run beside it, took 102 min 18 s (spec stage 3526 s, the three planted faults 2555 s), and
-that of commit 63505ac, without ../shared beside it and with the model's tuning sweep beside it at
-the lowest scheduling priority, 103 min 6 s (spec stage 3685 s, faults 2451 s). The CI run of
-commit f422dfc, with ../shared beside it and exploratory trim runs beside it at the lowest
-scheduling priority, ended SIGNOFF OPEN on kolclapp (core_stress alone, listed; lock PASS, faults
-3 of 3) and SIGNOFF PASS on kolclapp_core and kolclapp_bank with the same figures, in 100 min 35 s
-(spec stage 3863 s, faults 2131 s). All are over the 30 minutes that CI aims at; signoff/pending
-lists it.
+everything that failed is listed in `signoff/pending`. CI is `.ci/run`, which checks the tools,
+calls `make test` and then prints its cost: its wall time, its core-minutes (the CPU time of
+everything that it ran), the osc deck at typical timed alone, the osc deck of commit 6b5dc98 rebuilt
+and timed alone, and a table of run time by bench and corner, each scaled to the slower 8-core host
+on which that deck of 6b5dc98 took 42.3 s alone.
+
+The last CI run on 8 cores, of commit 5aad006 on a fresh clone with an empty HOME and ../shared
+beside it, alone on this machine, ended as above in 35 min 36 s, with 179 core-minutes; the
+osc deck took 14.0 s alone and that of 6b5dc98 17.0 s, a scale of 2.49. Scaled, the longest deck
+is the power-up at 42% of its 90 minutes and no other deck passes 38% of its time-out. Against CI's
+aims: 35 min 36 s against the specification's 30 minutes on 8 cores, and about 89 minutes (the
+whole run scaled by 2.49) against 60 minutes on the slower host, both missed. The last CI run
+pinned to two cores (`taskset -c 0,1 bash .ci/run`), of commit ea13860 (5aad006 with two signoff
+runs at once on hosts of up to four cores) on a fresh clone with an empty HOME and nothing beside
+it, ended the same way, with the lock check not applicable, in 96 min 51 s with 190 core-minutes,
+within the aim of 120 minutes; there four ngspice processes shared two cores at times, and scaled by
+that run's 2.63 the bands decks took 57 to 70% and the trim at ff, -40 C 78% of their time-outs.
+signoff/pending (ci_time) gives the floor that the rows' simulated time sets.
 
 ## Pins
 
