@@ -1038,12 +1038,13 @@ The floor
 The rows of the CI run of 5aad006 simulate 32.4 us of transients: the bands bench 12.0 us (300
 runs of 40 ns at 5 ps), the two power-up benches 12.0 us (9.1 us at 10 ps and 2.9 us at 100 ps),
 the trim 2.36 us, the model, model trim and agreement benches 3.13 us of gate-port drives and
-detector runs, the buffer bench 0.5 us at 1 ps, and the other decks 2.39 us at 5 ps. The osc deck,
+detector runs, the buffer bench 0.5 us at 1 ps, and the other decks 2.39 us at 5 ps (2 ps for the
+detector alone). The osc deck,
 40 ns of the whole macro at 5 ps, takes 14.0 s alone here, 0.35 s a simulated nanosecond. At that
 rate, half of it at 10 ps, with the model benches' operating points, sweeps and .noise at their
 measured time and the buffer bench at its own, the rows need about 163 core-minutes here; the run
 used 179 with pytest, the layouts, the extractions and the faults. On 8 cores that is a floor of
-about 20 minutes for the spec stage and 23 for the run, about 58 minutes on the slower host (times
+about 20 minutes for the spec stage and 23 for the run, about 57 minutes on the slower host (times
 2.49), and about 87 minutes on two cores. The longest single deck, the power-up at 916 s, starts
 only after the locked rows' runs, since signoff starts runs in the order of the rows, the locked
 ones first, so the run took 35 min 36 s against that floor. Pinned to two cores, the CI run of
