@@ -994,8 +994,10 @@ clone, empty HOME, ../shared beside it, nothing else running) took 35 min 36 s a
 core-minutes, with the osc deck of 6b5dc98 at 17.0 s alone; its spec stage took 1947 s and its
 four planted faults 116 s. The CI run of commit b779965, with six signoff runs at once and the model's
 gate-port sets at every drive level, took 33 min 30 s, and there the model bench at ff, -40 C ran
-381 s, 54% of its 30 minutes scaled by that run's 2.55: over half. The design notes list every step
-with its figures.
+381 s, 54% of its 30 minutes scaled by that run's 2.55: over half. The CI run of commit bc3db96,
+the same benches, took 35 min 52 s; its osc deck of 6b5dc98 took 15.9 s alone, a scale of 2.66,
+so its power-up, 964 s, reached 48% of its 90 minutes, the least margin of any deck. The design
+notes list every step with its figures.
 
 Side by side
 ~~~~~~~~~~~~

@@ -607,7 +607,9 @@ CI over its time-outs on a slower host
    beside it, alone on this 8-core machine: commit b779965 ended SIGNOFF OPEN (core_stress alone)
    in 33 min 30 s with 203 core-minutes, but with the model bench at ff, -40 C over half of its
    time-out when scaled (item 6); commit 5aad006 ended the same way in 35 min 36 s with 179
-   core-minutes and no deck over 42% of its time-out when scaled. Pinned to two cores, with nothing
+   core-minutes and no deck over 42% of its time-out when scaled, and commit bc3db96 (the same
+   benches) in 35 min 52 s with 180 core-minutes, its power-up at 48% of its time-out when scaled
+   by 2.66, the reference osc deck having taken 15.9 s alone against 17.0 s in the run before. Pinned to two cores, with nothing
    beside it, commit ea13860 ended the same way in 96 min 51 s with 190 core-minutes, but four
    ngspice processes shared the two cores at times and six decks (the bands decks and the trim at
    ff, -40 C) took over half of their time-outs when scaled.

@@ -29,8 +29,8 @@ production trim runs on it as well as on the transistors. doc/datasheet.rst is t
 ## Results
 
 Figures from the `spec` stage of the CI run of commit 5aad006 (`.ci/run` on a fresh clone with an
-empty HOME and ../shared beside it), which gave every row the same figure as the CI run of commit
-b779965. Transistor rows simulate the extracted core and bank, with the bias, the buffer, the
+empty HOME and ../shared beside it), which gave every row the same figure as the CI runs of commits
+b779965 and bc3db96. Transistor rows simulate the extracted core and bank, with the bias, the buffer, the
 detector and the top cell as schematics ("extracted" below). Model rows come from the Python model,
 built from block simulations at the same corner. The worst value is over the row's corners, its trim
 points or its ten mismatch samples. The datasheet (doc/datasheet.rst) gives every row with its range.
@@ -120,12 +120,12 @@ everything that it ran), the osc deck at typical timed alone, the osc deck of co
 and timed alone, and a table of run time by bench and corner, each scaled to the slower 8-core host
 on which that deck of 6b5dc98 took 42.3 s alone.
 
-The last CI run on 8 cores, of commit 5aad006 on a fresh clone with an empty HOME and ../shared
-beside it, alone on this machine, ended as above in 35 min 36 s, with 179 core-minutes; the
-osc deck took 14.0 s alone and that of 6b5dc98 17.0 s, a scale of 2.49. Scaled, the longest deck
-is the power-up at 42% of its 90 minutes and no other deck passes 38% of its time-out. Against CI's
-aims: 35 min 36 s against the specification's 30 minutes on 8 cores, and about 89 minutes (the
-whole run scaled by 2.49) against 60 minutes on the slower host, both missed. The last CI run
+The last CI run on 8 cores, of commit bc3db96 on a fresh clone with an empty HOME and ../shared
+beside it, alone on this machine, ended as above in 35 min 52 s, with 180 core-minutes; the
+osc deck took 14.5 s alone and that of 6b5dc98 15.9 s, a scale of 2.66. Scaled, the longest deck
+is the power-up at 48% of its 90 minutes and no other deck passes 41% of its time-out. Against CI's
+aims: 35 min 52 s against the specification's 30 minutes on 8 cores, and about 95 minutes (the
+whole run scaled by 2.66) against 60 minutes on the slower host, both missed. The last CI run
 pinned to two cores (`taskset -c 0,1 bash .ci/run`), of commit ea13860 (5aad006 with two signoff
 runs at once on hosts of up to four cores) on a fresh clone with an empty HOME and nothing beside
 it, ended the same way, with the lock check not applicable, in 96 min 51 s with 190 core-minutes,
