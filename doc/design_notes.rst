@@ -587,10 +587,10 @@ CI over its time-outs on a slower host
    5. The power-up benches (next notes) run their judged part for as long as the settling needs.
    6. In the CI run of commit b779965 the model bench at ff, -40 C took 381 s, 54% of its 30
       minutes when scaled to the failing host by that run's osc deck (2.55 times), and 354 s alone
-      (signoff sim). Its 19 gate-port sets, six drive levels each, took 286 s of the 354. A
+      (signoff sim on the tree of b779965). Its 19 gate-port sets, six drive levels each, took 286 s of the 354. A
       solution interpolates between the two drive levels around its loop current, so a solve now
       runs only those two and widens one level at a time where the loss balance does not change
-      sign between them. Alone the bench then took 247 s, with 28 smaller decks taking 130 s, and
+      sign between them. Alone the bench then took 247 s (signoff sim on the tree of 5aad006), with 28 smaller decks taking 130 s, and
       all 43 of its figures equal those of the CI run; in the CI run of commit 5aad006 every figure
       of the model, model trim and agreement benches at every corner equals that of b779965. The
       start check reads the lowest level simulated: a loop whose loss balance changed sign more

@@ -28,6 +28,7 @@ sum is formed inside one .noise, so correlated paths add as voltages. The
 block simulations are in kolclapp/blocks.py.
 """
 
+import functools
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -201,7 +202,7 @@ class Model:
         time until the balance is negative at the lowest level simulated and
         positive at the highest, or the levels run out.
         """
-        currents = Blocks.drive_currents(amp)
+        currents = self.blocks.drive_currents(amp)
         low = min(max(int(np.searchsorted(currents, current)) - 1, 0), len(currents) - 2)
         high = low + 1
         while True:
@@ -242,12 +243,8 @@ class Model:
                 return z_gate.real + r_node_b + self.coil_impedance(frequency).real
 
             samples = self.bracketing_samples(amp, frequency, vg_shift, sink_shift, current, balance)
-            currents = [entry[0] for entry in samples]
-
-            def excess_loss(level):
-                return balance(samples, level)
-
-            low, high = currents[0], currents[-1]
+            excess_loss = functools.partial(balance, samples)
+            low, high = samples[0][0], samples[-1][0]
             if excess_loss(low) > 0:
                 raise ModelError(f"band {band}, code {amp}, {vctrl:.3f} V: the gate port's negative resistance "
                                  f"does not meet the loss even at {low * 1e3:.2f} mA, so the loop does not start")

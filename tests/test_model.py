@@ -116,6 +116,8 @@ class SyntheticBlocks:
     current falls from band 0 to band 15, and the coil is 6.66 nH with 11 ohm.
     """
 
+    drive_currents = staticmethod(model.Blocks.drive_currents)
+
     def __init__(self):
         self.simulated = []
         self.sets = {}
@@ -130,7 +132,7 @@ class SyntheticBlocks:
         return grid, 11.0 + 1j * 2 * np.pi * grid * 6.66e-9
 
     def gate_sets_at(self, amp, frequencies, vg_shift=0.0, sink_shift=0.0, levels=None):
-        currents = model.Blocks.drive_currents(amp)
+        currents = self.drive_currents(amp)
         levels = range(len(currents)) if levels is None else levels
         found = []
         for frequency in frequencies:
