@@ -97,20 +97,20 @@ for about 3 us after the enable path comes up (on rises once en is high and iref
 holds clk low until the tank runs, so clk never rests between the rails. From a supply and iref
 ramped from zero in 1 us with en high, clk reaches full swing 1.61 to 1.96 us after the ramp starts
 and the frequency lies within 0.1% of its settled value 2.34 to 3.08 us after it; the precharge
-ends 3.46 to 4.03 us after it (powerup bench at the five corners, make powerup, signoff sim on the
-tree of commit 31c4ca2). With en raised 2 us or more after vdd and iref reach their levels
-(powerup_late, en at 3 us in the same run), clk reaches full swing 19 to 40 ns after en and the
-frequency lies within 0.1% within 0.17 us. That wait is the condition of the 100 ns start-up: the
-startup row raises en with the bias lines settled, and there the tank starts within 100 ns at band 0
-and code 0, the slowest case. en raised sooner after the supply, for example 100 ns after vdd and
-iref reach their levels, misses the 100 ns start-up, because the bias lines are still coming up
-with en high or low alike; clk then reaches full swing on the time scale of the power-up above,
-counted from the start of the ramp, not within 100 ns of en.
+ends 3.46 to 4.03 us after it (powerup bench at the five corners on the extracted core and bank,
+make powerup, signoff sim on the tree of commit 31c4ca2). With en raised 2 us or more after vdd and
+iref reach their levels (powerup_late in the same run, en at 3 us), clk reaches full swing 19 to
+40 ns after en and the frequency lies within 0.1% within 0.17 us. The 100 ns start-up holds after
+that wait: the startup row raises en with the bias lines settled, and there the tank starts
+within 100 ns at band 0 and code 0, the slowest case. An en raised sooner, for example 100 ns after
+vdd and iref reach their levels, misses it, because the bias lines are still coming up with en high
+or low alike; clk then reaches full swing on the time scale of the power-up above, counted from the
+start of the ramp.
 
 A change of any band pin restarts the precharge for about 2.4 us. After a step from band 7 to
 band 8 at typical the frequency lies within 0.1% of its settled value 0.38 us after the pin changes
-(make bandstep, signoff sim on the tree of commit 31c4ca2), so a band search waits about 0.4 us a
-step.
+(make bandstep on the extracted core and bank, signoff sim on the tree of commit 31c4ca2), so a
+band search waits about 0.4 us a step.
 
 Trim once at 27 C and 1.8 V, with vctrl held at 0.9 V:
 
